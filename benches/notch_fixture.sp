@@ -4,7 +4,6 @@
 * modelled here by bench elements around a bench copy of VCM. The deck sets
 * .param notch cbank bypass and drives srcp/srcn around 0 V.
 
-.include cells/notch_core.spice
 
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 

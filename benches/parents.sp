@@ -3,4 +3,3 @@
 .include cells/biquad.spice
 .include cells/pga_coarse.spice
 .include cells/pga_fine.spice
-.include cells/notch_core.spice

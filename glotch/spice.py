@@ -69,10 +69,6 @@ SOURCES = {"gain": ["vg0", "vg1", "vg2", "vg3", "vg4"], "notch": ["vn0", "vn1", 
            "atsel": ["va0", "va1"]}
 
 
-# a waveform is altered with as many points as the fixture gives it
-WAVEFORM_POINTS = {"vbyp": 4}
-
-
 def supply():
     value = os.environ.get("SIGNOFF_VDD")
     if not value:
@@ -81,20 +77,14 @@ def supply():
 
 
 def alter_codes(codes, vdd):
-    """alter lines that set the fixture's code sources for .op and .ac.
-
-    The waveform is set as well as the DC value: where the operating point falls
-    back to a transient one, ngspice takes each source's value at time 0.
-    """
+    """alter lines that set the fixture's code sources for .op and .ac."""
     lines = []
     for name, value in codes.items():
         sources = SOURCES[name]
         if not 0 <= value < 2 ** len(sources):
             raise ValueError(f"{name} = {value} is out of range")
         for k, source in enumerate(sources):
-            level = f"{vdd * ((value >> k) & 1):g}"
-            points = " ".join(f"{t} {level}" for t in range(WAVEFORM_POINTS.get(source, 2)))
-            lines += [f"alter {source} dc={level}", f"alter @{source}[pwl]=[ {points} ]"]
+            lines.append(f"alter {source} dc={vdd * ((value >> k) & 1):g}")
     return lines
 
 
@@ -109,36 +99,34 @@ def deck(title, header, netlist, body, fixture=True):
     return "\n".join(lines)
 
 
-# errors that follow a failed operating point, which a caller may retry
-OP_FAILURES = ("transient op failed", "operating point could not be simulated", "no such vector")
+# ngspice's last resort for a failed operating point is a transient from zero,
+# whose end state depends on its length. "optran 1 1 1 0 0 0" keeps Newton, gmin
+# and source stepping and removes that fallback, so a failed operating point
+# fails its run.
+SPICEINIT = "set num_threads=1\noptran 1 1 1 0 0 0\n"
+
+# log lines that void a run, besides those that begin with "error"
+FAILURES = ("fatal", "no such vector", "redefinition", "transient op started",
+            "too many iterations without convergence", "simulation(s) aborted")
 
 
-def run(text, folder, name, tolerate=False):
-    """Runs one deck in batch mode and returns its log.
-
-    Any ngspice error fails. With tolerate, a failed operating point does not,
-    nor the exit code it leaves; the caller must then check for every result it
-    expects.
-    """
+def run(text, folder, name):
+    """Runs one deck in batch mode and returns its log; any failure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice reads this before the circuit; set later, the thread count is ignored.
-    # The transient operating point that ngspice falls back to runs 2 us instead
-    # of 10 us: in a mismatch sample one code crawled for over 20 minutes.
-    (folder / ".spiceinit").write_text("set num_threads=1\noptran 1 1 1 100n 2u 0\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 and not tolerate:
-        raise SimulationError(f"ngspice exited {result.returncode} on {path}")
     for line in log.splitlines():
         low = line.lower()
-        if tolerate and any(failure in low for failure in OP_FAILURES):
-            continue
-        if low.startswith("error") or "fatal" in low or "no such vector" in low:
+        if low.startswith("error") or any(failure in low for failure in FAILURES):
             raise SimulationError(f"{path.name}: {line.strip()}")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}")
     return log
 
 

@@ -32,10 +32,9 @@ def test_echoed_takes_the_last_value_and_fails_when_absent():
 
 
 def test_alter_codes_sets_each_bit():
-    lines = [line for line in spice.alter_codes({"cbank": 5}, 1.8) if " dc=" in line]
+    lines = spice.alter_codes({"cbank": 5}, 1.8)
     assert lines == ["alter vc0 dc=1.8", "alter vc1 dc=0", "alter vc2 dc=1.8", "alter vc3 dc=0"]
-    assert "alter @vc1[pwl]=[ 0 0 1 0 ]" in spice.alter_codes({"cbank": 5}, 1.8)
-    assert spice.alter_codes({"gain": 16}, 1.0)[8] == "alter vg4 dc=1"
+    assert spice.alter_codes({"gain": 16}, 1.0)[4] == "alter vg4 dc=1"
     with pytest.raises(ValueError):
         spice.alter_codes({"cbank": 16}, 1.8)
 

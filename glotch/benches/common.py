@@ -17,38 +17,25 @@ vtn tsrcn 0 dc 0.9"""
 
 
 def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, lines=None, netlist=None):
-    """AC analyses, one for each step (a dict of settings), each saved apart.
+    """AC analyses in one ngspice run, one for each step (a dict of settings), each saved apart.
 
     lines, where given, holds more control lines for each step (alter lines of
-    a probe, say), and netlist another copy of the listed cells. Steps run in one ngspice process. An operating point that fails there is
-    tried once more in a fresh process, from ngspice's default start; a second
-    failure fails the bench. Returns a list of tables, one a step, each with the
-    frequency and every probe.
+    a probe, say), and netlist another copy of the listed cells. A step whose
+    operating point fails fails the bench. Returns a list of tables, one a step,
+    each with the frequency and every probe.
     """
     header, listed, folder = spice.context()
     netlist = netlist or listed
     vdd = spice.supply()
-
-    def simulate(label, indices):
-        body = [spice.settings(**steps[0]), sources, ".control", "set num_threads=1",
-                "set wr_vecnames", "set wr_singlescale"]
-        for k in indices:
-            body += spice.alter_codes(steps[k], vdd)
-            body += lines[k] if lines else []
-            body += [f"ac {analysis}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
-        body.append(".endc")
-        spice.run(spice.deck(f"{name} bench", header, netlist, "\n".join(body), fixture), folder, label,
-                  tolerate=True)
-        return [k for k in indices if not (folder / f"{name}_{k}.dat").is_file()]
-
-    for k in range(len(steps)):
+    body = [spice.settings(**steps[0]), sources, ".control", "set num_threads=1",
+            "set wr_vecnames", "set wr_singlescale"]
+    for k, step in enumerate(steps):
         (folder / f"{name}_{k}.dat").unlink(missing_ok=True)
-    missing = simulate(name, range(len(steps)))
-    if missing:
-        print(f"{name}: retried in a fresh run: " + " ".join(str(k) for k in missing))
-        missing = simulate(name + "_retry", missing)
-    if missing:
-        raise spice.SimulationError(f"{name}: no operating point for " + "; ".join(str(steps[k]) for k in missing))
+        body += spice.alter_codes(step, vdd)
+        body += lines[k] if lines else []
+        body += [f"ac {analysis}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
+    body.append(".endc")
+    spice.run(spice.deck(f"{name} bench", header, netlist, "\n".join(body), fixture), folder, name)
     return [spice.read_table(folder / f"{name}_{k}.dat") for k in range(len(steps))]
 
 
