@@ -71,12 +71,7 @@ def im3_dbc(t, v, f1, f2, start, stop):
 
 # NOTCH
 
-def notch_centre(freqs, mags):
-    """Frequency and depth of the deepest minimum of a magnitude sweep.
-
-    The minimum is refined by a parabola through three points in log frequency
-    and dB. A minimum at either end of the sweep is no notch and fails.
-    """
+def _deepest(freqs, mags):
     f, m = _clean(freqs, mags)
     if f.size < 3:
         raise MeasurementError("a notch needs three points at least")
@@ -84,11 +79,24 @@ def notch_centre(freqs, mags):
         raise MeasurementError("frequencies must be positive and increasing")
     if np.any(m <= 0):
         raise MeasurementError("magnitudes must be positive")
-    x = np.log(f)
-    y = 20.0 * np.log10(m)
-    k = int(np.argmin(y))
+    k = int(np.argmin(m))
     if k == 0 or k == f.size - 1:
         raise MeasurementError("the deepest point is at the end of the sweep")
+    return f, m, k
+
+
+def notch_centre(freqs, mags):
+    """Frequency and depth of the deepest minimum of a magnitude sweep.
+
+    The minimum is refined by a parabola through three points in log frequency
+    and dB. A minimum at either end of the sweep is no notch and fails. Near
+    its centre a sharp notch is a V in dB, not a parabola, so the reading is
+    only as fine as the grid: sweep again between the points that
+    notch_window gives.
+    """
+    f, m, k = _deepest(freqs, mags)
+    x = np.log(f)
+    y = 20.0 * np.log10(m)
     x0, x1, x2 = x[k - 1:k + 2]
     y0, y1, y2 = y[k - 1:k + 2]
     denom = (x0 - x1) * (x0 - x2) * (x1 - x2)
@@ -99,6 +107,12 @@ def notch_centre(freqs, mags):
     xv = min(max(-b / (2 * a), x0), x2)
     yv = y1 + a * (xv - x1) ** 2 + (b + 2 * a * x1) * (xv - x1)
     return float(math.exp(xv)), float(min(yv, y1))
+
+
+def notch_window(freqs, mags):
+    """The grid points either side of a sweep's deepest point, which bracket the notch."""
+    f, _, k = _deepest(freqs, mags)
+    return float(f[k - 1]), float(f[k + 1])
 
 
 def coverage_gap_pct(centres, low=12e6, high=30e6):

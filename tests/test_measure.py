@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from glotch.measure import (MeasurementError, coverage_gap_pct, im3_dbc, loop_gain, notch_centre,
+from glotch.measure import (MeasurementError, coverage_gap_pct, im3_dbc, loop_gain, notch_centre, notch_window,
                             phase_margin, ring_decay_db, settle_time, tone_amplitudes, worst_step_error)
 
 
@@ -68,6 +68,34 @@ def test_notch_centre_finds_a_known_resonance():
     centre, depth = notch_centre(f, series_notch(f, 21.3e6))
     assert centre == pytest.approx(21.3e6, rel=0.01)
     assert depth < -20
+
+
+def narrow_notch(f, f0):
+    # 60 ohm of loss and 3.4 kohm of reactance at f0, from a 1.23 - j0.36 kohm source: about 0.9 % wide
+    z = 60.0 + 3400j * (f / f0 - f0 / f)
+    return np.abs(z / (1230.0 - 360j + z))
+
+
+def test_notch_window_and_fine_sweep_resolve_a_narrow_notch():
+    coarse = np.logspace(np.log10(3e6), np.log10(120e6), 39)
+    worst_coarse, worst_fine = 0.0, 0.0
+    for f0 in np.linspace(18e6, 22e6, 41):
+        worst_coarse = max(worst_coarse, abs(notch_centre(coarse, narrow_notch(coarse, f0))[0] / f0 - 1))
+        low, high = notch_window(coarse, narrow_notch(coarse, f0))
+        assert low < f0 < high
+        fine = np.linspace(low, high, 41)
+        worst_fine = max(worst_fine, abs(notch_centre(fine, narrow_notch(fine, f0))[0] / f0 - 1))
+    # the coarse grid alone is off by about 2 %, the second sweep by well under 0.1 %
+    assert worst_coarse > 0.01
+    assert worst_fine < 0.001
+
+
+def test_notch_window_fails_at_the_sweep_ends():
+    f = np.logspace(6, 8, 40)
+    with pytest.raises(MeasurementError):
+        notch_window(f, 1.0 / (1 + f / 1e7))
+    with pytest.raises(MeasurementError):
+        notch_window(f, [1.0] * 39 + [float("nan")])
 
 
 def test_notch_centre_fails_without_a_notch():

@@ -19,6 +19,7 @@ vtn tsrcn 0 dc 0.9"""
 def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, lines=None, netlist=None):
     """AC analyses in one ngspice run, one for each step (a dict of settings), each saved apart.
 
+    analysis is one ngspice AC sweep for every step, or a list with one a step.
     lines, where given, holds more control lines for each step (alter lines of
     a probe, say), and netlist another copy of the listed cells. A step whose
     operating point fails fails the bench. Returns a list of tables, one a step,
@@ -27,13 +28,14 @@ def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, l
     header, listed, folder = spice.context()
     netlist = netlist or listed
     vdd = spice.supply()
+    analyses = analysis if isinstance(analysis, list) else [analysis] * len(steps)
     body = [spice.settings(**steps[0]), sources, ".control", "set num_threads=1",
             "set wr_vecnames", "set wr_singlescale"]
     for k, step in enumerate(steps):
         (folder / f"{name}_{k}.dat").unlink(missing_ok=True)
         body += spice.alter_codes(step, vdd)
         body += lines[k] if lines else []
-        body += [f"ac {analysis}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
+        body += [f"ac {analyses[k]}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
     body.append(".endc")
     spice.run(spice.deck(f"{name} bench", header, netlist, "\n".join(body), fixture), folder, name)
     return [spice.read_table(folder / f"{name}_{k}.dat") for k in range(len(steps))]
