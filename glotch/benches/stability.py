@@ -1,4 +1,4 @@
-"""Stability bench: differential and common-mode loop gain of each op-amp in the channel.
+"""Stability bench: loop gain of every feedback loop in the channel.
 
 Each op-amp is broken at its output node, between the output devices' drains
 and everything else on that node (Miller capacitor, common-mode sense, the
@@ -7,6 +7,10 @@ op-amp: a series source and a shunt current source on each output, zero at DC,
 so the operating point is that of the real channel. Every loop through the
 output is in the figure: the differential loop, the common-mode feedback and
 the common-mode path through the feedback network.
+
+Each Gm cell's common-mode feedback is broken at the gates that its control
+net cmc drives, found by net name, so the same probe serves the schematic
+(cmc inside gm_cell) and the flat extracted core (xgm1_cmc inside notch_core).
 """
 
 
@@ -19,6 +23,13 @@ LOOPS = [("biquad", "xbq", dict(gain=24)), ("biquad", "xbq", dict(gain=24, atsel
 LOOPS += [("pga_coarse", "xpa", dict(gain=8 * k)) for k in range(4)]
 LOOPS += [("pga_coarse", "xpa", dict(gain=24, atsel=3))]
 LOOPS += [("pga_fine", "xpb", dict(gain=k)) for k in range(8)]
+
+# Gm cells of the notch core, at the ends of the DAC. Their common-mode
+# loops have a dominant pole near 1 kHz at the high-impedance outputs, so
+# their sweeps start lower.
+GM_CELLS = ("xgm1", "xgm2")
+GM_CODES = (0, 31)
+CONTROL = "cmc"
 
 # inputs held at their common mode, so the probe is the only AC source
 QUIET = """\
@@ -36,27 +47,61 @@ ilgp 0 lg_xp dc 0 ac 0
 ilgn 0 lg_xn dc 0 ac 0"""
 
 
-def probed_netlist(netlist, folder):
-    """The listed cells with the op-amp's output devices moved onto lg_yp/lg_yn behind the probe."""
-    lines, inside, moved = [], False, 0
-    for line in netlist.read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", "opamp2s"]:
-            inside = True
-        elif inside and fields[:1] and fields[0].lower().startswith(".ends"):
-            lines.append(PROBE)
-            inside = False
-        elif inside and len(fields) > 5 and fields[0].lower().startswith("x") and "fet_" in fields[5] \
+def subckt_span(lines, name):
+    """Indices of the .subckt line of name and of its .ends line."""
+    start = next((k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]), None)
+    if start is None:
+        return None
+    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
+    return start, end
+
+
+def probe_opamp(lines):
+    """The op-amp with its output devices moved onto lg_yp/lg_yn behind the probe."""
+    span = subckt_span(lines, "opamp2s")
+    if span is None:
+        raise spice.SimulationError("the netlist holds no opamp2s")
+    start, end = span
+    moved = 0
+    for k in range(start + 1, end):
+        fields = lines[k].split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and "fet_" in fields[5] \
                 and fields[1] in ("outp", "outn"):
             fields[1] = "lg_y" + fields[1][-1]
-            line = " ".join(fields)
+            lines[k] = " ".join(fields)
             moved += 1
-        lines.append(line)
     if moved != 4:
         raise spice.SimulationError(f"opamp2s has {moved} output devices on outp/outn, not four")
-    path = folder / "cells_probed.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    lines[end:end] = PROBE.splitlines()
+
+
+def break_gates(lines, subckt, net, tag):
+    """Moves every gate on net (but a diode's) inside subckt behind a probe named by tag."""
+    span = subckt_span(lines, subckt)
+    if span is None:
+        raise spice.SimulationError(f"the netlist holds no {subckt}")
+    start, end = span
+    moved = 0
+    for k in range(start + 1, end):
+        fields = lines[k].split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and "fet_" in fields[5] \
+                and fields[2] == net and fields[1] != net:
+            fields[2] = f"{net}_lgx"
+            lines[k] = " ".join(fields)
+            moved += 1
+    if moved == 0:
+        raise spice.SimulationError(f"no gate on {net} in {subckt}")
+    lines[end:end] = [f"vlg{tag} {net}_lgx {net} dc 0 ac 0", f"ilg{tag} 0 {net}_lgx dc 0 ac 0"]
+
+
+def probe_gm_cells(lines):
+    """Probes on each Gm cell's control net; returns, for each cell, (probe path, tag, net)."""
+    if subckt_span(lines, "gm_cell") is not None:
+        break_gates(lines, "gm_cell", CONTROL, CONTROL)
+        return {cell: (f"xdut.xnc.{cell}", CONTROL, CONTROL) for cell in GM_CELLS}
+    for cell in GM_CELLS:
+        break_gates(lines, "notch_core", f"{cell}_{CONTROL}", cell)
+    return {cell: ("xdut.xnc", cell, f"{cell}_{CONTROL}") for cell in GM_CELLS}
 
 
 def opamp_instance(cell):
@@ -70,45 +115,57 @@ def opamp_instance(cell):
 
 def main():
     _, netlist, folder = spice.context()
-    netlist = probed_netlist(netlist, folder)
-    paths = {cell: f"xdut.{instance}.{opamp_instance(cell)}" for cell, instance, _ in LOOPS}
+    lines = netlist.read_text().splitlines()
+    probe_opamp(lines)
+    gm_probes = probe_gm_cells(lines)
+    probed = folder / "cells_probed.spice"
+    probed.write_text("\n".join(lines) + "\n")
 
-    runs = []
+    # Each loop is measured twice: a voltage run and a current run. A loop is
+    # (label, settings, sources, x nodes, y nodes, sign, sweep): the op-amp
+    # loops combine two probe halves with the sign, a Gm cell loop has one.
+    opamp_paths = {cell: f"xdut.{instance}.{opamp_instance(cell)}" for cell, instance, _ in LOOPS}
+    loops = []
     for cell, instance, codes in LOOPS:
+        path = opamp_paths[cell]
         for mode, sign in (("dm", -1), ("cm", 1)):
-            for kind in ("v", "i"):
-                runs.append((cell, instance, codes, mode, sign, kind))
+            label = f"{cell}_{mode}_" + "_".join(f"{key}{value}" for key, value in codes.items())
+            loops.append((label, dict(codes), [f"{{0}}.{path}.{{0}}lg{end}" for end in "pn"],
+                          [f"{path}.lg_x{end}" for end in "pn"], [f"{path}.lg_y{end}" for end in "pn"], sign,
+                          "dec 20 10k 3g"))
+    for cell, (path, tag, net) in gm_probes.items():
+        for notch in GM_CODES:
+            loops.append((f"gm_cmfb_{cell}_notch{notch}", dict(notch=notch, bypass=0), [f"{{0}}.{path}.{{0}}lg{tag}"],
+                          [f"{path}.{net}_lgx"], [f"{path}.{net}"], 1, "dec 20 10 3g"))
 
-    probes = [f"@{kind}.{path}.{kind}lg{end}[acmag]" for path in set(paths.values())
-              for kind in ("v", "i") for end in ("p", "n")]
-    saved = [f"{vector}({path}.{node})" for path in sorted(set(paths.values()))
-             for vector, node in (("v", "lg_xp"), ("v", "lg_xn"), ("v", "lg_yp"), ("v", "lg_yn"))]
-    saved += [f"i(v.{path}.{source})" for path in sorted(set(paths.values())) for source in ("vlgp", "vlgn")]
-    steps, lines = [], []
-    for cell, instance, codes, mode, sign, kind in runs:
+    every_source = sorted({source for loop in loops for source in loop[2]})
+    saved = sorted({f"v({node})" for loop in loops for node in loop[3] + loop[4]})
+    saved += [f"i({source.format('v')})" for source in every_source]
+    steps, lines, sweeps = [], [], []
+    for label, codes, sources, _, _, sign, sweep in loops:
         settings = dict(gain=24, notch=16, cbank=8, bypass=0, atsel=0)
         settings.update(codes)
-        steps.append(settings)
-        path = paths[cell]
-        lines.append([f"alter {probe}=0" for probe in probes]
-                     + [f"alter @{kind}.{path}.{kind}lgp[acmag]=1", f"alter @{kind}.{path}.{kind}lgn[acmag]={sign}"])
-    tables = ac_sweeps("stab", steps, "dec 20 10k 3g", saved, sources=QUIET, lines=lines, netlist=netlist)
+        for kind in ("v", "i"):
+            steps.append(settings)
+            sweeps.append(sweep)
+            alters = [f"alter @{source.format(other)}[acmag]=0" for source in every_source for other in "vi"]
+            alters += [f"alter @{sources[0].format(kind)}[acmag]=1"]
+            alters += [f"alter @{source.format(kind)}[acmag]={sign}" for source in sources[1:]]
+            lines.append(alters)
+    tables = ac_sweeps("stab", steps, sweeps, saved, sources=QUIET, lines=lines, netlist=probed)
 
     worst = None
-    for k in range(0, len(runs), 2):
-        cell, instance, codes, mode, sign, _ = runs[k]
-        path = paths[cell]
-        vrun, irun = tables[k], tables[k + 1]
+    for k, (label, _, sources, xs, ys, sign, _) in enumerate(loops):
+        vrun, irun = tables[2 * k], tables[2 * k + 1]
 
-        def combine(table, name):
-            p, n = table[name.format("p")], table[name.format("n")]
-            return (p + sign * n) / 2
+        def combine(table, names):
+            values = [table[name] for name in names]
+            return sum(value * (sign if n else 1) for n, value in enumerate(values)) / len(values)
 
-        vx = combine(vrun, f"v({path}.lg_x{{}})")
-        vy = combine(vrun, f"v({path}.lg_y{{}})")
+        vx = combine(vrun, [f"v({node})" for node in xs])
+        vy = combine(vrun, [f"v({node})" for node in ys])
         # the probe's own current runs from x to y; the theorem takes it from y to x
-        current = -combine(irun, f"i(v.{path}.vlg{{}})")
-        label = f"{cell}_{mode}_" + "_".join(f"{key}{value}" for key, value in codes.items())
+        current = -combine(irun, [f"i({source.format('v')})" for source in sources])
         try:
             margin, crossing = phase_margin(vrun["frequency"].real, loop_gain(vx, vy, current))
         except MeasurementError as error:
