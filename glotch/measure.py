@@ -198,6 +198,26 @@ def settle_time(t, v, target, tolerance):
 
 # GAIN
 
+def corner_frequency(freqs, mags, drop_db=3.0):
+    """First frequency where the magnitude has fallen drop_db below its value at the sweep's start.
+
+    Interpolated linearly in log frequency and dB between the two points that
+    straddle the drop. A sweep that never falls that far fails.
+    """
+    f, m = _clean(freqs, mags)
+    if f.size < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasurementError("frequencies must be positive and increasing")
+    if np.any(m <= 0):
+        raise MeasurementError("magnitudes must be positive")
+    y = 20.0 * np.log10(m / m[0])
+    below = np.nonzero(y <= -drop_db)[0]
+    if below.size == 0:
+        raise MeasurementError(f"the response never falls {drop_db:g} dB in the sweep")
+    k = int(below[0])
+    share = (-drop_db - y[k - 1]) / (y[k] - y[k - 1])
+    return float(math.exp(math.log(f[k - 1]) + share * (math.log(f[k]) - math.log(f[k - 1]))))
+
+
 def worst_step_error(gains_db):
     """Worst |step - 1 dB| between adjacent codes, and the lower code of that step."""
     g = np.asarray(gains_db, dtype=float)

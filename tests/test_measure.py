@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from glotch.measure import (MeasurementError, coverage_gap_pct, im3_dbc, loop_gain, notch_centre, notch_window,
+from glotch.measure import (MeasurementError, corner_frequency, coverage_gap_pct, im3_dbc, loop_gain, notch_centre, notch_window,
                             phase_margin, ring_decay_db, settle_time, tone_amplitudes, worst_step_error)
 
 
@@ -252,3 +252,29 @@ def test_phase_margin_takes_the_lag_modulo_a_turn():
     wrapped, _ = phase_margin(f, lead)
     assert -180 < wrapped <= 180
     assert wrapped == pytest.approx((margin + 200.0 + 180.0) % 360.0 - 180.0, abs=1.0)
+
+
+# BANDWIDTH
+
+def butterworth(f, fc, order=2, gain=3.0):
+    return gain / np.sqrt(1 + (f / fc) ** (2 * order))
+
+
+def test_corner_frequency_of_known_lowpass_filters():
+    f = np.logspace(5, 8, 121)
+    assert corner_frequency(f, butterworth(f, 10e6)) == pytest.approx(10e6, rel=0.005)
+    assert corner_frequency(f, butterworth(f, 4.7e6, order=1)) == pytest.approx(4.7e6, rel=0.005)
+    # a factor of 2 in the corner is seen, and the flat gain does not matter
+    assert corner_frequency(f, butterworth(f, 20e6, gain=0.1)) == pytest.approx(20e6, rel=0.005)
+    # 6 dB down on a second-order filter lies above its 3 dB point
+    assert corner_frequency(f, butterworth(f, 10e6), drop_db=6) > 11e6
+
+
+def test_corner_frequency_fails_without_a_roll_off_or_on_garbage():
+    f = np.logspace(5, 8, 121)
+    with pytest.raises(MeasurementError):
+        corner_frequency(f, np.ones_like(f))
+    with pytest.raises(MeasurementError):
+        corner_frequency(f[::-1], butterworth(f, 10e6))
+    with pytest.raises(MeasurementError):
+        corner_frequency([], [])

@@ -1,48 +1,69 @@
-"""Channel bench: a 1 MHz wanted signal and a 20 MHz blocker 20 dB above it, notch at its best code against bypassed."""
+"""Channel bench: the whole channel at GAIN 24 against a 200 mVpp blocker, notch at its best code against bypassed.
+
+A 1 MHz wanted signal of 20 mVpp and a 20 MHz blocker 20 dB above it are
+applied differentially at the input; the figure is the output's wanted-to-blocker
+ratio with the notch enabled minus the same ratio bypassed. The blocker alone
+is also run at 12 MHz, the low end of the band, where the resonator node swings
+most. Each case uses the code that rejects its frequency best in a small-signal
+search.
+"""
 
 
 from glotch import spice
-from glotch.benches.common import best_code, db, emit, run_bench
+from glotch.benches.common import TAP, best_code, centres_by_cbank, db, emit, run_bench
 from glotch.measure import tone_amplitudes
 
 GAIN = 24
-WANTED, BLOCKER = 1e6, 20e6
-WANTED_PEAK = 5e-3                  # differential, at the input
-BLOCKER_PEAK = 10 * WANTED_PEAK     # 20 dB above
+WANTED = 1e6
+WANTED_PEAK = 10e-3                 # differential, at the input
+BLOCKER_PEAK = 10 * WANTED_PEAK     # 200 mVpp, 20 dB above
+BLOCKERS = (20e6, 12e6)
 START, STOP = 3e-6, 8e-6
+OUT = "v(outp)-v(outn)"
 
 # wanted and blocker sources in series on each side
-SOURCES = f"""\
-vwp wantp 0 dc 0.9 sin(0.9 {WANTED_PEAK / 2} {WANTED} 0 0 0)
-vbp srcp wantp dc 0 sin(0 {BLOCKER_PEAK / 2} {BLOCKER} 0 0 0)
-vwn wantn 0 dc 0.9 sin(0.9 {WANTED_PEAK / 2} {WANTED} 0 0 180)
-vbn srcn wantn dc 0 sin(0 {BLOCKER_PEAK / 2} {BLOCKER} 0 0 180)
+SOURCES = """\
+vwp wantp 0 dc 0.9 sin(0.9 {wanted} {fw} 0 0 0)
+vbp srcp wantp dc 0 sin(0 {blocker} {fb} 0 0 0)
+vwn wantn 0 dc 0.9 sin(0.9 {wanted} {fw} 0 0 180)
+vbn srcn wantn dc 0 sin(0 {blocker} {fb} 0 0 180)
 vtp tsrcp 0 dc 0.9
 vtn tsrcn 0 dc 0.9"""
 
 
-def transient(name, cbank, notch, bypass):
+def transient(name, blocker, cbank, notch, bypass):
+    """Peak wanted and blocker amplitudes at the output and at the notch node."""
     header, netlist, folder = spice.context()
     body = "\n".join([
         spice.settings(gain=GAIN, notch=notch, cbank=cbank, bypass=bypass),
-        SOURCES,
+        SOURCES.format(wanted=WANTED_PEAK / 2, fw=WANTED, blocker=BLOCKER_PEAK / 2, fb=blocker),
         ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
         f"tran 1n {STOP} 0 1n",
-        f"wrdata {name}.dat v(outp)-v(outn)", ".endc"])
+        f"wrdata {name}.dat {OUT} {TAP}", ".endc"])
     spice.run(spice.deck(f"channel {name}", header, netlist, body), folder, name)
     table = spice.read_table(folder / f"{name}.dat")
-    wanted, blocker = tone_amplitudes(table["time"], table["v(outp)-v(outn)"], [WANTED, BLOCKER], START, STOP)
-    return db(wanted / blocker)
+    return {probe: tone_amplitudes(table["time"], table[probe], [WANTED, blocker], START, STOP)
+            for probe in (OUT, TAP)}
 
 
 def main():
-    cbank, notch, ac_rejection, _ = best_code("channel", GAIN)
-    enabled = transient("channel_enabled", cbank, notch, 0)
-    bypassed = transient("channel_bypassed", cbank, notch, 1)
-    emit("rejection_db", enabled - bypassed)
-    emit("ac_rejection_db", ac_rejection)
-    emit("best_cbank", cbank)
-    emit("best_notch", notch)
+    centres = centres_by_cbank("channel_centres", GAIN)
+    worst = None
+    for blocker in BLOCKERS:
+        mhz = round(blocker / 1e6)
+        cbank, notch, ac_rejection, _ = best_code(f"channel_{mhz}mhz", GAIN, target=blocker, centres=centres)
+        enabled = transient(f"channel_{mhz}mhz_enabled", blocker, cbank, notch, 0)
+        bypassed = transient(f"channel_{mhz}mhz_bypassed", blocker, cbank, notch, 1)
+        rejection = db(bypassed[OUT][1] / enabled[OUT][1])
+        if blocker == 20e6:
+            emit("rejection_db", db(enabled[OUT][0] / enabled[OUT][1]) - db(bypassed[OUT][0] / bypassed[OUT][1]))
+        emit(f"blocker_{mhz}mhz_db", rejection)
+        emit(f"blocker_{mhz}mhz_tap_db", db(bypassed[TAP][1] / enabled[TAP][1]))
+        emit(f"ac_rejection_{mhz}mhz_db", ac_rejection)
+        emit(f"best_cbank_{mhz}mhz", cbank)
+        emit(f"best_notch_{mhz}mhz", notch)
+        worst = rejection if worst is None else min(worst, rejection)
+    emit("blocker_rejection_db", worst)
 
 
 if __name__ == "__main__":

@@ -77,15 +77,17 @@ def centres_by_cbank(name, gain, notch=16, probe=TAP):
     return centres
 
 
-def best_code(name, gain, target=20e6, probe=OUT, candidates=2):
+def best_code(name, gain, target=20e6, probe=OUT, candidates=2, centres=None):
     """Code of most rejection at the target frequency, enabled against bypassed.
 
     The C2 codes whose centres at mid Gm code lie nearest the target are
     searched over every fourth Gm code, then over the codes around the best
     of those. Rejection falls away on both sides of the best Gm code, so the
-    second pass finds it. Returns (cbank, notch, rejection_db, centres).
+    second pass finds it. centres, from centres_by_cbank at the same gain,
+    spares that sweep where a bench searches more than one target. Returns
+    (cbank, notch, rejection_db, centres).
     """
-    centres = centres_by_cbank(name + "_centres", gain)
+    centres = centres or centres_by_cbank(name + "_centres", gain)
     found = [cbank for cbank, f0 in centres.items() if f0]
     if not found:
         raise spice.SimulationError("no C2 code gives a notch between 4 and 120 MHz")

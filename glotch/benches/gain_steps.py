@@ -1,14 +1,21 @@
-"""Gain-step bench: the channel's gain at 1 and 10 MHz over all 32 codes, notch bypassed."""
+"""Gain-step bench: the channel's gain at 1 and 10 MHz over all 32 codes, and its bandwidth, notch bypassed."""
 
 
 from glotch import spice
 from glotch.benches.common import OUT, ac_sweeps, db, emit, run_bench
-from glotch.measure import worst_step_error
+from glotch.measure import corner_frequency, worst_step_error
+
+BANDWIDTH_GAINS = (0, 24, 31)
 
 
 def main():
     steps = [dict(gain=gain, bypass=1) for gain in range(32)]
-    tables = ac_sweeps("gain_steps", steps, "lin 10 1meg 10meg", [OUT])
+    steps += [dict(gain=gain, bypass=1) for gain in BANDWIDTH_GAINS]
+    sweeps = ["lin 10 1meg 10meg"] * 32 + ["dec 40 100k 100meg"] * len(BANDWIDTH_GAINS)
+    tables = ac_sweeps("gain_steps", steps, sweeps, [OUT])
+    for gain, table in zip(BANDWIDTH_GAINS, tables[32:]):
+        emit(f"bandwidth_mhz_gain{gain}", corner_frequency(table["frequency"].real, abs(table[OUT])) / 1e6)
+    tables = tables[:32]
     at_1mhz = [db(table[OUT][0]) for table in tables]
     droop = [db(table[OUT][0]) - db(table[OUT][-1]) for table in tables]
     error, low = worst_step_error(at_1mhz)
