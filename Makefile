@@ -5,7 +5,7 @@ CBANK ?= 5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typical check deps test signoff testmode corners mc notch-layout model datasheet
+.PHONY: typical check deps test signoff testmode corners mc crossings notch-layout model datasheet
 
 typical: deps
 	$(PYTHON) -m glotch.typical --gain '$(GAIN)' --notch '$(NOTCH)' --cbank '$(CBANK)'
@@ -31,5 +31,20 @@ signoff:
 testmode: deps
 	signoff sim signoff/glotch.toml testmode --corner tt
 
-corners mc notch-layout model datasheet:
+# The whole channel at the four corners, and over ten mismatch samples at tt.
+corners: deps
+	signoff sim signoff/glotch.toml channel --samples 0
+
+mc: deps
+	signoff sim benches/extended.toml channel --corner tt --samples 10
+
+# Each block's shortest bench at the crossings of the ranges, and the input
+# common mode at 0.8 and 1.0 V at the slow-cold and fast-hot ends.
+CROSSINGS := ss_cold_typ,ff_hot,ff_rc_high,ss_rc_low
+CROSSING_BENCHES := gain_steps tuning power_up stability im3
+crossings: deps
+	signoff sim benches/extended.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/corners
+	signoff sim benches/extended.toml gain_steps power_up im3 --corner ss_cold,ff_hot --samples 0 --at incm=0.8,1.0 --out build/crossings/incm
+
+notch-layout model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,6 +1,6 @@
 * CHANNEL FIXTURE
-* The deck sets .param gain notch cbank bypass loopback atsel ramp tramp tbypass and drives
-* srcp/srcn (beat signal) and tsrcp/tsrcn (tester tone) around the input common mode.
+* The deck sets .param gain notch cbank bypass loopback atsel ramp tramp tbypass incm and drives
+* srcp/srcn (beat signal) and tsrcp/tsrcn (tester tone) around the input common mode incm.
 * With ramp = 1 the supply, IREF and control levels rise from 0 over tramp.
 * BYPASS flips at tbypass, which must come after tramp. The DC values of the code
 * sources serve .op and .ac, so a bench can change a code with alter alone.

@@ -1,9 +1,10 @@
 noise bench: input-referred noise at GAIN 31 with the notch enabled at a mid code
+.param incm=0.9
 .param gain=31 notch=16 cbank=8 bypass=0 loopback=0 atsel=0 ramp=0 tramp=10u tbypass=1
-vcmi srcn 0 dc 0.9
+vcmi srcn 0 dc {incm}
 vind srcp srcn dc 0 ac 1
-vtp tsrcp 0 dc 0.9
-vtn tsrcn 0 dc 0.9
+vtp tsrcp 0 dc {incm}
+vtn tsrcn 0 dc {incm}
 .include benches/fixture.sp
 .control
 set num_threads=1

@@ -1,9 +1,10 @@
 power_up bench: 10 us supply ramp from 0 V, three start states
+.param incm=0.9
 .param gain=24 notch=31 cbank=0 bypass=1 loopback=0 atsel=0 ramp=1 tramp=10u tbypass=1
-vsp srcp 0 dc 0 pwl(0 0 10u 0.9)
-vsn srcn 0 dc 0 pwl(0 0 10u 0.9)
-vtp tsrcp 0 dc 0 pwl(0 0 10u 0.9)
-vtn tsrcn 0 dc 0 pwl(0 0 10u 0.9)
+vsp srcp 0 dc 0 pwl(0 0 10u {incm})
+vsn srcn 0 dc 0 pwl(0 0 10u {incm})
+vtp tsrcp 0 dc 0 pwl(0 0 10u {incm})
+vtn tsrcn 0 dc 0 pwl(0 0 10u {incm})
 .include benches/fixture.sp
 .control
 set num_threads=1

@@ -1,9 +1,10 @@
 supply bench: channel current at NOTCH 31, notch enabled, test outputs off
+.param incm=0.9
 .param gain=24 notch=31 cbank=8 bypass=0 loopback=0 atsel=0 ramp=0 tramp=10u tbypass=1
-vsp srcp 0 dc 0.9
-vsn srcn 0 dc 0.9
-vtp tsrcp 0 dc 0.9
-vtn tsrcn 0 dc 0.9
+vsp srcp 0 dc {incm}
+vsn srcn 0 dc {incm}
+vtp tsrcp 0 dc {incm}
+vtn tsrcn 0 dc {incm}
 .include benches/fixture.sp
 .control
 set num_threads=1

@@ -32,7 +32,8 @@ def context():
 def settings(**codes):
     """.param lines for a fixture; unnamed settings take their defaults."""
     values = {"gain": 24, "notch": 16, "cbank": 8, "bypass": 0, "loopback": 0, "atsel": 0,
-              "ramp": 0, "tramp": 10e-6, "tbypass": 1.0}
+              "ramp": 0, "tramp": 10e-6, "tbypass": 1.0,
+              "incm": float(os.environ.get("SIGNOFF_INCM", 0.9))}
     unknown = set(codes) - set(values)
     if unknown:
         raise ValueError("unknown setting " + ", ".join(sorted(unknown)))

@@ -23,12 +23,12 @@ OUT = "v(outp)-v(outn)"
 
 # wanted and blocker sources in series on each side
 SOURCES = """\
-vwp wantp 0 dc 0.9 sin(0.9 {wanted} {fw} 0 0 0)
+vwp wantp 0 dc {{incm}} sin({{incm}} {wanted} {fw} 0 0 0)
 vbp srcp wantp dc 0 sin(0 {blocker} {fb} 0 0 0)
-vwn wantn 0 dc 0.9 sin(0.9 {wanted} {fw} 0 0 180)
+vwn wantn 0 dc {{incm}} sin({{incm}} {wanted} {fw} 0 0 180)
 vbn srcn wantn dc 0 sin(0 {blocker} {fb} 0 0 180)
-vtp tsrcp 0 dc 0.9
-vtn tsrcn 0 dc 0.9"""
+vtp tsrcp 0 dc {{incm}}
+vtn tsrcn 0 dc {{incm}}"""
 
 
 def transient(name, blocker, cbank, notch, bypass):

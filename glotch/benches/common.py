@@ -10,10 +10,10 @@ OUT = "v(outp)-v(outn)"
 TAP = "v(xdut.tapp)-v(xdut.tapn)"
 
 AC_SOURCES = """\
-vsp srcp 0 dc 0.9 ac 0.5
-vsn srcn 0 dc 0.9 ac 0.5 180
-vtp tsrcp 0 dc 0.9
-vtn tsrcn 0 dc 0.9"""
+vsp srcp 0 dc {incm} ac 0.5
+vsn srcn 0 dc {incm} ac 0.5 180
+vtp tsrcp 0 dc {incm}
+vtn tsrcn 0 dc {incm}"""
 
 
 def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, lines=None, netlist=None):

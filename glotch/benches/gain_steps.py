@@ -23,7 +23,7 @@ def main():
     header, netlist, folder = spice.context()
     body = "\n".join([
         spice.settings(gain=31, bypass=1),
-        "vsp srcp 0 dc 0.9", "vsn srcn 0 dc 0.9", "vtp tsrcp 0 dc 0.9", "vtn tsrcn 0 dc 0.9",
+        "vsp srcp 0 dc {incm}", "vsn srcn 0 dc {incm}", "vtp tsrcp 0 dc {incm}", "vtn tsrcn 0 dc {incm}",
         ".control", "set num_threads=1", "op",
         "let offset = 1000*(v(outp)-v(outn))", 'echo "offset_mv = $&offset"', ".endc"])
     log = spice.run(spice.deck("gain_steps offset", header, netlist, body), folder, "gain_steps_offset")

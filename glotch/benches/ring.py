@@ -19,16 +19,16 @@ STOP = 1.4e-6
 LEAST_FLOOR = 1e-6
 
 PULSE = """\
-vsp srcp 0 dc 0.9 pulse(0.9 0.925 {kick} 1n 1n 5n 1)
-vsn srcn 0 dc 0.9 pulse(0.9 0.875 {kick} 1n 1n 5n 1)
-vtp tsrcp 0 dc 0.9
-vtn tsrcn 0 dc 0.9"""
+vsp srcp 0 dc {{incm}} pulse({{incm}} {{incm+0.025}} {kick} 1n 1n 5n 1)
+vsn srcn 0 dc {{incm}} pulse({{incm}} {{incm-0.025}} {kick} 1n 1n 5n 1)
+vtp tsrcp 0 dc {{incm}}
+vtn tsrcn 0 dc {{incm}}"""
 
 OFFSET = """\
-vsp srcp 0 dc 0.905
+vsp srcp 0 dc {incm+0.005}
 vsn srcn 0 dc 0.895
-vtp tsrcp 0 dc 0.9
-vtn tsrcn 0 dc 0.9"""
+vtp tsrcp 0 dc {incm}
+vtn tsrcn 0 dc {incm}"""
 
 
 def kick_run(name, codes, pulse):

@@ -33,10 +33,10 @@ CONTROL = "cmc"
 
 # inputs held at their common mode, so the probe is the only AC source
 QUIET = """\
-vsp srcp 0 dc 0.9
-vsn srcn 0 dc 0.9
-vtp tsrcp 0 dc 0.9
-vtn tsrcn 0 dc 0.9"""
+vsp srcp 0 dc {incm}
+vsn srcn 0 dc {incm}
+vtp tsrcp 0 dc {incm}
+vtn tsrcn 0 dc {incm}"""
 
 PROBE = """\
 vlgxp lg_xp outp 0

@@ -40,10 +40,10 @@ xb1 bc1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
 xb0 bc0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
 xblb blb 0 0 vdd vdd loopback sky130_fd_sc_hd__buf_2
 xbby bby 0 0 vdd vdd bypass sky130_fd_sc_hd__buf_2
-vsp srcp 0 dc 0.9
-vsn srcn 0 dc 0.9
-vtp tsrcp 0 dc 0.9 sin(0.9 0.025 {TONE} 0 0 0)
-vtn tsrcn 0 dc 0.9 sin(0.9 0.025 {TONE} 0 0 180)"""
+vsp srcp 0 dc {{incm}}
+vsn srcn 0 dc {{incm}}
+vtp tsrcp 0 dc {{incm}} sin({{incm}} 0.025 {TONE} 0 0 0)
+vtn tsrcn 0 dc {{incm}} sin({{incm}} 0.025 {TONE} 0 0 180)"""
 
 DRIVEN = ("vc0", "vc1", "vc2", "vc3", "vbyp", "vloop")
 
