@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from glotch.measure import MeasurementError, im3_dbc, settle_time
-from glotch.spice import SimulationError, read_table
+from glotch.spice import SimulationError, check_log, read_table
 
 TOLERANCE = 0.02
 POWER_UP_CASES = 3
@@ -16,6 +16,19 @@ def folder():
     if not name:
         raise SimulationError("SIGNOFF_DIR is unset")
     return Path(name)
+
+
+def log_check():
+    """Fails on a line of the deck's log that voids a run, as the command benches do."""
+    path = folder() / "run.log"
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    check_log(path.read_text(), "run.log")
+
+
+def check():
+    log_check()
+    print("log_clean = 1")
 
 
 def im3():
@@ -46,10 +59,11 @@ def power_up():
 
 
 def main():
-    jobs = {"im3": im3, "power_up": power_up}
+    jobs = {"check": check, "im3": im3, "power_up": power_up}
     if len(sys.argv) != 2 or sys.argv[1] not in jobs:
         sys.exit("usage: python3 -m glotch.post " + "|".join(jobs))
     try:
+        log_check()
         jobs[sys.argv[1]]()
     except (MeasurementError, SimulationError, KeyError) as error:
         sys.exit(f"{sys.argv[1]}: {error}")

@@ -111,6 +111,14 @@ FAILURES = ("fatal", "no such vector", "redefinition", "transient op started",
             "too many iterations without convergence", "simulation(s) aborted")
 
 
+def check_log(log, source):
+    """Raises on the first line of an ngspice log that voids the run."""
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or any(failure in low for failure in FAILURES):
+            raise SimulationError(f"{source}: {line.strip()}")
+
+
 def run(text, folder, name):
     """Runs one deck in batch mode and returns its log; any failure raises."""
     folder = Path(folder)
@@ -122,10 +130,7 @@ def run(text, folder, name):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    for line in log.splitlines():
-        low = line.lower()
-        if low.startswith("error") or any(failure in low for failure in FAILURES):
-            raise SimulationError(f"{path.name}: {line.strip()}")
+    check_log(log, path.name)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}")
     return log

@@ -60,3 +60,30 @@ def test_context_fails_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.SimulationError):
         spice.context()
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: redefinition of .subckt notch_core, ignored",
+    "Note: Transient op started",
+    "doAnalyses: Too many iterations without convergence",
+    "Error: no such vector v(outp)",
+])
+def test_check_log_fails_on_lines_that_void_a_run(line):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Circuit: deck\n" + line + "\nDone\n", "deck.log")
+
+
+def test_check_log_passes_a_clean_log():
+    spice.check_log("Circuit: deck\nNote: Starting dynamic gmin stepping\nTrue gmin stepping completed\n", "deck.log")
+
+
+def test_post_check_reads_run_log(tmp_path, monkeypatch):
+    from glotch import post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        post.log_check()
+    (tmp_path / "run.log").write_text("Circuit: deck\nWarning: redefinition of .subckt gm_cell\n")
+    with pytest.raises(spice.SimulationError):
+        post.log_check()
+    (tmp_path / "run.log").write_text("Circuit: deck\n")
+    post.log_check()
