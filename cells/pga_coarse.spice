@@ -153,5 +153,5 @@ xsfn3p bn3 s3b vgp vdd sky130_fd_pr__pfet_01v8_lvt w=7.22 l=0.35 nf=1 ad=2.094 a
 
 * AMPLIFIER
 * Half the biquad's Cc, so the closed-loop pole stays well above 10 MHz at 24 dB.
-xamp vgp vgn outp outn vcm ibias vdd vss opamp2s itail=200 iout=400 icm=40 cc=500 rz=700
+xamp vgp vgn outp outn vcm ibias vdd vss opamp2s itail=200 iout=400 cc=500 rz=700
 .ends pga_coarse

@@ -255,5 +255,5 @@ xsfn7n bn7 s7 vgp vss sky130_fd_pr__nfet_01v8_lvt w=8.93 l=0.15 nf=1 ad=2.59 as=
 xsfn7p bn7 s7b vgp vdd sky130_fd_pr__pfet_01v8_lvt w=4.47 l=0.35 nf=1 ad=1.296 as=1.296 pd=9.52 ps=9.52
 
 * AMPLIFIER
-xamp vgp vgn outp outn vcm ibias vdd vss opamp2s itail=120 iout=450 icm=40 cc=1000 rz=700
+xamp vgp vgn outp outn vcm ibias vdd vss opamp2s itail=120 iout=450 cc=1000 rz=700
 .ends pga_fine
