@@ -10,9 +10,10 @@
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
 * SUPPLY AND REFERENCE
-vsup vdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
-vref vref 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
-iref vref iref pwl(0 {10u*(1-ramp)} {tramp} 10u)
+* The DC values let source stepping ramp the supply and IREF: without them it steps nothing.
+vsup vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+vref vref 0 dc {vdd} pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+iref vref iref dc 10u pwl(0 {10u*(1-ramp)} {tramp} 10u)
 
 * SOURCE IMPEDANCE
 rsp srcp inp 100

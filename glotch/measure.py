@@ -196,6 +196,46 @@ def settle_time(t, v, target, tolerance):
     return float(t[last + 1])
 
 
+def start_up_time(t, nodes, mid, tolerance):
+    """Worst settling time of a set of node waveforms after a supply ramp, and what never settles.
+
+    nodes maps names to waveforms. A pair named by names ending in p and n (outp
+    and outn, say) is judged as its common mode against mid and its difference
+    against its own final value, so that an offset between the sides is not
+    taken for a false state. A node with no partner is judged against mid.
+    Returns (worst time, list of descriptions of what never settled).
+    """
+    names = set(nodes)
+    judged = []
+    for name in sorted(names):
+        stem, side = _pair_stem(name)
+        partner = stem.replace("\0", "n") if side == "p" else None
+        if side == "p" and partner in names:
+            p, n = np.asarray(nodes[name], dtype=float), np.asarray(nodes[partner], dtype=float)
+            judged.append((f"common mode of {name}, {partner}", (p + n) / 2, mid))
+            judged.append((f"difference of {name}, {partner}", p - n, float(p[-1] - n[-1])))
+        elif side is not None and stem.replace("\0", "p" if side == "n" else "n") in names:
+            continue
+        else:
+            judged.append((name, nodes[name], mid))
+    worst, unsettled = 0.0, []
+    for label, v, target in judged:
+        settled = settle_time(t, v, target, tolerance)
+        if settled == math.inf:
+            unsettled.append(f"{label} ends {float(np.asarray(v)[-1]) - target:+.4f} V from {target:.3f} V")
+        else:
+            worst = max(worst, settled)
+    return worst, unsettled
+
+
+def _pair_stem(name):
+    """The name with its side letter masked, and that letter, for names like v(outp) or v(x.bqn)."""
+    core = name.rstrip(")")
+    if core and core[-1] in "pn":
+        return core[:-1] + "\0" + name[len(core):], core[-1]
+    return name, None
+
+
 # GAIN
 
 def corner_frequency(freqs, mags, drop_db=3.0):

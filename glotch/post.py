@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from glotch.measure import MeasurementError, im3_dbc, settle_time
+from glotch.measure import MeasurementError, im3_dbc, start_up_time
 from glotch.spice import SimulationError, check_log, read_table
 
 TOLERANCE = 0.02
@@ -38,23 +38,22 @@ def im3():
 
 
 def power_up():
-    """Time from the start of the ramp until every node stays within 20 mV of VDD/2."""
+    """Time from the start of the ramp until every node has settled within 20 mV.
+
+    Each pair's common mode is judged against VDD/2 and its difference against
+    its final value (an offset is no false state); vcm against VDD/2.
+    """
     vdd = float(os.environ["SIGNOFF_VDD"])
     worst, unsettled = 0.0, []
     for case in range(POWER_UP_CASES):
         table = read_table(folder() / f"power_up_{case}.dat")
-        t = table["time"]
-        for name, v in table.items():
-            if name in ("time", "v(vdd)"):
-                continue
-            settled = settle_time(t, v, vdd / 2, TOLERANCE)
-            if settled == float("inf"):
-                unsettled.append(f"case {case} {name} ends at {v[-1]:.3f} V")
-            else:
-                worst = max(worst, settled)
-        print(f"case_{case}_end_us = {t[-1] * 1e6:.6g}")
+        nodes = {name: v for name, v in table.items() if name not in ("time", "v(vdd)")}
+        settled, missed = start_up_time(table["time"], nodes, vdd / 2, TOLERANCE)
+        worst = max(worst, settled)
+        unsettled += [f"case {case} {item}" for item in missed]
+        print(f"case_{case}_settle_us = {settled * 1e6:.6g}")
     if unsettled:
-        raise MeasurementError("never within 20 mV of VDD/2: " + "; ".join(unsettled))
+        raise MeasurementError("never settled within 20 mV: " + "; ".join(unsettled))
     print(f"settle_us = {worst * 1e6:.6g}")
 
 

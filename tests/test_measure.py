@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from glotch.measure import (MeasurementError, corner_frequency, coverage_gap_pct, im3_dbc, loop_gain, notch_centre, notch_window,
-                            phase_margin, ring_decay_db, settle_time, tone_amplitudes, worst_step_error)
+                            phase_margin, ring_decay_db, settle_time, start_up_time, tone_amplitudes,
+                            worst_step_error)
 
 
 def two_tone(a1, a2, a_low, a_high, f1=1.0e6, f2=1.2e6, stop=12e-6, points=24001):
@@ -278,3 +279,35 @@ def test_corner_frequency_fails_without_a_roll_off_or_on_garbage():
         corner_frequency(f[::-1], butterworth(f, 10e6))
     with pytest.raises(MeasurementError):
         corner_frequency([], [])
+
+
+# START-UP
+
+def ramp_up(t, final, tau=1e-6, start=10e-6):
+    return np.where(t < start, 0.0, final * (1 - np.exp(-(t - start) / tau)))
+
+
+def test_start_up_takes_an_offset_pair_by_its_common_mode():
+    t = np.linspace(0, 25e-6, 2501)
+    nodes = {"v(outp)": ramp_up(t, 0.93), "v(outn)": ramp_up(t, 0.87), "v(xdut.vcm)": ramp_up(t, 0.9)}
+    worst, missed = start_up_time(t, nodes, 0.9, 0.02)
+    assert missed == []
+    assert worst == pytest.approx(10e-6 + 1e-6 * math.log(0.9 / 0.02), rel=0.02)
+
+
+def test_start_up_finds_a_latched_pair_in_either_order():
+    t = np.linspace(0, 25e-6, 2501)
+    for low, high in (("v(x.bqp)", "v(x.bqn)"), ("v(x.bqn)", "v(x.bqp)")):
+        nodes = {low: ramp_up(t, 0.05), high: ramp_up(t, 0.06), "v(vcm)": ramp_up(t, 0.9)}
+        _, missed = start_up_time(t, nodes, 0.9, 0.02)
+        assert len(missed) == 1 and "common mode" in missed[0]
+
+
+def test_start_up_waits_for_a_ringing_difference_and_a_lone_node():
+    t = np.linspace(0, 25e-6, 2501)
+    ring = np.where(t < 15e-6, 0.1 * np.sin(2 * np.pi * 2e6 * t), 0.0)
+    nodes = {"v(outp)": 0.9 + ring / 2, "v(outn)": 0.9 - ring / 2}
+    worst, missed = start_up_time(t, nodes, 0.9, 0.02)
+    assert missed == [] and worst >= 14e-6
+    worst, missed = start_up_time(t, {"v(vcm)": ramp_up(t, 0.8)}, 0.9, 0.02)
+    assert len(missed) == 1
