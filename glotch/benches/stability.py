@@ -76,16 +76,26 @@ def probe_opamp(lines):
 
 
 def break_gates(lines, subckt, net, tag):
-    """Moves every gate on net (but a diode's) inside subckt behind a probe named by tag."""
+    """Moves the gates that net drives inside subckt behind a probe named by tag.
+
+    The diode that sets net keeps its gate, whether plain (drain on net) or
+    cascoded (drain on a node that a cascode device joins to net), so only the
+    feedback loop through the driven gates is broken.
+    """
     span = subckt_span(lines, subckt)
     if span is None:
         raise spice.SimulationError(f"the netlist holds no {subckt}")
     start, end = span
-    moved = 0
+    devices = {}
     for k in range(start + 1, end):
         fields = lines[k].split()
-        if len(fields) > 5 and fields[0].lower().startswith("x") and "fet_" in fields[5] \
-                and fields[2] == net and fields[1] != net:
+        if len(fields) > 5 and fields[0].lower().startswith("x") and "fet_" in fields[5]:
+            devices[k] = fields
+    cascoded = {fields[3] for fields in devices.values() if fields[1] == net} | \
+               {fields[1] for fields in devices.values() if fields[3] == net}
+    moved = 0
+    for k, fields in devices.items():
+        if fields[2] == net and fields[1] != net and fields[1] not in cascoded:
             fields[2] = f"{net}_lgx"
             lines[k] = " ".join(fields)
             moved += 1
