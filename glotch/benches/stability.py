@@ -8,9 +8,14 @@ so the operating point is that of the real channel. Every loop through the
 output is in the figure: the differential loop, the common-mode feedback and
 the common-mode path through the feedback network.
 
-Each Gm cell's common-mode feedback is broken at the gates that its control
-net cmc drives, found by net name, so the same probe serves the schematic
-(cmc inside gm_cell) and the flat extracted core (xgm1_cmc inside notch_core).
+Each Gm cell's common-mode loop is broken at its outputs, between the output
+devices and the rest of the node, and driven in common mode. A break at the
+control net alone would leave the other cell's path closed: through the tails'
+output conductance it beats the cascoded output's own conductance, so that
+opened loop has a pole in the right half-plane and its Bode margin means
+nothing. The output devices are found by net, so the same probe serves the
+schematic (outp, outn inside gm_cell) and the flat extracted core (bp, bn and
+nets named xgm1_... inside notch_core).
 """
 
 
@@ -27,9 +32,7 @@ LOOPS += [("pga_fine", "xpb", dict(gain=k)) for k in range(8)]
 # Gm cells of the notch core, at the ends of the DAC. Their common-mode
 # loops have a dominant pole near 1 kHz at the high-impedance outputs, so
 # their sweeps start lower.
-GM_CELLS = ("xgm1", "xgm2")
 GM_CODES = (0, 31)
-CONTROL = "cmc"
 
 # inputs held at their common mode, so the probe is the only AC source
 QUIET = """\
@@ -75,43 +78,71 @@ def probe_opamp(lines):
     lines[end:end] = PROBE.splitlines()
 
 
-def break_gates(lines, subckt, net, tag):
-    """Moves the gates that net drives inside subckt behind a probe named by tag.
+def gm_cells():
+    """Each Gm cell's instance in notch_core and the core's nets on its outputs, from the schematic."""
+    ports = None
+    cells = {}
+    for line in (spice.ROOT / "cells" / "gm_cell.spice").read_text().splitlines():
+        if line.lower().startswith(".subckt gm_cell"):
+            ports = line.split()[2:]
+    for line in (spice.ROOT / "cells" / "notch_core.spice").read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] == "gm_cell":
+            nets = dict(zip(ports, fields[1:-1]))
+            cells[fields[0].lower()] = (nets["outp"], nets["outn"])
+    if not ports or len(cells) != 2:
+        raise spice.SimulationError("notch_core does not hold two gm_cell instances")
+    return cells
 
-    The diode that sets net keeps its gate, whether plain (drain on net) or
-    cascoded (drain on a node that a cascode device joins to net), so only the
-    feedback loop through the driven gates is broken.
+
+def break_outputs(lines, subckt, outputs, inside, tag):
+    """Moves the output devices of one Gm cell behind a common-mode probe named by tag.
+
+    outputs are the nets of the cell's outputs; an output device joins one of
+    them to a net inside the cell (inside tells such a net). Either of its
+    source and drain may be on the output, as an extraction may swap them.
     """
     span = subckt_span(lines, subckt)
     if span is None:
         raise spice.SimulationError(f"the netlist holds no {subckt}")
     start, end = span
-    devices = {}
+    moved = {net: 0 for net in outputs}
     for k in range(start + 1, end):
         fields = lines[k].split()
-        if len(fields) > 5 and fields[0].lower().startswith("x") and "fet_" in fields[5]:
-            devices[k] = fields
-    cascoded = {fields[3] for fields in devices.values() if fields[1] == net} | \
-               {fields[1] for fields in devices.values() if fields[3] == net}
-    moved = 0
-    for k, fields in devices.items():
-        if fields[2] == net and fields[1] != net and fields[1] not in cascoded:
-            fields[2] = f"{net}_lgx"
-            lines[k] = " ".join(fields)
-            moved += 1
-    if moved == 0:
-        raise spice.SimulationError(f"no gate on {net} in {subckt}")
-    lines[end:end] = [f"vlg{tag} {net}_lgx {net} dc 0 ac 0", f"ilg{tag} 0 {net}_lgx dc 0 ac 0"]
+        if not (len(fields) > 5 and fields[0].lower().startswith("x") and "fet_" in fields[5]):
+            continue
+        for here, there in ((1, 3), (3, 1)):
+            if fields[here] in outputs and inside(fields[there]):
+                moved[fields[here]] += 1
+                fields[here] = f"{tag}_y{'pn'[outputs.index(fields[here])]}"
+                lines[k] = " ".join(fields)
+                break
+    if min(moved.values()) == 0:
+        raise spice.SimulationError(f"{tag}: no output device on " + ", ".join(net for net, n in moved.items() if not n))
+    probe = []
+    for side, net in zip("pn", outputs):
+        probe += [f"v{tag}{side} {net} {tag}_y{side} dc 0 ac 0", f"i{tag}{side} 0 {net} dc 0 ac 0"]
+    lines[end:end] = probe
 
 
 def probe_gm_cells(lines):
-    """Probes on each Gm cell's control net; returns, for each cell, (probe path, tag, net)."""
-    if subckt_span(lines, "gm_cell") is not None:
-        break_gates(lines, "gm_cell", CONTROL, CONTROL)
-        return {cell: (f"xdut.xnc.{cell}", CONTROL, CONTROL) for cell in GM_CELLS}
-    for cell in GM_CELLS:
-        break_gates(lines, "notch_core", f"{cell}_{CONTROL}", cell)
-    return {cell: ("xdut.xnc", cell, f"{cell}_{CONTROL}") for cell in GM_CELLS}
+    """Probes on each Gm cell's outputs.
+
+    Returns, for each cell, the path of its probe sources, their tag, and its
+    x nodes (the output nets) and y nodes (the output devices' side).
+    """
+    span = subckt_span(lines, "gm_cell")
+    if span is not None:
+        ports = set(lines[span[0]].split()[2:])
+        break_outputs(lines, "gm_cell", ["outp", "outn"], lambda net: net not in ports, "lgo")
+        return {cell: (f"xdut.xnc.{cell}", "lgo", [f"xdut.xnc.{net}" for net in outputs],
+                       [f"xdut.xnc.{cell}.lgo_y{side}" for side in "pn"]) for cell, outputs in gm_cells().items()}
+    probes = {}
+    for cell, outputs in gm_cells().items():
+        break_outputs(lines, "notch_core", list(outputs), lambda net, cell=cell: net.startswith(cell + "_"), cell)
+        probes[cell] = ("xdut.xnc", cell, [f"xdut.xnc.{net}" for net in outputs],
+                        [f"xdut.xnc.{cell}_y{side}" for side in "pn"])
+    return probes
 
 
 def opamp_instance(cell):
@@ -143,10 +174,10 @@ def main():
             loops.append((label, dict(codes), [f"{{0}}.{path}.{{0}}lg{end}" for end in "pn"],
                           [f"{path}.lg_x{end}" for end in "pn"], [f"{path}.lg_y{end}" for end in "pn"], sign,
                           "dec 20 10k 3g"))
-    for cell, (path, tag, net) in gm_probes.items():
+    for cell, (path, tag, xs, ys) in gm_probes.items():
         for notch in GM_CODES:
-            loops.append((f"gm_cmfb_{cell}_notch{notch}", dict(notch=notch, bypass=0), [f"{{0}}.{path}.{{0}}lg{tag}"],
-                          [f"{path}.{net}_lgx"], [f"{path}.{net}"], 1, "dec 20 10 3g"))
+            loops.append((f"gm_cm_{cell}_notch{notch}", dict(notch=notch, bypass=0),
+                          [f"{{0}}.{path}.{{0}}{tag}{side}" for side in "pn"], xs, ys, 1, "dec 20 10 3g"))
 
     every_source = sorted({source for loop in loops for source in loop[2]})
     saved = sorted({f"v({node})" for loop in loops for node in loop[3] + loop[4]})
