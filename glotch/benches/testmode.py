@@ -2,8 +2,10 @@
 
 The sequencer (Icarus) takes over CBANK, LOOPBACK and BYPASS through kit
 buffer cells. A 20 MHz tone of 100 mVpp differential is looped from TIN; each
-C2 code is held 1 us and read over its second half. The code of least output
-is printed; the model that gives the expected code is not built yet.
+C2 code is held 0.5 us and read over its last 0.2 us (four cycles). The step
+that a code change starts has died to 0.1 % of the output 0.3 us after the
+strobe. The code of least output is printed; the model that gives the expected
+code is not built yet.
 """
 
 import shutil
@@ -17,7 +19,8 @@ from glotch.measure import tone_amplitudes
 
 GAIN, NOTCH = 8, 17
 TONE = 20e6
-HOLD = 1e-6
+HOLD = 0.5e-6
+SETTLE = 0.3e-6         # from each strobe to the start of its reading
 START = 1.5e-6          # first strobe comes one hold after this
 CLOCK = 20e-9           # 50 MHz
 CODES = 16
@@ -74,8 +77,8 @@ def main():
 
     amplitudes = []
     for code in range(CODES):
-        begin = START + code * HOLD + HOLD / 2
-        amplitudes.append(tone_amplitudes(t, out, [TONE], begin, begin + HOLD / 2)[0])
+        begin = START + code * HOLD + SETTLE
+        amplitudes.append(tone_amplitudes(t, out, [TONE], begin, START + (code + 1) * HOLD)[0])
         held = sum(int(np.interp(begin, t, table[f"v(c{bit})"]) > 0.9) << bit for bit in range(4))
         if held != code:
             raise spice.SimulationError(f"C2 pins read {held} where the sequence holds {code}")
