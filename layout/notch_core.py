@@ -14,13 +14,13 @@ MET3, VIA3, MET4, VIA4, MET5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
 NSDM, PSDM, NPC, LVTN, CAPM, RPM, POLYRES = (93, 44), (94, 20), (95, 20), (125, 44), (89, 44), (86, 20), (66, 13)
 METALS = [LI, MET1, MET2, MET3, MET4, MET5]
 
-# cut, size, space, enclosure below, enclosure above
+# cut, size, space, margin along x, margin along y; wires meet vias along x, so x takes the larger enclosure
 CUTS = {
-    LI: (MCON, 0.17, 0.19, 0.0, 0.06),
-    MET1: (VIA1, 0.15, 0.17, 0.085, 0.085),
-    MET2: (VIA2, 0.2, 0.2, 0.085, 0.085),
+    LI: (MCON, 0.17, 0.19, 0.06, 0.03),
+    MET1: (VIA1, 0.15, 0.17, 0.085, 0.055),
+    MET2: (VIA2, 0.2, 0.2, 0.085, 0.065),
     MET3: (VIA3, 0.2, 0.2, 0.09, 0.065),
-    MET4: (VIA4, 0.8, 0.8, 0.19, 0.31),
+    MET4: (VIA4, 0.8, 0.8, 0.31, 0.31),
 }
 
 # DEVICE SIZES
@@ -126,10 +126,9 @@ class Canvas:
         for metal in levels:
             self.rect(metal, r)
         for metal in levels[:-1]:
-            cut, size, space, below, above = CUTS[metal]
-            margin = max(below, above)
-            self.cuts(cut, Rect(r.x0 + (margin if ex is None else ex), r.y0 + (margin if ey is None else ey),
-                                r.x1 - (margin if ex is None else ex), r.y1 - (margin if ey is None else ey)), size, space)
+            cut, size, space, mx, my = CUTS[metal]
+            mx, my = (mx if ex is None else ex), (my if ey is None else ey)
+            self.cuts(cut, Rect(r.x0 + mx, r.y0 + my, r.x1 - mx, r.y1 - my), size, space)
         return r
 
     def label(self, metal, text, x, y):
@@ -144,12 +143,26 @@ ENDCAP = 0.13
 
 
 @dataclass
+class Bar:
+    net: str
+    side: str
+    first: int         # fingers under the bar
+    last: int
+    rect: Rect         # met1
+
+
+@dataclass
 class Row:
     diff: Rect
     strips: list       # (centre x, net)
-    bars: dict         # (net, side): met1 bar
+    bars: list
     buses: dict        # net: met2 bus
     gates: list        # poly x ranges
+
+    def bar(self, net, side):
+        found = [bar.rect for bar in self.bars if (bar.net, bar.side) == (net, side)]
+        assert len(found) == 1
+        return found[0]
 
     @property
     def x0(self):
@@ -186,7 +199,7 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16):
             groups[-1][2] = k
         else:
             groups.append([(net, side), k, k])
-    bars, npc = {}, {}
+    bars, npc = [], {}
     for (net, side), first, last in groups:
         left, right = spans[first][0], spans[last][1]
         if right - left < 0.33:
@@ -197,7 +210,7 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16):
         licon = cv.cuts(LICON, bar.grow(-0.08), 0.17, 0.17)
         li = cv.rect(LI, Rect(bar.x0, licon.y0, bar.x1, licon.y1))
         mcon = cv.cuts(MCON, li, 0.17, 0.19)
-        bars[net, side] = cv.rect(MET1, mcon.grow(0.06, 0.045))
+        bars.append(Bar(net, side, first, last, cv.rect(MET1, mcon.grow(0.06, 0.045))))
         npc[side] = npc[side].join(bar.grow(0.1, 0.02)) if side in npc else bar.grow(0.1, 0.02)
     for k, (net, side) in enumerate(gates):
         low = y - BAR[0] if side == "b" else y - ENDCAP
@@ -283,20 +296,13 @@ def hline(cv, layer, y, x0, x1, width=None):
     return cv.rect(layer, Rect(min(x0, x1), snap(y - width / 2), max(x0, x1), snap(y + width / 2)))
 
 
-def stack(cv, x, y, low, high, size=None):
-    """A square via stack centred on (x, y)."""
-    size = size or (1.6 if high == MET5 else 0.6)
-    half = size / 2
-    return cv.via(Rect(snap(x - half), snap(y - half), snap(x + half), snap(y + half)), low, high)
-
-
 def tie(cv, wire, layer, line, line_layer):
     """Extend a horizontal wire to a vertical line and join them there."""
     x0, x1 = min(wire.x0, line.x0), max(wire.x1, line.x1)
     cv.rect(layer, Rect(x0, wire.y0, x1, wire.y1))
     if line_layer != layer:
         low, high = sorted((layer, line_layer), key=METALS.index)
-        height = max(wire.h, 1.6 if high == MET5 else 0.38)
+        height = max(wire.h, 1.6 if high == MET5 else 0.33)
         width = max(line.w, 1.6 if high == MET5 else 0.5)
         cv.via(Rect(snap(line.cx - width / 2), snap(wire.cy - height / 2), snap(line.cx + width / 2), snap(wire.cy + height / 2)),
                low, high)
@@ -517,8 +523,8 @@ def switch_row(cv, fr, x, y, side, risers):
     tie(cv, nfet.buses[switched], MET2, fr.lines["left", switched], MET3)
     pin = hline(cv, MET2, nfet.buses[node].cy, fr.pin_x, nfet.x0, nfet.buses[node].h)
     cv.label(MET2, node, pin.x0 + 0.5, pin.cy)
-    bar_tie(cv, nfet.bars["enable", "t"], risers["enable"], MET3, risers["enable"].cx)
-    bar_tie(cv, pfet.bars["bypass", "b"], risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, nfet.bar("enable", "t"), risers["enable"], MET3, risers["enable"].cx)
+    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3, risers["bypass"].cx)
 
     # TAPS
     for y_tap in (nfet.diff.y1 + 1.0, y - 1.34):
@@ -553,7 +559,7 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     for node in ("sp", "sn"):
         tie(cv, clamps.buses[node], MET2, fr.lines["left", node], MET3)
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bars["bypass", "t"], risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3, risers["bypass"].cx)
 
     # BYPASS SWITCHES
     y -= 1.0 + 0.34
@@ -578,19 +584,316 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     tie(cv, nfet.buses["vss"], MET2, fr.lines["left", "vss"], MET3)
     for row, net in ((nfet, "enable"), (pfet, "enable"), (pfet, "vdd")):
         tie(cv, row.buses[net], MET2, risers[net], MET3)
-    bar_tie(cv, nfet.bars["bypass", "t"], risers["bypass"], MET3, risers["bypass"].cx)
-    bar_tie(cv, pfet.bars["bypass", "b"], risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3, risers["bypass"].cx)
     return y - 1.34
+
+
+# GM CELL
+
+# Load rows (pfet, in common centroid): A xp1, B xp2, c xp3, d xp4, x dummy.
+LOAD_ROWS = ["xcABBAABBAABBAABdx", "xdBAABBAABBAABBAcx"]
+# Input pair rows (lvt nfet), one island a group: A xm1, B xm2, x dummy.
+PAIR_ROWS = [["x", "AA", "BBBB", "AA", "x"], ["x", "BB", "AAAA", "BB", "x"]]
+# Mirror rows (nfet), two fingers on one drain a letter: T xmt, D xmd, B xmb, P xmca, Q xmcb, X dummy.
+MIRROR_ROWS = ["TTTTPBQTTTT", "TTTTDXDTTTT", "TTTTDBDTTTT", "TTTTQBPTTTT"]
+
+# device: (drain, gate, source) in the gm_cell schematic
+GM_NETS = {
+    "xmd": ("ibias", "ibias", "vss"), "xmt": ("tail", "ibias", "vss"), "xmb": ("vbp", "ibias", "vss"),
+    "xmca": ("ca", "ibias", "vss"), "xmcb": ("cb", "ibias", "vss"), "xpb": ("vbp", "vbp", "vdd"),
+    "xm1": ("outn", "inp", "s1"), "xm2": ("outp", "inn", "s2"), "xp1": ("outn", "vbp", "vdd"), "xp2": ("outp", "vbp", "vdd"),
+    "xp3": ("outn", "cmc", "vdd"), "xp4": ("outp", "cmc", "vdd"), "xpy": ("cmc", "cmc", "vdd"),
+    "xm5": ("vdd", "outp", "ca"), "xm6": ("cmc", "vcm", "ca"), "xm7": ("vdd", "outn", "cb"), "xm8": ("cmc", "vcm", "cb"),
+}
+LEFT_CHANNEL = ["outp", "inp", "inn", "vcm", "vss", "vdd"]        # nearest the rows first
+RIGHT_CHANNEL = [("outn", "tail"), ("cmc", "s1"), ("s2", "ibias"), ("vbp",), ("ca",), ("cb",)]
+
+
+def chain(fingers):
+    """Diffusion nets along a row of fingers given as (drain, source), turning each finger as its neighbour needs."""
+    for first in (fingers[0], fingers[0][::-1]):
+        diffs = list(first)
+        for drain, source in fingers[1:]:
+            if diffs[-1] == source:
+                diffs.append(drain)
+            elif diffs[-1] == drain:
+                diffs.append(source)
+            else:
+                break
+        else:
+            return diffs
+    raise ValueError(f"no diffusion can be shared along {fingers}")
+
+
+class Counter:
+    """Fingers drawn for each gm_cell device, held against the size table."""
+
+    def __init__(self):
+        self.fingers = {}
+
+    def add(self, name, w, l):
+        total, length, count = GM[name]
+        if abs(total / count - w) > 1e-6 or abs(length - l) > 1e-6:
+            raise ValueError(f"{name} is drawn with {w} by {l} um fingers, and its schematic has {total / count} by {length}")
+        self.fingers[name] = self.fingers.get(name, 0) + 1
+
+    def check(self):
+        for name, (total, length, count) in GM.items():
+            if self.fingers.get(name, 0) != count:
+                raise ValueError(f"{name} has {self.fingers.get(name, 0)} fingers drawn and {count} in its schematic")
+
+
+def finger(name):
+    w, l, nf = GM[name]
+    return w / nf, l
+
+
+def dummy_bars(cv, row):
+    """Join each dummy's gate bar to one of its diffusion strips in met1: an inner one, or the outer one at a row's end."""
+    for bar in row.bars:
+        if bar.net not in ("vss", "vdd"):
+            continue
+        strip = bar.first + 1 if bar.last > bar.first or bar.last == len(row.gates) - 1 else bar.first
+        centre, rect = row.strips[strip][0], bar.rect
+        low, high = (rect.y0, row.diff.y0 + 0.3) if rect.y1 < row.diff.y0 else (row.diff.y1 - 0.3, rect.y1)
+        cv.rect(MET1, Rect(centre - 0.13, low, centre + 0.13, high))
+        cv.rect(MET1, Rect(min(rect.x0, centre - 0.13), rect.y0, max(rect.x1, centre + 0.13), rect.y1))
+
+
+def islands(cv, x, y, kind, groups, buses, count, gap=0.6):
+    """A row of islands from x; groups holds, for each island, its fingers as (device, gate side)."""
+    rows, w, l = [], None, None
+    for group in groups:
+        fingers, gates = [], []
+        for name, side in group:
+            if name == "dummy":
+                fingers.append(("vdd" if kind.startswith("pfet") else "vss",) * 2)
+                gates.append((fingers[-1][0], side))
+            else:
+                fw, fl = finger(name)
+                if w is not None and (abs(fw - w) > 1e-6 or abs(fl - l) > 1e-6):
+                    raise ValueError(f"{name} does not share the finger size of its row")
+                w, l = fw, fl
+                count.add(name, fw, fl)
+                drain, gate, source = GM_NETS[name]
+                fingers.append((drain, source))
+                gates.append((gate, side))
+        rows.append((fingers, gates))
+    placed, cursor = [], x
+    for fingers, gates in rows:
+        row = mos(cv, cursor, y, kind, w, l, gates, chain(fingers), buses)
+        dummy_bars(cv, row)
+        placed.append(row)
+        cursor = row.x1 + gap
+    for net in buses:
+        cv.rect(MET2, placed[0].buses[net].join(placed[-1].buses[net]))
+    whole = placed[0].diff.join(placed[-1].diff)
+    cv.rect(PSDM if kind.startswith("pfet") else NSDM, whole.grow(0.125))
+    if kind.endswith("lvt"):
+        cv.rect(LVTN, whole.grow(0.18))
+    return placed
+
+
+def ties(cv, rows, left, right):
+    """Every bus and gate bar of the rows to its channel line, left or right."""
+    for row in rows:
+        for net, bus in row.buses.items():
+            if net in left:
+                tie(cv, bus, MET2, left[net], MET3)
+            elif net in right:
+                tie(cv, bus, MET2, right[net], MET3)
+        for bar in row.bars:
+            net, side, bar = bar.net, bar.side, bar.rect
+            if net in ("vss", "vdd"):
+                continue
+            if net in left:
+                bar_tie(cv, bar, left[net], MET3, left[net].cx)
+            elif net in right:
+                bar_tie(cv, bar, right[net], MET3, right[net].cx)
+
+
+def gm_cell(cv, x, y_top, names, reach):
+    """One Gm cell hanging from y_top with its left channel at x.
+
+    names maps the gm_cell ports to the core's nets, and reach gives the height to which
+    a port's channel line runs beyond the cell. Returns the channel lines and the cell's lower edge.
+    """
+    count = Counter()
+    x_rows = x + 1.4 + 1.1 * len(LEFT_CHANNEL)
+    width = 2 * SD + len(LOAD_ROWS[0]) * (finger("xp1")[1] + SD) - SD
+    x_right = x_rows + width + 1.4
+    spans = {}
+
+    def mark(net, y):
+        low, high = spans.get(net, (y, y))
+        spans[net] = (min(low, y), max(high, y))
+
+    taps = []
+    y = y_top
+
+    # LOADS
+    load_w = finger("xp1")[0]
+    y -= 0.34
+    taps.append(("n", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "n")))
+    nwell_top = y + 0.54
+    y -= 1.0
+    rows = []
+    names_of = {"A": "xp1", "B": "xp2", "c": "xp3", "d": "xp4", "x": "dummy"}
+    for pattern in LOAD_ROWS:
+        y -= BAR[1] + load_w
+        group = [(names_of[letter], "t" if letter in "AB" else "b") for letter in pattern]
+        rows += islands(cv, x_rows, y, "pfet_01v8", [group], ["outp", "vdd", "outn"], count)
+        y -= BAR[1] + 0.6
+    y -= BAR[1] + load_w
+    group = [("dummy", "b")] + [("xpy", "t")] * GM["xpy"][2] + [("xpb", "b")] * GM["xpb"][2]
+    rows += islands(cv, x_rows, y, "pfet_01v8", [group, [("dummy", "b")]], ["cmc", "vdd", "vbp"], count)
+    y -= BAR[1] + 1.0 + 0.34
+    taps.append(("n", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "n")))
+    cv.rect(NWELL, Rect(x_rows - 0.4, y - 0.4, x_rows + width + 0.4, nwell_top))
+    y -= 0.4 + 1.0
+
+    # CMFB
+    y -= 0.34
+    taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
+    y -= 1.0 + BAR[1] + finger("xm5")[0]
+    group = [("xm5", "b"), ("xm6", "t"), ("xm8", "t"), ("xm7", "b")]
+    rows += islands(cv, x_rows, y, "nfet_01v8_lvt", [group], ["vdd", "ca", "cmc", "cb"], count)
+    y -= BAR[1] + 1.0 + 0.34
+    taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
+    y -= 1.0
+
+    # INPUT PAIR
+    names_of = {"A": "xm1", "B": "xm2"}
+    sides = [{"A": "t", "B": "b"}, {"A": "b", "B": "t"}]
+    pair_w = finger("xm1")[0]
+    for pattern, side in zip(PAIR_ROWS, sides):
+        y -= BAR[1] + pair_w
+        groups = [[("dummy", "b")] if group == "x" else [(names_of[letter], side[letter]) for letter in group] for group in pattern]
+        rows += islands(cv, x_rows, y, "nfet_01v8_lvt", groups, ["outp", "s1", "s2", "outn", "vss"], count)
+        y -= BAR[1] + 0.4
+    y -= 0.6 + 0.34
+    taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
+
+    # DEGENERATION
+    # Both heads of one end leave at the same height, so the s1 and s2 ties use different halves of their heads.
+    res_w, res_l = GM_RESISTOR
+    y -= 1.5 + res_l + 2 * 2.08
+    heads = {}
+    for k, (upper, lower) in enumerate((("s1", "tail"), ("s2", "tail"))):
+        low, high = resistor(cv, x_rows + width - 2 * res_w - 2.0 + k * (res_w + 2.0), y, res_w, res_l)
+        part = Rect(high.x0, high.cy, high.x1, high.y1) if k == 0 else Rect(high.x0, high.y0, high.x1, high.cy)
+        heads.setdefault(upper, []).append(part)
+        heads.setdefault(lower, []).append(low)
+    y -= 1.5 + 0.34
+    taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
+    y -= 1.0
+
+    # MIRROR
+    names_of = {"T": "xmt", "D": "xmd", "B": "xmb", "P": "xmca", "Q": "xmcb"}
+    mirror_w = finger("xmt")[0]
+    for k, pattern in enumerate(MIRROR_ROWS):
+        y -= BAR[1] + mirror_w
+        group = [("dummy", "b")]
+        for letter in pattern:
+            group += [("dummy", "b")] * 2 if letter == "X" else [(names_of[letter], "t")] * 2
+        group.append(("dummy", "b"))
+        rows += islands(cv, x_rows, y, "nfet_01v8", [group], ["tail", "ibias", "vbp", "ca", "cb", "vss"], count)
+        y -= BAR[1] + 0.6
+        if k % 2:
+            y -= 0.34
+            taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
+            y -= 1.0
+    count.check()
+    y_bottom = y
+
+    # CHANNELS
+    left = {}
+    for k, net in enumerate(LEFT_CHANNEL):
+        low, high = min(y_bottom, reach.get(net, y_bottom)), max(y_top, reach.get(net, y_top))
+        left[net] = vline(cv, MET3, x_rows - 1.4 - 1.1 * k, low, high)
+    right = {}
+    for row in rows:
+        for net, bus in row.buses.items():
+            mark(net, bus.cy)
+        for bar in row.bars:
+            net, side, bar = bar.net, bar.side, bar.rect
+            mark(net, bar.cy)
+    for net, found in heads.items():
+        for head in found:
+            mark(net, head.cy)
+    for net in RIGHT_CHANNEL[0][:1]:
+        mark(net, reach[net])
+    for k, shared in enumerate(RIGHT_CHANNEL):
+        for net in shared:
+            if net in spans:
+                low, high = spans[net]
+                right[net] = vline(cv, MET3, x_right + 1.1 * k, low - 0.6, high + 0.6)
+    ties(cv, rows, left, right)
+    for net, found in heads.items():
+        for head in found:
+            end = Rect(head.x1 - 0.6, head.cy - 0.3, head.x1, head.cy + 0.3)
+            cv.via(end, MET1, MET2)
+            tie(cv, end, MET2, right[net], MET3)
+    for kind, strip in taps:
+        tie(cv, strip, MET1, left["vss" if kind == "p" else "vdd"], MET3)
+    cv.label(MET3, names["ibias"], right["ibias"].cx, right["ibias"].cy)
+    return {**left, **right}, y_bottom
 
 
 def main():
     cv = Canvas("notch_core")
     arr = capacitor_array(cv, 0, 0)
-    fr = frame(cv, arr, -60, -40, arr.box.y1 + 10)
+    fr = frame(cv, arr, -60, -40, arr.box.y1 + 9.0)
     fr.bottom = bottom = bottom_lines(cv, arr.box.x0 - 25, arr.box.x1 + 25, -50)
     for side in ("left", "right"):
         line = fr.lines[side, "vss"]
         cv.via(Rect(line.x0, bottom["vss"].y0, line.x1, bottom["vss"].y1), MET3, MET4)
+
+    # GM CELLS
+    gm_height = arr.box.y1 - gm_cell(Canvas("trial"), 0, arr.box.y1, {"ibias": ""}, {"outn": arr.box.y1})[1]
+    y_service = arr.box.y1 + 8.0
+    y_gm = y_service + 4.0 + gm_height
+    nodes = {"an": (y_gm + 3.0, MET4, 1.6), "bn": (y_gm + 5.6, MET4, 1.6), "ap": (y_gm + 9.0, MET5, 2.0), "bp": (y_gm + 12.6, MET5, 2.0)}
+    service = {net: y_service - 2.0 * k for k, net in enumerate(("vss", "vdd", "vcm"))}
+    cells = {
+        "it1": (20.0, {"inp": "ap", "inn": "an", "outp": "bp", "outn": "bn", "ibias": "it1"}),
+        "it2": (110.0, {"inp": "bn", "inn": "bp", "outp": "ap", "outn": "an", "ibias": "it2"}),
+    }
+    spans = {net: [] for net in nodes}
+    for x_cell, names in cells.values():
+        reach = {port: nodes[names[port]][0] for port in ("inp", "inn", "outp", "outn")} | service
+        lines, _ = gm_cell(cv, x_cell, y_gm, names, reach)
+        for port in ("inp", "inn", "outp", "outn"):
+            y, layer, width = nodes[names[port]]
+            line = lines[port]
+            # The met3 part stays as narrow as the channel line, since the lines are closer than a met5 pad.
+            cv.via(Rect(line.x0, y - 0.3, line.x1, y + 0.3), MET3, MET4)
+            if layer == MET5:
+                cv.via(Rect(line.cx - 0.8, y - 0.8, line.cx + 0.8, y + 0.8), MET4, MET5)
+            spans[names[port]].append(line.cx)
+        for net, y in service.items():
+            cv.via(Rect(lines[net].x0, y - 0.6, lines[net].x1, y + 0.6), MET2, MET3)
+
+    # NODE LINES
+    for net, (y, layer, width) in nodes.items():
+        bus, bus_layer = fr.nodes[net]
+        far = max(spans[net]) + 1.0 if bus.cx < 0 else min(spans[net]) - 1.0
+        line = hline(cv, layer, y, bus.cx, far, width)
+        if bus_layer != layer:
+            raise ValueError(f"{net} changes layer between its bus and its line")
+        cv.rect(layer, Rect(bus.x0, bus.y0, bus.x1, line.y1))
+
+    # SERVICE LINES
+    x_service = arr.box.x0 - 19.0
+    for net, y in service.items():
+        hline(cv, MET2, y, x_service - 0.6, fr.lines["right", "vss"].x1, 1.2)
+    for net, line in (("vss", fr.lines["left", "vss"]), ("vss", fr.lines["right", "vss"])):
+        cv.via(Rect(line.x0, service[net] - 0.6, line.x1, service[net] + 0.6), MET2, MET3)
+    for k, net in enumerate(("vdd", "vcm")):
+        riser = vline(cv, MET3, x_service + 1.1 * k, fr.bottom[net].cy, service[net])
+        cv.via(Rect(riser.x0, service[net] - 0.6, riser.x1, service[net] + 0.6), MET2, MET3)
+        cv.via(Rect(riser.x0, fr.bottom[net].y0, riser.x1, fr.bottom[net].y1), MET3, MET4)
 
     # NOTCH CONTROLS
     notch_controls(cv, fr, 4.0, -2.0, 40.0)
@@ -602,7 +905,8 @@ def main():
     places = {"c3": x_switch - 2.6, "c2": x_switch - 1.5, "c1": x_switch + 8.2, "c0": x_switch + 9.3}
     gate_lines = {net: vline(cv, MET3, x, bottom["bypass"].y0 - 2.0, -2.5) for net, x in places.items()}
     for row in rows.values():
-        for (net, side), bar in row.bars.items():
+        for bar in row.bars:
+            net, side, bar = bar.net, bar.side, bar.rect
             bar_tie(cv, bar, gate_lines[net], MET3, gate_lines[net].cx)
     for bit in range(4):
         line = gate_lines[f"c{bit}"]
@@ -622,7 +926,7 @@ def main():
     for net, line in risers.items():
         cv.via(Rect(line.x0, bottom[net].y0, line.x1, bottom[net].y1), MET3, MET4)
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bars["bypass", "t"], risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3, risers["bypass"].cx)
     os.makedirs(os.path.dirname(TARGET), exist_ok=True)
     cv.layout.write(TARGET)
 
