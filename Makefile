@@ -31,5 +31,11 @@ signoff:
 testmode: deps
 	signoff sim signoff/glotch.toml testmode --corner tt
 
-corners mc notch-layout model datasheet:
+# The notch core's layout, its picture in doc/, and its own sign-off (DRC, LVS, extraction, rejection).
+notch-layout:
+	$(PYTHON_EXE) layout/notch_core.py
+	$(PYTHON_EXE) layout/render.py
+	signoff run signoff/notch_core.toml
+
+corners mc model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
