@@ -336,7 +336,7 @@ TAB = 6.0           # met3 below capm, over the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
 TRACK = (0.5, 0.8)  # width and pitch of the met2 tracks
-RAILS = ((2.0, 5.2), (9.0, 12.2))  # met5 top-plate rails above each capm's lower edge
+RAILS = ((2.6, 4.6), (9.6, 11.6))  # met5 top-plate rails above each capm's lower edge, p side then n side
 
 
 def unit(letter):
@@ -410,16 +410,27 @@ def capacitor_array(cv, x, y):
             plate = cv.rect(MET3, Rect(capm.x0 - PLATE, capm.y0 - TAB, capm.x1 + PLATE, capm.y1 + PLATE))
             track = track_of[side, bottom_net]
             cv.via(Rect(capm.cx - 1.0, track.y0, capm.cx + 1.0, track.y1), MET2, MET3, ex=0.085, ey=0.15)
-            top_plate = cv.rect(MET4, capm.grow(-0.2))
             band = RAILS[top_net[1] == "n"]
             landing = Rect(capm.cx - 1.6, slot_bottom + band[0], capm.cx + 1.6, slot_bottom + band[1])
-            # Magic cannot stack via4 on a MiM contact, so the top plate has no via3 under the rail's vias.
-            cv.cuts(VIA3, capm.grow(-0.34), 0.2, 0.6, avoid=() if dummy else [landing.grow(0.2)])
             if dummy:
+                top_plate = cv.rect(MET4, capm.grow(-0.2))
+                cv.cuts(VIA3, capm.grow(-0.34), 0.2, 0.6)
                 short = Rect(capm.x0 + 0.2, plate.y0 + 0.3, capm.x1 - 0.2, capm.y0 - 0.4)
                 cv.rect(MET4, Rect(short.x0, short.y0, short.x1, top_plate.y0 + 1.0))
                 cv.cuts(VIA3, short.grow(-0.1), 0.2, 0.6)
                 continue
+            # The top plate's met4 keeps clear of both rails, but for a neck to its own rail's vias: a rail over the
+            # other side's met4 couples p to n, and p and n units must keep the same met4 for the same parasitics.
+            inner = capm.grow(-0.2)
+            edges = [inner.y0] + [slot_bottom + edge for rail in RAILS for edge in (rail[0] - 1.4, rail[1] + 1.4)] + [inner.y1]
+            pieces = [Rect(inner.x0, low, inner.x1, min(high, inner.y1)) for low, high in zip(edges[::2], edges[1::2])]
+            for piece in pieces:
+                if piece.h > 1.0:
+                    cv.rect(MET4, piece)
+                    # Magic cannot stack via4 on a MiM contact, so the top plate has no via3 under the rail's vias.
+                    cv.cuts(VIA3, piece.grow(-0.14), 0.2, 0.6)
+            neck = (slot_bottom + band[1], pieces[1].y0) if top_net[1] == "p" else (pieces[1].y1, slot_bottom + band[0])
+            cv.rect(MET4, Rect(capm.cx - 0.5, neck[0], capm.cx + 0.5, neck[1]))
             cv.via(landing, MET4, MET5)
 
         # RAILS
@@ -458,9 +469,9 @@ def frame(cv, arr, y_low, y_nodes, y_high):
         lines["left", net] = vline(cv, MET3, arr.box.x0 - 1.8 - 1.1 * k, y_low, arr.box.y1 if net != "vss" else y_high)
     nodes = {
         "bn": (vline(cv, MET4, arr.box.x1 + 13.6, y_nodes, y_high, NODE_BUS), MET4),
-        "bp": (vline(cv, MET5, arr.box.x1 + 18.4, y_nodes, y_high, NODE_BUS), MET5),
+        "bp": (vline(cv, MET5, arr.box.x1 + 20.4, y_nodes, y_high, NODE_BUS), MET5),
         "an": (vline(cv, MET4, arr.box.x0 - 6.4, y_nodes, y_high, NODE_BUS), MET4),
-        "ap": (vline(cv, MET5, arr.box.x0 - 11.2, y_nodes, y_high, NODE_BUS), MET5),
+        "ap": (vline(cv, MET5, arr.box.x0 - 13.2, y_nodes, y_high, NODE_BUS), MET5),
     }
     for side, net, track in arr.tracks:
         tie(cv, track, MET2, lines[side, net], MET3)
