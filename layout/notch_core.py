@@ -1,5 +1,4 @@
 import os
-import sys
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -84,10 +83,6 @@ class Rect:
 
     def join(self, other):
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
-
-
-def span(x0, x1, y0, y1):
-    return Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
 class Canvas:
@@ -283,7 +278,6 @@ def resistor(cv, x, y, w, l):
 # WIRING
 
 WIDTH = {MET1: 0.26, MET2: 0.4, MET3: 0.6, MET4: 0.6, MET5: 1.6}
-PAD = {MET2: 0.4, MET3: 0.6, MET4: 0.6, MET5: 1.6}
 
 
 def vline(cv, layer, x, y0, y1, width=None):
@@ -308,9 +302,9 @@ def tie(cv, wire, layer, line, line_layer):
                low, high)
 
 
-def bar_tie(cv, bar, line, line_layer, towards):
+def bar_tie(cv, bar, line, line_layer):
     """A gate bar (met1) to a vertical line, by met2 from the bar's end nearest the line."""
-    if towards < bar.cx:
+    if line.cx < bar.cx:
         end = Rect(bar.x0, bar.y0, bar.x0 + 0.32, bar.y1)
     else:
         end = Rect(bar.x1 - 0.32, bar.y0, bar.x1, bar.y1)
@@ -443,7 +437,6 @@ def capacitor_array(cv, x, y):
     return Array(Rect(x, y, right, top), tracks, rails, boundary)
 
 
-
 # PERIPHERY
 
 RIGHT_LINES = ["vss", "bank_sp3", "bank_sn3", "bank_sp2", "bank_sn2", "bank_sp1", "bank_sn1", "bank_sp0", "bank_sn0"]
@@ -489,15 +482,8 @@ def bottom_lines(cv, x0, x1, y):
     return found
 
 
-def riser(cv, x, y_top, line):
-    """A met3 riser from y_top down to a horizontal met4 line."""
-    r = vline(cv, MET3, x, line.cy, y_top)
-    cv.via(Rect(r.x0, line.y0, r.x1, line.y1), MET3, MET4)
-    return r
-
-
 def c2_switches(cv, fr, x, y_top):
-    """Both rows of C2 bank switches hanging from y_top, with their gate lines to the left."""
+    """Both rows of C2 bank switches hanging from y_top, their buses joined to the bottom-plate lines."""
     w, l, _ = C2_SWITCH
     rows = {}
     y = y_top
@@ -534,8 +520,8 @@ def switch_row(cv, fr, x, y, side, risers):
     tie(cv, nfet.buses[switched], MET2, fr.lines["left", switched], MET3)
     pin = hline(cv, MET2, nfet.buses[node].cy, fr.pin_x, nfet.x0, nfet.buses[node].h)
     cv.label(MET2, node, pin.x0 + 0.5, pin.cy)
-    bar_tie(cv, nfet.bar("enable", "t"), risers["enable"], MET3, risers["enable"].cx)
-    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, nfet.bar("enable", "t"), risers["enable"], MET3)
+    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
 
     # TAPS
     for y_tap in (nfet.diff.y1 + 1.0, y - 1.34):
@@ -570,7 +556,7 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     for node in ("sp", "sn"):
         tie(cv, clamps.buses[node], MET2, fr.lines["left", node], MET3)
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
 
     # BYPASS SWITCHES
     y -= 1.0 + 0.34
@@ -595,8 +581,8 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     tie(cv, nfet.buses["vss"], MET2, fr.lines["left", "vss"], MET3)
     for row, net in ((nfet, "enable"), (pfet, "enable"), (pfet, "vdd")):
         tie(cv, row.buses[net], MET2, risers[net], MET3)
-    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"], MET3, risers["bypass"].cx)
-    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"], MET3)
+    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
     return y - 1.34
 
 
@@ -715,13 +701,9 @@ def ties(cv, rows, left, right):
             elif net in right:
                 tie(cv, bus, MET2, right[net], MET3)
         for bar in row.bars:
-            net, side, bar = bar.net, bar.side, bar.rect
-            if net in ("vss", "vdd"):
-                continue
-            if net in left:
-                bar_tie(cv, bar, left[net], MET3, left[net].cx)
-            elif net in right:
-                bar_tie(cv, bar, right[net], MET3, right[net].cx)
+            line = left.get(bar.net) or right.get(bar.net)
+            if line and bar.net not in ("vss", "vdd"):
+                bar_tie(cv, bar.rect, line, MET3)
 
 
 def gm_cell(cv, x, y_top, names, reach):
@@ -828,13 +810,11 @@ def gm_cell(cv, x, y_top, names, reach):
         for net, bus in row.buses.items():
             mark(net, bus.cy)
         for bar in row.bars:
-            net, side, bar = bar.net, bar.side, bar.rect
-            mark(net, bar.cy)
+            mark(bar.net, bar.rect.cy)
     for net, found in heads.items():
         for head in found:
             mark(net, head.cy)
-    for net in RIGHT_CHANNEL[0][:1]:
-        mark(net, reach[net])
+    mark("outn", reach["outn"])
     for k, shared in enumerate(RIGHT_CHANNEL):
         for net in shared:
             if net in spans:
@@ -862,7 +842,7 @@ def main():
         cv.via(Rect(line.x0, bottom["vss"].y0, line.x1, bottom["vss"].y1), MET3, MET4)
 
     # GM CELLS
-    gm_height = arr.box.y1 - gm_cell(Canvas("trial"), 0, arr.box.y1, {"ibias": ""}, {"outn": arr.box.y1})[1]
+    gm_height = -gm_cell(Canvas("scratch"), 0, 0, {"ibias": "it1"}, {"outn": 0})[1]
     y_service = arr.box.y1 + 8.0
     y_gm = y_service + 4.0 + gm_height
     nodes = {"an": (y_gm + 3.0, MET4, 1.6), "bn": (y_gm + 5.6, MET4, 1.6), "ap": (y_gm + 9.0, MET5, 2.0), "bp": (y_gm + 12.6, MET5, 2.0)}
@@ -899,8 +879,8 @@ def main():
     x_service = arr.box.x0 - 19.0
     for net, y in service.items():
         hline(cv, MET2, y, x_service - 0.6, fr.lines["right", "vss"].x1, 1.2)
-    for net, line in (("vss", fr.lines["left", "vss"]), ("vss", fr.lines["right", "vss"])):
-        cv.via(Rect(line.x0, service[net] - 0.6, line.x1, service[net] + 0.6), MET2, MET3)
+    for line in (fr.lines["left", "vss"], fr.lines["right", "vss"]):
+        cv.via(Rect(line.x0, service["vss"] - 0.6, line.x1, service["vss"] + 0.6), MET2, MET3)
     for k, net in enumerate(("vdd", "vcm")):
         riser = vline(cv, MET3, x_service + 1.1 * k, fr.bottom[net].cy, service[net])
         cv.via(Rect(riser.x0, service[net] - 0.6, riser.x1, service[net] + 0.6), MET2, MET3)
@@ -917,8 +897,7 @@ def main():
     gate_lines = {net: vline(cv, MET3, x, bottom["bypass"].y0 - 2.0, -2.5) for net, x in places.items()}
     for row in rows.values():
         for bar in row.bars:
-            net, side, bar = bar.net, bar.side, bar.rect
-            bar_tie(cv, bar, gate_lines[net], MET3, gate_lines[net].cx)
+            bar_tie(cv, bar.rect, gate_lines[bar.net], MET3)
     for bit in range(4):
         line = gate_lines[f"c{bit}"]
         cv.label(MET3, f"c{bit}", line.cx, line.y0 + 0.3)
@@ -937,7 +916,7 @@ def main():
     for net, line in risers.items():
         cv.via(Rect(line.x0, bottom[net].y0, line.x1, bottom[net].y1), MET3, MET4)
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3, risers["bypass"].cx)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
     os.makedirs(os.path.dirname(TARGET), exist_ok=True)
     cv.layout.write(TARGET)
 
