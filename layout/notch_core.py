@@ -29,21 +29,14 @@ INVERTER_P = (2, 0.15, 1)          # xpinv
 BYPASS_N = (220, 0.15, 44)         # xmswp, xmswn
 BYPASS_P = (60, 0.35, 12)          # xpswp, xpswn
 CLAMP = (6, 0.15, 2)               # xmcl*
-C3_UNIT = 15.66                    # xc3p_*, xc3n_*, four a side
-C2_UNIT = 22.15                    # xcp*_*, xcn*_*
-C2_FIXED = 29.79                   # xcfp, xcfn
-C2_SWITCH = (10, 0.15, 1)          # xmp0, xmn0; bit k has 2^k times the width and fingers
+C3_UNIT = 15.66                    # xc3p*, xc3n*, four a side
+C2_UNIT = 15.66                    # xcp*_*, xcn*_*
+C2_FIXED = 15.66                   # xcfp, xcfn
+C2_SWITCHES = {0: (10, 0.15, 2), 1: (20, 0.15, 4), 2: (40, 0.15, 8), 3: (80, 0.15, 16)}   # xmp0 to xmp3, xmn0 to xmn3
+DIVIDER = ((0.35, 75.4, 5), (0.35, 140, 10))   # xrcn1, xrcn2: w, l and the segments they are drawn in
+DIVIDER_CAP = 15.66                # xccn
 
-GM = {
-    "xmd": (24, 1, 8), "xmt": (192, 1, 64), "xmb": (18, 1, 6), "xmca": (12, 1, 4), "xmcb": (12, 1, 4),
-    "xpb": (15, 2, 3), "xm1": (40, 1, 8), "xm2": (40, 1, 8), "xp1": (70, 2, 14), "xp2": (70, 2, 14),
-    "xp3": (10, 2, 2), "xp4": (10, 2, 2), "xpy": (10, 2, 2),
-    "xm5": (2, 1, 1), "xm6": (2, 1, 1), "xm7": (2, 1, 1), "xm8": (2, 1, 1),
-}
-GM_RESISTOR = (5.73, 2.2)          # xr1, xr2
-
-# The fixed part of C2 is drawn as three plates of equal area, so that it sits in the unit grid.
-FIXED_PLATES = 3
+FIXED_PLATES = 1                   # plates the fixed part of C2 is drawn in
 
 
 def nm(value):
@@ -168,12 +161,13 @@ class Row:
         return self.diff.x1
 
 
-def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16):
+def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, slim=False):
     """One diffusion island with its lower left corner at (x, y).
 
     gates holds (net, side) for each finger, side "t" or "b" for the gate bar above or
     below; diffs holds the net of each diffusion strip. Every strip gets a met1 stripe,
-    and the nets in buses (default all, top first) get met2 buses over the diffusion.
+    and the nets in buses (default all, top first) get met2 buses over the diffusion;
+    slim buses are narrow and spread apart, for less capacitance where little current flows.
     """
     nf = len(gates)
     assert len(diffs) == nf + 1
@@ -231,6 +225,8 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16):
         height = (w - 0.2 - (len(order) - 1) * bus_space) / len(order)
         if height < 0.32:
             raise ValueError(f"{len(order)} buses do not fit over a {w} um finger")
+        if slim and len(order) > 1 and height > 0.36:
+            height, bus_space = 0.36, (w - 0.2 - 0.36 * len(order)) / (len(order) - 1)
         for k, net in enumerate(order):
             top = y + w - 0.1 - k * (height + bus_space)
             bus = cv.rect(MET2, Rect(diff.x0, snap(top - height), diff.x1, snap(top)))
@@ -260,17 +256,17 @@ def resistor(cv, x, y, w, l):
     poly = cv.rect(POLY, Rect(x, y, x + w, y + l + 2 * head))
     cv.rect(POLYRES, Rect(x, y + head, x + w, y + head + l))
     cv.rect(PSDM, poly.grow(0.11))
-    cv.rect(RPM, poly.grow(0.2))
+    cv.rect(RPM, poly.grow(max(0.2, (1.27 - w) / 2), 0.2))
     cv.rect(NPC, poly.grow(0.095))
     heads = []
     for low in (y, y + head + l):
         contacts = Rect(x + 0.285, low + (0.0 if low > y else 0.08), x + w - 0.285, low + (2.0 if low > y else 2.08))
-        count = int((contacts.w + 0.52 + 1e-6) // 0.71)
+        count = max(int((contacts.w + 0.52 + 1e-6) // 0.71), 1)
         start = snap(contacts.cx - (count * 0.19 + (count - 1) * 0.52) / 2)
         for k in range(count):
             cv.rect(LICON, Rect(start + k * 0.71, contacts.y0, start + k * 0.71 + 0.19, contacts.y1))
         li = cv.rect(LI, Rect(x, contacts.y0 - 0.08, x + w, contacts.y1 + 0.08))
-        mcon = cv.cuts(MCON, li.grow(-0.1), 0.17, 0.19)
+        mcon = cv.cuts(MCON, li.grow(-min(0.08, (w - 0.17) / 2), -0.1), 0.17, 0.19)
         heads.append(cv.rect(MET1, mcon.grow(0.06)))
     return heads
 
@@ -317,19 +313,21 @@ def bar_tie(cv, bar, line, line_layer):
 # C3 columns first, then C2; top row first. Upper case is the p side.
 # E: C3, A to D: C2 bits 0 to 3, F: fixed part of C2, ".": dummy.
 ARRAY = [
-    "..FDdDdf",
-    "EeDBCcbd",
-    "eEdcAFCD",
-    "EeDCfacd",
-    "eEdbcCBD",
-    "..fdDdDF",
+    "EDdDdDdDd",
+    "edCdCcDcD",
+    "eDcAbBaCd",
+    "EdCbFfBcD",
+    "EDcB..bCd",
+    "edCaBbAcD",
+    "eDcDcCdCd",
+    "EdDdDdDdD",
 ]
-C3_COLUMNS = 2
+C3_COLUMNS = 1
 PLATE = 0.2         # met3 beyond capm
-TAB = 6.0           # met3 below capm, over the row's bottom-plate tracks
+TAB = 6.7           # met3 below capm, over the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
-TRACK = (0.5, 0.8)  # width and pitch of the met2 tracks
+TRACK = (0.4, 0.7)  # width and pitch of the met2 tracks
 RAILS = ((2.6, 4.6), (9.6, 11.6))  # met5 top-plate rails above each capm's lower edge, p side then n side
 
 
@@ -403,7 +401,7 @@ def capacitor_array(cv, x, y):
             cv.rect(CAPM, capm)
             plate = cv.rect(MET3, Rect(capm.x0 - PLATE, capm.y0 - TAB, capm.x1 + PLATE, capm.y1 + PLATE))
             track = track_of[side, bottom_net]
-            cv.via(Rect(capm.cx - 1.0, track.y0, capm.cx + 1.0, track.y1), MET2, MET3, ex=0.085, ey=0.15)
+            cv.via(Rect(capm.cx - 1.0, track.y0, capm.cx + 1.0, track.y1), MET2, MET3, ex=0.085, ey=0.1)
             band = RAILS[top_net[1] == "n"]
             landing = Rect(capm.cx - 1.6, slot_bottom + band[0], capm.cx + 1.6, slot_bottom + band[1])
             if dummy:
@@ -442,7 +440,7 @@ def capacitor_array(cv, x, y):
 RIGHT_LINES = ["vss", "bank_sp3", "bank_sn3", "bank_sp2", "bank_sn2", "bank_sp1", "bank_sn1", "bank_sp0", "bank_sn0"]
 LEFT_LINES = ["vss", "sp", "sn"]
 NODE_BUS = 3.2
-BOTTOM = ["vss", "vdd", "vcm", "bypass"]   # horizontal met4 lines along the lower edge, top first
+BOTTOM = ["vss", "vdd", "vcm", "bypass", "vcn"]   # horizontal met4 lines along the lower edge, top first
 
 
 @dataclass
@@ -484,24 +482,29 @@ def bottom_lines(cv, x0, x1, y):
 
 def c2_switches(cv, fr, x, y_top):
     """Both rows of C2 bank switches hanging from y_top, their buses joined to the bottom-plate lines."""
-    w, l, _ = C2_SWITCH
     rows = {}
     y = y_top
-    taps = [tap(cv, Rect(x, y - 0.34, x + 7.0, y), "p")]
+    taps = [y]
     for side in "pn":
-        gates, diffs = [], ["vss"]
+        gates, diffs, widths = [], ["vss"], set()
         for bit, where in ((3, "t"), (2, "b"), (1, "t"), (0, "b")):
-            for k in range(2 ** bit):
+            w, l, nf = C2_SWITCHES[bit]
+            widths.add(w / nf)
+            for k in range(nf):
                 gates.append((f"c{bit}", where))
                 diffs.append(f"bank_s{side}{bit}" if k % 2 == 0 else "vss")
+        if len(widths) > 1 or diffs[-1] != "vss":
+            raise ValueError("the C2 switches need one finger width and an even finger count a bit")
+        w = widths.pop()
         y -= 0.34 + 1.0 + w
         order = [f"bank_s{side}3", f"bank_s{side}2", "vss", f"bank_s{side}1", f"bank_s{side}0"]
         rows[side] = mos(cv, x, y, "nfet_01v8", w, l, gates, diffs, order)
         y -= 1.0
-        taps.append(tap(cv, Rect(x, y - 0.34, x + 7.0, y), "p"))
+        taps.append(y)
         for net, bus in rows[side].buses.items():
             tie(cv, bus, MET2, fr.lines["right", net], MET3)
-    for strip in taps:
+    for top in taps:
+        strip = tap(cv, Rect(x, top - 0.34, rows["p"].x1, top), "p")
         tie(cv, strip, MET1, fr.lines["right", "vss"], MET3)
     return rows, y - 0.34
 
@@ -588,28 +591,91 @@ def notch_controls(cv, fr, x, y_top, risers_x):
 
 # GM CELL
 
-# Load rows (pfet, in common centroid): A xp1, B xp2, c xp3, d xp4, x dummy.
-LOAD_ROWS = ["xcABBAABBAABBAABdx", "xdBAABBAABBAABBAcx"]
-# Input pair rows (lvt nfet), one island a group: A xm1, B xm2, x dummy.
-PAIR_ROWS = [["x", "AA", "BBBB", "AA", "x"], ["x", "BB", "AAAA", "BB", "x"]]
-# Mirror rows (nfet), two fingers on one drain a letter: T xmt, D xmd, B xmb, P xmca, Q xmcb, X dummy.
-MIRROR_ROWS = ["TTTTPBQTTTT", "TTTTDXDTTTT", "TTTTDBDTTTT", "TTTTQBPTTTT"]
+GM = {  # w, l, fingers of every gm_cell instance
+    "xmd": (24, 1, 8), "xt1": (144, 1, 48), "xt2": (144, 1, 48), "xtr": (18, 1, 6), "xtk": (12, 1, 4),
+    "xtc": (12, 1, 4), "xta": (18, 1, 6), "xtb": (18, 1, 6),
+    "xm1": (80, 1, 16), "xm2": (80, 1, 16), "xn1": (40, 0.15, 8), "xn2": (40, 0.15, 8),
+    "xr1": (8, 2, 1), "xr2": (8, 2, 1), "xmt": (8, 2, 1), "xpr": (8, 1, 4),
+    "xmrp": (10, 1, 2), "xnrp": (5, 0.15, 1), "xpb": (12, 1, 6), "xpbc": (12, 1, 6), "xpc": (2, 2, 1),
+    "xf1": (72, 1, 36), "xf2": (72, 1, 36), "xl1": (24, 1, 12), "xl2": (24, 1, 12), "xc1": (96, 1, 48), "xc2": (96, 1, 48),
+    "xpy": (12, 1, 6), "xpyc": (12, 1, 6), "xpd": (12, 1, 6), "xpdc": (12, 1, 6),
+    "xm5": (8, 1, 2), "xm6": (8, 1, 2), "xm7": (8, 1, 2), "xm8": (8, 1, 2),
+    "xph1": (1, 8, 1), "xph2": (1, 8, 1), "xph3": (1, 8, 1),
+}
+GM_RESISTOR = (0.69, 53.05)         # xrg, drawn as four segments in series
 
 # device: (drain, gate, source) in the gm_cell schematic
 GM_NETS = {
-    "xmd": ("ibias", "ibias", "vss"), "xmt": ("tail", "ibias", "vss"), "xmb": ("vbp", "ibias", "vss"),
-    "xmca": ("ca", "ibias", "vss"), "xmcb": ("cb", "ibias", "vss"), "xpb": ("vbp", "vbp", "vdd"),
-    "xm1": ("outn", "inp", "s1"), "xm2": ("outp", "inn", "s2"), "xp1": ("outn", "vbp", "vdd"), "xp2": ("outp", "vbp", "vdd"),
-    "xp3": ("outn", "cmc", "vdd"), "xp4": ("outp", "cmc", "vdd"), "xpy": ("cmc", "cmc", "vdd"),
-    "xm5": ("vdd", "outp", "ca"), "xm6": ("cmc", "vcm", "ca"), "xm7": ("vdd", "outn", "cb"), "xm8": ("cmc", "vcm", "cb"),
+    "xmd": ("ibias", "ibias", "vss"), "xt1": ("s1", "ibias", "vss"), "xt2": ("s2", "ibias", "vss"),
+    "xtr": ("sr", "ibias", "vss"), "xtk": ("sm", "ibias", "vss"), "xtc": ("vbc", "ibias", "vss"),
+    "xta": ("ca", "ibias", "vss"), "xtb": ("cb", "ibias", "vss"),
+    "xm1": ("dn", "inp", "s1"), "xm2": ("dp", "inn", "s2"), "xn1": ("outn", "vcn", "dn"), "xn2": ("outp", "vcn", "dp"),
+    "xr1": ("s1", "vg", "sm"), "xr2": ("s2", "vg", "sm"), "xmt": ("gt", "gt", "sm"), "xpr": ("vg", "vbp", "vdd"),
+    "xmrp": ("dr", "vcm", "sr"), "xnrp": ("vbp", "vcn", "dr"), "xpb": ("pb", "vbp", "vdd"), "xpbc": ("vbp", "vbc", "pb"),
+    "xpc": ("vbc", "vbc", "vdd"), "xf1": ("ln", "vbp", "vdd"), "xf2": ("lp", "vbp", "vdd"), "xl1": ("ln", "cmc", "vdd"),
+    "xl2": ("lp", "cmc", "vdd"), "xc1": ("outn", "vbc", "ln"), "xc2": ("outp", "vbc", "lp"),
+    "xpy": ("py", "cmc", "vdd"), "xpyc": ("cmc", "vbc", "py"), "xpd": ("pd", "cmd", "vdd"), "xpdc": ("cmd", "vbc", "pd"),
+    "xm5": ("cmd", "outp", "ca"), "xm6": ("cmc", "vcm", "ca"), "xm7": ("cmd", "outn", "cb"), "xm8": ("cmc", "vcm", "cb"),
+    "xph1": ("vbp", "vbp", "vdd"), "xph2": ("cmc", "cmc", "vdd"), "xph3": ("cmd", "cmd", "vdd"),
 }
-LEFT_CHANNEL = ["outp", "inp", "inn", "vcm", "vss", "vdd"]        # nearest the rows first
-RIGHT_CHANNEL = [("outn", "tail"), ("cmc", "s1"), ("s2", "ibias"), ("vbp",), ("ca",), ("cb",)]
+LVT_NFETS = {"xm1", "xm2", "xn1", "xn2", "xr1", "xr2", "xmt", "xmrp", "xnrp", "xm5", "xm6", "xm7", "xm8"}
+
+# UNITS
+# A unit is a few fingers in a row that share diffusion; side t or b puts the finger's gate bar above or below.
+UNITS = {
+    "cascode": {"A": [("xc1", "t")] * 2, "B": [("xc2", "t")] * 2},
+    "load": {"F": [("xf1", "b")] * 2, "G": [("xf1", "b"), ("xl1", "t")], "f": [("xf2", "b")] * 2, "g": [("xf2", "b"), ("xl2", "t")]},
+    "bias": {"P": [("xpb", "b"), ("xpbc", "t"), ("xpbc", "t"), ("xpb", "b")], "Q": [("xpr", "b")] * 2,
+             "Y": [("xpy", "b"), ("xpyc", "t"), ("xpyc", "t"), ("xpy", "b")],
+             "Z": [("xpd", "b"), ("xpdc", "t"), ("xpdc", "t"), ("xpd", "b")]},
+    "nfet cascode": {"A": [("xn1", "t")] * 2, "B": [("xn2", "t")] * 2},
+    "pair": {"A": [("xm1", "t")] * 2, "B": [("xm2", "b")] * 2, "a": [("xm1", "b")] * 2, "b": [("xm2", "t")] * 2},
+    "mirror": {letter: [(name, "t")] * 2 for letter, name in
+               {"1": "xt1", "2": "xt2", "D": "xmd", "R": "xtr", "K": "xtk", "C": "xtc", "A": "xta", "B": "xtb"}.items()},
+}
+
+# ROWS
+# Top first: kind, units of each island ("|" between islands, "x" a dummy finger), buses top first.
+ROWS = [
+    ("pfet_01v8_lvt", "cascode", "x|A|BB|AA|BB|AA|BB|A|x", ["ln", "outn", "lp", "outp"]),
+    ("pfet_01v8_lvt", "cascode", "x|B|AA|BB|AA|BB|AA|B|x", ["ln", "outn", "lp", "outp"]),
+    ("pfet_01v8_lvt", "cascode", "x|A|BB|AA|BB|AA|BB|A|x", ["ln", "outn", "lp", "outp"]),
+    ("pfet_01v8_lvt", "cascode", "x|B|AA|BB|AA|BB|AA|B|x", ["ln", "outn", "lp", "outp"]),
+    ("pfet_01v8_lvt", "load", "xFgfGFgfGFgfGx", ["vdd", "ln", "lp"]),
+    ("pfet_01v8_lvt", "load", "xfGFgfGFgfGFgx", ["vdd", "ln", "lp"]),
+    ("pfet_01v8_lvt", "load", "xFgfGFgfGFgfGx", ["vdd", "ln", "lp"]),
+    ("pfet_01v8_lvt", "load", "xfGFgfGFgfGFgx", ["vdd", "ln", "lp"]),
+    ("pfet_01v8_lvt", "bias", "xPPPQQx", ["vdd", "pb", "vbp", "vg"]),
+    ("pfet_01v8_lvt", "bias", "xYYY|c|x", ["vdd", "py", "cmc", "vbc"]),
+    ("pfet_01v8_lvt", "bias", "xZZZx", ["vdd", "pd", "cmd"]),
+    ("pfet_01v8_lvt", "bias", "k|h|j", ["vdd"]),
+    ("nfet_01v8_lvt", "nfet cascode", "x|A|BB|AA|BB|A|n|x", ["dn", "outn", "dp", "outp", "dr", "vbp", "vss"]),
+    ("nfet_01v8_lvt", "pair", "x|A|BB|AA|BB|A|x", ["s1", "dn", "dp", "s2"]),
+    ("nfet_01v8_lvt", "pair", "x|b|aa|bb|aa|b|r|x", ["s1", "dn", "sr", "dr", "dp", "s2"]),
+    ("nfet_01v8_lvt", "degeneration", "x|d|m|x", ["s1", "gt", "sm", "s2"]),
+    ("nfet_01v8_lvt", "cmfb", "x|e|x", ["cmd", "ca", "cmc", "cb"]),
+    ("nfet_01v8", "mirror", "x12121KRC12121x", ["s1", "sm", "sr", "vbc", "s2"]),
+    ("nfet_01v8", "mirror", "x21212AAB21212x", ["s1", "ca", "cb", "s2"]),
+    ("nfet_01v8", "mirror", "x1212DDRDD2121x", ["s1", "ibias", "sr", "s2"]),
+    ("nfet_01v8", "mirror", "x21212BBA21212x", ["s1", "ca", "cb", "s2"]),
+    ("nfet_01v8", "mirror", "x12121CRK12121x", ["s1", "sm", "sr", "vbc", "s2"]),
+]
+# The pair sources s1 and s2 keep to the outer buses of their rows, away from each other: a capacitance
+# between them bypasses the degeneration and costs notch depth. Rows without a rail bus reach the taps in met1.
+# single islands of the rows above
+SINGLES = {
+    "c": [("xpc", "t")], "n": [("xnrp", "t")], "r": [("xmrp", "t")] * 2,
+    "k": [("xph1", "t")], "h": [("xph2", "b")], "j": [("xph3", "t")],
+    "d": [("xr1", "t"), ("xr2", "t")], "m": [("xmt", "b")],
+    "e": [("xm5", "b"), ("xm6", "t"), ("xm6", "t"), ("xm5", "b"), ("xm7", "b"), ("xm8", "t"), ("xm8", "t"), ("xm7", "b")],
+}
+# Nets whose channel line is on the left of the rows; all others are on the right.
+LEFT_NETS = {"inp", "inn", "outp", "vcn", "vss", "vdd", "vbp", "vg", "ln", "dn", "s1"}
 
 
 def chain(fingers):
     """Diffusion nets along a row of fingers given as (drain, source), turning each finger as its neighbour needs."""
-    for first in (fingers[0], fingers[0][::-1]):
+    for first in (fingers[0][::-1], fingers[0]):
         diffs = list(first)
         for drain, source in fingers[1:]:
             if diffs[-1] == source:
@@ -646,41 +712,81 @@ def finger(name):
     return w / nf, l
 
 
-def dummy_bars(cv, row):
-    """Join each dummy's gate bar to one of its diffusion strips in met1: an inner one, or the outer one at a row's end."""
+def expand(kind, pattern):
+    """Islands of (device, side) fingers from a row pattern."""
+    islands = []
+    for part in pattern.split("|"):
+        fingers = []
+        for letter in part:
+            if letter == "x":
+                fingers.append(("dummy", "t"))
+            else:
+                fingers += SINGLES[letter] if letter in SINGLES else UNITS[kind][letter]
+        islands.append(fingers)
+    return islands
+
+
+def dummy_bars(cv, row, tap_strip):
+    """Join each dummy's gate bar to one of its diffusion strips and to the tap strip above, in met1."""
     for bar in row.bars:
         if bar.net not in ("vss", "vdd"):
             continue
-        strip = bar.first + 1 if bar.last > bar.first or bar.last == len(row.gates) - 1 else bar.first
-        centre, rect = row.strips[strip][0], bar.rect
-        low, high = (rect.y0, row.diff.y0 + 0.3) if rect.y1 < row.diff.y0 else (row.diff.y1 - 0.3, rect.y1)
-        cv.rect(MET1, Rect(centre - 0.13, low, centre + 0.13, high))
-        cv.rect(MET1, Rect(min(rect.x0, centre - 0.13), rect.y0, max(rect.x1, centre + 0.13), rect.y1))
+        if bar.first == 0 and bar.last == len(row.gates) - 1:
+            strips = range(len(row.strips))    # a dummy island of its own, which no bus reaches
+        else:
+            strips = [bar.first + 1 if bar.last > bar.first or bar.last == len(row.gates) - 1 else bar.first]
+        centres = [row.strips[strip][0] for strip in strips]
+        cv.rect(MET1, Rect(min(centres) - 0.13, row.diff.y1 - 0.3, max(centres) + 0.13, tap_strip.y1))
+        cv.rect(MET1, bar.rect.join(Rect(min(centres) - 0.13, bar.rect.y0, max(centres) + 0.13, bar.rect.y1)))
 
 
-def islands(cv, x, y, kind, groups, buses, count, gap=0.6):
-    """A row of islands from x; groups holds, for each island, its fingers as (device, gate side)."""
-    rows, w, l = [], None, None
-    for group in groups:
-        fingers, gates = [], []
-        for name, side in group:
-            if name == "dummy":
-                fingers.append(("vdd" if kind.startswith("pfet") else "vss",) * 2)
-                gates.append((fingers[-1][0], side))
-            else:
-                fw, fl = finger(name)
-                if w is not None and (abs(fw - w) > 1e-6 or abs(fl - l) > 1e-6):
-                    raise ValueError(f"{name} does not share the finger size of its row")
-                w, l = fw, fl
-                count.add(name, fw, fl)
-                drain, gate, source = GM_NETS[name]
-                fingers.append((drain, source))
-                gates.append((gate, side))
-        rows.append((fingers, gates))
+def diode_jogs(cv, row, buses):
+    """Join a diode's drain strip to its own gate bar in met1, where no bus carries the drain."""
+    for bar in row.bars:
+        if bar.net in ("vss", "vdd") or bar.net in buses:
+            continue
+        for strip in (bar.first, bar.last + 1):
+            centre, net = row.strips[strip]
+            if net == bar.net:
+                low, high = (bar.rect.y0, row.diff.y0 + 0.3) if bar.side == "b" else (row.diff.y1 - 0.3, bar.rect.y1)
+                cv.rect(MET1, Rect(centre - 0.13, low, centre + 0.13, high))
+                cv.rect(MET1, bar.rect.join(Rect(centre - 0.13, bar.rect.y0, centre + 0.13, bar.rect.y1)))
+
+
+def rail_down(cv, rows, tap_strip):
+    """Join the rail's strips of rows that have no rail bus to the tap strip below them, in met1."""
+    for row in rows:
+        for centre, net in row.strips:
+            if net in ("vss", "vdd"):
+                cv.rect(MET1, Rect(centre - 0.13, tap_strip.y0, centre + 0.13, row.diff.y0 + 0.3))
+
+
+def island_row(cv, x, y, kind, islands, buses, count, tap_strip, gap=0.6):
+    """A row of islands from x. Every device of the row has the row's finger width; lengths may differ by island."""
+    rail = "vdd" if kind.startswith("pfet") else "vss"
+    width, default = finger(next(name for group in islands for name, _ in group if name != "dummy"))
     placed, cursor = [], x
-    for fingers, gates in rows:
-        row = mos(cv, cursor, y, kind, w, l, gates, chain(fingers), buses)
-        dummy_bars(cv, row)
+    for fingers in islands:
+        nets, gates, length = [], [], None
+        for name, side in fingers:
+            if name == "dummy":
+                nets.append((rail, rail))
+                gates.append((rail, side))
+                continue
+            fw, fl = finger(name)
+            if abs(fw - width) > 1e-6 or length is not None and abs(fl - length) > 1e-6:
+                raise ValueError(f"{name} does not share the finger size of its island")
+            if kind != ("nfet_01v8_lvt" if name in LVT_NFETS else "pfet_01v8_lvt" if name.startswith("xp") or name[:2] in ("xf", "xl", "xc") else "nfet_01v8"):
+                raise ValueError(f"{name} is not a {kind}")
+            length = fl
+            count.add(name, fw, fl)
+            drain, gate, source = GM_NETS[name]
+            nets.append((drain, source))
+            gates.append((gate, side))
+        length = default if length is None else length
+        row = mos(cv, cursor, y, kind, width, length, gates, chain(nets), buses, slim=True)
+        dummy_bars(cv, row, tap_strip)
+        diode_jogs(cv, row, buses)
         placed.append(row)
         cursor = row.x1 + gap
     for net in buses:
@@ -692,164 +798,186 @@ def islands(cv, x, y, kind, groups, buses, count, gap=0.6):
     return placed
 
 
-def ties(cv, rows, left, right):
-    """Every bus and gate bar of the rows to its channel line, left or right."""
-    for row in rows:
-        for net, bus in row.buses.items():
-            if net in left:
-                tie(cv, bus, MET2, left[net], MET3)
-            elif net in right:
-                tie(cv, bus, MET2, right[net], MET3)
-        for bar in row.bars:
-            line = left.get(bar.net) or right.get(bar.net)
-            if line and bar.net not in ("vss", "vdd"):
-                bar_tie(cv, bar.rect, line, MET3)
+def serpentine(cv, x, y, w, lengths, pitch):
+    """A poly resistor as segments in series, joined at alternate ends; returns the first and last free heads."""
+    heads = [resistor(cv, x + k * pitch, y, w, length) for k, length in enumerate(lengths)]
+    # One resistor implant over all segments, since separate ones would stand closer than their spacing.
+    cv.rect(RPM, Rect(x - 0.3, y - 0.2, x + (len(lengths) - 1) * pitch + w + 0.3, y + max(lengths) + 2 * 2.08 + 0.2))
+    for k in range(len(heads) - 1):
+        end = 1 - k % 2
+        cv.rect(MET1, heads[k][end].join(heads[k + 1][end]))
+    return heads[0][0], heads[-1][1 - (len(heads) - 1) % 2]
+
+
+def channel(spans, x0, step):
+    """Pack nets into vertical lines: {net: x}, sharing a line where the spans keep clear of each other."""
+    slots, found = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for k, last in enumerate(slots):
+            if last < low - 1.5:
+                slots[k] = high
+                found[net] = x0 + k * step
+                break
+        else:
+            slots.append(high)
+            found[net] = x0 + (len(slots) - 1) * step
+    return found
 
 
 def gm_cell(cv, x, y_top, names, reach):
-    """One Gm cell hanging from y_top with its left channel at x.
+    """One Gm cell hanging from y_top, its left channel starting at x.
 
     names maps the gm_cell ports to the core's nets, and reach gives the height to which
     a port's channel line runs beyond the cell. Returns the channel lines and the cell's lower edge.
     """
     count = Counter()
-    x_rows = x + 1.4 + 1.1 * len(LEFT_CHANNEL)
-    width = 2 * SD + len(LOAD_ROWS[0]) * (finger("xp1")[1] + SD) - SD
-    x_right = x_rows + width + 1.4
-    spans = {}
-
-    def mark(net, y):
-        low, high = spans.get(net, (y, y))
-        spans[net] = (min(low, y), max(high, y))
-
-    taps = []
-    y = y_top
-
-    # LOADS
-    load_w = finger("xp1")[0]
-    y -= 0.34
-    taps.append(("n", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "n")))
-    nwell_top = y + 0.54
-    y -= 1.0
-    rows = []
-    names_of = {"A": "xp1", "B": "xp2", "c": "xp3", "d": "xp4", "x": "dummy"}
-    for pattern in LOAD_ROWS:
-        y -= BAR[1] + load_w
-        group = [(names_of[letter], "t" if letter in "AB" else "b") for letter in pattern]
-        rows += islands(cv, x_rows, y, "pfet_01v8", [group], ["outp", "vdd", "outn"], count)
-        y -= BAR[1] + 0.6
-    y -= BAR[1] + load_w
-    group = [("dummy", "b")] + [("xpy", "t")] * GM["xpy"][2] + [("xpb", "b")] * GM["xpb"][2]
-    rows += islands(cv, x_rows, y, "pfet_01v8", [group, [("dummy", "b")]], ["cmc", "vdd", "vbp"], count)
-    y -= BAR[1] + 1.0 + 0.34
-    taps.append(("n", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "n")))
-    cv.rect(NWELL, Rect(x_rows - 0.4, y - 0.4, x_rows + width + 0.4, nwell_top))
-    y -= 0.4 + 1.0
-
-    # CMFB
-    y -= 0.34
-    taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
-    y -= 1.0 + BAR[1] + finger("xm5")[0]
-    group = [("xm5", "b"), ("xm6", "t"), ("xm8", "t"), ("xm7", "b")]
-    rows += islands(cv, x_rows, y, "nfet_01v8_lvt", [group], ["vdd", "ca", "cmc", "cb"], count)
-    y -= BAR[1] + 1.0 + 0.34
-    taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
-    y -= 1.0
-
-    # INPUT PAIR
-    names_of = {"A": "xm1", "B": "xm2"}
-    sides = [{"A": "t", "B": "b"}, {"A": "b", "B": "t"}]
-    pair_w = finger("xm1")[0]
-    for pattern, side in zip(PAIR_ROWS, sides):
-        y -= BAR[1] + pair_w
-        groups = [[("dummy", "b")] if group == "x" else [(names_of[letter], side[letter]) for letter in group] for group in pattern]
-        rows += islands(cv, x_rows, y, "nfet_01v8_lvt", groups, ["outp", "s1", "s2", "outn", "vss"], count)
-        y -= BAR[1] + 0.4
-    y -= 0.6 + 0.34
-    taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
-
-    # DEGENERATION
-    # Both heads of one end leave at the same height, so the s1 and s2 ties use different halves of their heads.
-    res_w, res_l = GM_RESISTOR
-    y -= 1.5 + res_l + 2 * 2.08
-    heads = {}
-    for k, (upper, lower) in enumerate((("s1", "tail"), ("s2", "tail"))):
-        low, high = resistor(cv, x_rows + width - 2 * res_w - 2.0 + k * (res_w + 2.0), y, res_w, res_l)
-        part = Rect(high.x0, high.cy, high.x1, high.y1) if k == 0 else Rect(high.x0, high.y0, high.x1, high.cy)
-        heads.setdefault(upper, []).append(part)
-        heads.setdefault(lower, []).append(low)
-    y -= 1.5 + 0.34
-    taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
-    y -= 1.0
-
-    # MIRROR
-    names_of = {"T": "xmt", "D": "xmd", "B": "xmb", "P": "xmca", "Q": "xmcb"}
-    mirror_w = finger("xmt")[0]
-    for k, pattern in enumerate(MIRROR_ROWS):
-        y -= BAR[1] + mirror_w
-        group = [("dummy", "b")]
-        for letter in pattern:
-            group += [("dummy", "b")] * 2 if letter == "X" else [(names_of[letter], "t")] * 2
-        group.append(("dummy", "b"))
-        rows += islands(cv, x_rows, y, "nfet_01v8", [group], ["tail", "ibias", "vbp", "ca", "cb", "vss"], count)
-        y -= BAR[1] + 0.6
-        if k % 2:
-            y -= 0.34
-            taps.append(("p", tap(cv, Rect(x_rows, y, x_rows + width, y + 0.34), "p")))
+    rows, taps, y = [], [], y_top
+    x_rows = x + 12.0
+    nwell = None
+    pending = []
+    for kind, units, pattern, buses in ROWS:
+        w = finger(next(name for group in expand(units, pattern) for name, _ in group if name != "dummy"))[0]
+        well = "n" if kind.startswith("pfet") else "p"
+        if well == "p" and nwell is None:
+            nwell = y
             y -= 1.0
+        y -= 0.34
+        strip = tap(cv, Rect(x_rows, y, x_rows + 36.0, y + 0.34), well)
+        taps.append((well, strip))
+        rail_down(cv, pending, strip)
+        y -= 0.6 + BAR[1] + w
+        placed = island_row(cv, x_rows, y, kind, expand(units, pattern), buses, count, strip)
+        rows += placed
+        pending = [] if ("vdd" if well == "n" else "vss") in buses else placed
+        y -= BAR[1] + 0.6
+    if pending:
+        y -= 0.34
+        strip = tap(cv, Rect(x_rows, y, x_rows + 36.0, y + 0.34), "p")
+        taps.append(("p", strip))
+        rail_down(cv, pending, strip)
+        y -= 0.6
+    right_edge = max(row.x1 for row in rows)
+    for well, strip in taps:
+        cv.rect(MET1, Rect(strip.x0, strip.y0, right_edge, strip.y1))
+        cv.rect(TAP, Rect(strip.x0 + 0.05, strip.y0 + 0.03, right_edge - 0.05, strip.y1 - 0.03))
+    cv.rect(NWELL, Rect(x_rows - 0.6, nwell + 0.3, right_edge + 0.6, y_top + 0.4))
+
+    # DEGENERATION RESISTOR
+    res_w, res_l = GM_RESISTOR
+    parts = 4
+    lengths = [snap(res_l / parts + (0.0025 if k % 2 == 0 else -0.0025)) for k in range(parts)]
+    lengths[-1] = snap(res_l - sum(lengths[:-1]))
+    y -= 1.0 + max(lengths) + 2 * 2.08
+    first, last = serpentine(cv, x_rows + 4.0, y, res_w, lengths, 1.8)
+    heads = {"vg": first, "gt": last}
+    y -= 1.0
     count.check()
     y_bottom = y
 
     # CHANNELS
-    left = {}
-    for k, net in enumerate(LEFT_CHANNEL):
-        low, high = min(y_bottom, reach.get(net, y_bottom)), max(y_top, reach.get(net, y_top))
-        left[net] = vline(cv, MET3, x_rows - 1.4 - 1.1 * k, low, high)
-    right = {}
+    # A net gets a line where it shows in more than one place: buses, gate bars, resistor heads, taps, or outside.
+    places = {}
     for row in rows:
         for net, bus in row.buses.items():
-            mark(net, bus.cy)
+            places.setdefault(net, []).append(bus.cy)
         for bar in row.bars:
-            mark(bar.net, bar.rect.cy)
-    for net, found in heads.items():
-        for head in found:
-            mark(net, head.cy)
-    mark("outn", reach["outn"])
-    for k, shared in enumerate(RIGHT_CHANNEL):
-        for net in shared:
-            if net in spans:
-                low, high = spans[net]
-                right[net] = vline(cv, MET3, x_right + 1.1 * k, low - 0.6, high + 0.6)
-    ties(cv, rows, left, right)
-    for net, found in heads.items():
-        for head in found:
-            end = Rect(head.x1 - 0.6, head.cy - 0.3, head.x1, head.cy + 0.3)
-            cv.via(end, MET1, MET2)
-            tie(cv, end, MET2, right[net], MET3)
-    for kind, strip in taps:
-        tie(cv, strip, MET1, left["vss" if kind == "p" else "vdd"], MET3)
-    cv.label(MET3, names["ibias"], right["ibias"].cx, right["ibias"].cy)
-    return {**left, **right}, y_bottom
+            if bar.net not in ("vss", "vdd"):
+                places.setdefault(bar.net, []).append(bar.rect.cy)
+    for net, head in heads.items():
+        places.setdefault(net, []).append(head.cy)
+    for well, strip in taps:
+        places.setdefault("vss" if well == "p" else "vdd", []).append(strip.cy)
+    for net, at in reach.items():
+        places.setdefault(net, []).extend([at, at])
+    spans = {net: (min(found), max(found)) for net, found in places.items() if len(found) > 1}
+    left = channel({net: span for net, span in spans.items() if net in LEFT_NETS}, 0, 1.1)
+    right = channel({net: span for net, span in spans.items() if net not in LEFT_NETS}, 0, 1.1)
+    lines = {}
+    for net, offset in left.items():
+        lines[net] = vline(cv, MET3, x_rows - 1.4 - offset, spans[net][0] - 0.6, spans[net][1] + 0.6)
+    for net, offset in right.items():
+        lines[net] = vline(cv, MET3, right_edge + 1.4 + offset, spans[net][0] - 0.6, spans[net][1] + 0.6)
+
+    # TIES
+    for row in rows:
+        for net, bus in row.buses.items():
+            if net in lines:
+                tie(cv, bus, MET2, lines[net], MET3)
+        for bar in row.bars:
+            if bar.net in lines and bar.net not in ("vss", "vdd"):
+                bar_tie(cv, bar.rect, lines[bar.net], MET3)
+    for net, head in heads.items():
+        end = Rect(head.x0, head.cy - 0.3, head.x1, head.cy + 0.3) if head.w < 1.0 else Rect(head.x1 - 0.6, head.cy - 0.3, head.x1, head.cy + 0.3)
+        cv.via(end, MET1, MET2, ex=0.055)
+        tie(cv, end, MET2, lines[net], MET3)
+    for well, strip in taps:
+        tie(cv, strip, MET1, lines["vss" if well == "p" else "vdd"], MET3)
+    cv.label(MET3, names["ibias"], lines["ibias"].cx, lines["ibias"].cy)
+    return lines, y_bottom
+
+
+def split(length, parts):
+    """Segment lengths on the 5 nm grid that add up to length exactly."""
+    lengths = [snap(length / parts) for _ in range(parts - 1)]
+    return lengths + [snap(length - sum(lengths))]
+
+
+def drop(cv, head, line):
+    """A resistor head or a pad down to a horizontal met4 line, by a met3 riser."""
+    pad = Rect(head.cx - 0.3, head.cy - 0.3, head.cx + 0.3, head.cy + 0.3)
+    cv.via(pad, MET1, MET3)
+    riser = vline(cv, MET3, head.cx, line.cy, head.cy)
+    cv.via(Rect(riser.x0, line.y0, riser.x1, line.y1), MET3, MET4)
+
+
+def cascode_bias(cv, fr, x, y_top):
+    """The cascode bias divider (vdd to vcn to vss) and its MIM, hanging from y_top."""
+    (w1, l1, n1), (w2, l2, n2) = DIVIDER
+    upper, lower = split(l1, n1), split(l2, n2)
+    y = y_top - max(upper + lower) - 2 * 2.08
+    ends = serpentine(cv, x, y, w1, upper, 1.0)
+    drop(cv, ends[0], fr.bottom["vdd"])
+    drop(cv, ends[1], fr.bottom["vcn"])
+    ends = serpentine(cv, x + n1 * 1.0 + 2.0, y, w2, lower, 1.0)
+    drop(cv, ends[0], fr.bottom["vcn"])
+    drop(cv, ends[1], fr.bottom["vss"])
+
+    # MIM
+    left = x + (n1 + n2) * 1.0 + 6.0
+    capm = cv.rect(CAPM, Rect(left, y_top - DIVIDER_CAP, left + DIVIDER_CAP, y_top))
+    cv.rect(MET3, capm.grow(PLATE))
+    cv.rect(MET4, capm.grow(-0.2))
+    cv.cuts(VIA3, capm.grow(-0.34), 0.2, 0.6)
+    drop(cv, Rect(capm.cx - 0.3, capm.y0 - PLATE - 0.6, capm.cx + 0.3, capm.y0 - PLATE), fr.bottom["vss"])
+    cv.rect(MET3, Rect(capm.cx - 0.3, capm.y0 - PLATE - 0.6, capm.cx + 0.3, capm.y0))
+    # The top plate leaves by met4 and meets met3 well clear of the capm, as Magic asks.
+    exit = Rect(capm.x1 + 2.0, capm.y0 + 2.0, capm.x1 + 2.6, capm.y0 + 2.6)
+    cv.rect(MET4, Rect(capm.x1 - 1.0, exit.y0, exit.x1, exit.y1))
+    cv.via(exit, MET3, MET4)
+    riser = vline(cv, MET3, exit.cx, fr.bottom["vcn"].cy, exit.y1)
+    cv.via(Rect(riser.x0, fr.bottom["vcn"].y0, riser.x1, fr.bottom["vcn"].y1), MET3, MET4)
 
 
 def main():
     cv = Canvas("notch_core")
     arr = capacitor_array(cv, 0, 0)
-    fr = frame(cv, arr, -60, -40, arr.box.y1 + 9.0)
+    fr = frame(cv, arr, -62, -40, arr.box.y1 + 11.0)
     fr.bottom = bottom = bottom_lines(cv, arr.box.x0 - 25, arr.box.x1 + 25, -50)
     for side in ("left", "right"):
         line = fr.lines[side, "vss"]
         cv.via(Rect(line.x0, bottom["vss"].y0, line.x1, bottom["vss"].y1), MET3, MET4)
 
     # GM CELLS
-    gm_height = -gm_cell(Canvas("scratch"), 0, 0, {"ibias": "it1"}, {"outn": 0})[1]
-    y_service = arr.box.y1 + 8.0
-    y_gm = y_service + 4.0 + gm_height
+    trial, bottom_edge = gm_cell(Canvas("scratch"), 0, 0, {"ibias": "it1"}, {"outn": 0})
+    gm_width = max(line.x1 for line in trial.values()) - min(line.x0 for line in trial.values())
+    offset = -min(line.x0 for line in trial.values())
+    y_service = arr.box.y1 + 10.0
+    y_gm = y_service + 4.0 - bottom_edge
     nodes = {"an": (y_gm + 3.0, MET4, 1.6), "bn": (y_gm + 5.6, MET4, 1.6), "ap": (y_gm + 9.0, MET5, 2.0), "bp": (y_gm + 12.6, MET5, 2.0)}
-    service = {net: y_service - 2.0 * k for k, net in enumerate(("vss", "vdd", "vcm"))}
+    service = {net: y_service - 2.0 * k for k, net in enumerate(("vss", "vdd", "vcm", "vcn"))}
     cells = {
-        "it1": (20.0, {"inp": "ap", "inn": "an", "outp": "bp", "outn": "bn", "ibias": "it1"}),
-        "it2": (110.0, {"inp": "bn", "inn": "bp", "outp": "ap", "outn": "an", "ibias": "it2"}),
+        "it1": (offset, {"inp": "ap", "inn": "an", "outp": "bp", "outn": "bn", "ibias": "it1"}),
+        "it2": (offset + gm_width + 6.0, {"inp": "bn", "inn": "bp", "outp": "ap", "outn": "an", "ibias": "it2"}),
     }
     spans = {net: [] for net in nodes}
     for x_cell, names in cells.values():
@@ -881,7 +1009,7 @@ def main():
         hline(cv, MET2, y, x_service - 0.6, fr.lines["right", "vss"].x1, 1.2)
     for line in (fr.lines["left", "vss"], fr.lines["right", "vss"]):
         cv.via(Rect(line.x0, service["vss"] - 0.6, line.x1, service["vss"] + 0.6), MET2, MET3)
-    for k, net in enumerate(("vdd", "vcm")):
+    for k, net in enumerate(("vdd", "vcm", "vcn")):
         riser = vline(cv, MET3, x_service + 1.1 * k, fr.bottom[net].cy, service[net])
         cv.via(Rect(riser.x0, service[net] - 0.6, riser.x1, service[net] + 0.6), MET2, MET3)
         cv.via(Rect(riser.x0, fr.bottom[net].y0, riser.x1, fr.bottom[net].y1), MET3, MET4)
@@ -889,11 +1017,15 @@ def main():
     # NOTCH CONTROLS
     notch_controls(cv, fr, 4.0, -2.0, 40.0)
 
+    # CASCODE BIAS
+    cascode_bias(cv, fr, 60.0, -4.0)
+
     # C2 SWITCHES
-    x_switch = arr.box.x1 - 12
+    x_switch = arr.box.x1 - 26
     rows, y_end = c2_switches(cv, fr, x_switch, -2.0)
     # Bits 3 and 2 leave their rows to the left, bits 1 and 0 to the right, so that no two gate ties cross.
-    places = {"c3": x_switch - 2.6, "c2": x_switch - 1.5, "c1": x_switch + 8.2, "c0": x_switch + 9.3}
+    row_end = rows["p"].x1
+    places = {"c3": x_switch - 2.6, "c2": x_switch - 1.5, "c1": row_end + 1.2, "c0": row_end + 2.3}
     gate_lines = {net: vline(cv, MET3, x, bottom["bypass"].y0 - 2.0, -2.5) for net, x in places.items()}
     for row in rows.values():
         for bar in row.bars:
@@ -907,7 +1039,7 @@ def main():
     y = y_end - 1.0 - w
     clamps = mos(cv, x_switch, y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (2 * nf), ["vcm", "bp", "vcm", "bn", "vcm"],
                  ["bp", "vcm", "bn"])
-    strip = tap(cv, Rect(x_switch, y - 1.34, x_switch + 7.0, y - 1.0), "p")
+    strip = tap(cv, Rect(x_switch, y - 1.34, clamps.x1, y - 1.0), "p")
     tie(cv, strip, MET1, fr.lines["right", "vss"], MET3)
     for node in ("bp", "bn"):
         bus, layer = fr.nodes[node]
