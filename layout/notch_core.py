@@ -324,7 +324,7 @@ ARRAY = [
 ]
 C3_COLUMNS = 1
 PLATE = 0.2         # met3 beyond capm
-TAB = 6.7           # met3 below capm, over the row's bottom-plate tracks
+TAB = 6.7           # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
 TRACK = (0.4, 0.7)  # width and pitch of the met2 tracks
@@ -399,15 +399,18 @@ def capacitor_array(cv, x, y):
         # UNITS
         for side, capm, top_net, bottom_net, dummy in units:
             cv.rect(CAPM, capm)
-            plate = cv.rect(MET3, Rect(capm.x0 - PLATE, capm.y0 - TAB, capm.x1 + PLATE, capm.y1 + PLATE))
+            # The bottom plate reaches its track by a narrow finger, which keeps the switched nodes' parasitics low.
+            cv.rect(MET3, capm.grow(PLATE))
             track = track_of[side, bottom_net]
-            cv.via(Rect(capm.cx - 1.0, track.y0, capm.cx + 1.0, track.y1), MET2, MET3, ex=0.085, ey=0.1)
+            finger_width, finger_end = (2.0, slot_bottom - TAB + 0.2) if dummy else (1.0, track.y0 - 0.1)
+            plate_finger = cv.rect(MET3, Rect(capm.cx - finger_width / 2, finger_end, capm.cx + finger_width / 2, capm.y0))
+            cv.via(Rect(plate_finger.x0, track.y0, plate_finger.x1, track.y1), MET2, MET3, ex=0.085, ey=0.1)
             band = RAILS[top_net[1] == "n"]
             landing = Rect(capm.cx - 1.6, slot_bottom + band[0], capm.cx + 1.6, slot_bottom + band[1])
             if dummy:
                 top_plate = cv.rect(MET4, capm.grow(-0.2))
                 cv.cuts(VIA3, capm.grow(-0.34), 0.2, 0.6)
-                short = Rect(capm.x0 + 0.2, plate.y0 + 0.3, capm.x1 - 0.2, capm.y0 - 0.4)
+                short = Rect(plate_finger.x0, plate_finger.y0, plate_finger.x1, capm.y0 - 0.4)
                 cv.rect(MET4, Rect(short.x0, short.y0, short.x1, top_plate.y0 + 1.0))
                 cv.cuts(VIA3, short.grow(-0.1), 0.2, 0.6)
                 continue
@@ -637,14 +640,14 @@ UNITS = {
 # ROWS
 # Top first: kind, units of each island ("|" between islands, "x" a dummy finger), buses top first.
 ROWS = [
-    ("pfet_01v8_lvt", "cascode", "x|A|BB|AA|BB|AA|BB|A|x", ["ln", "outn", "lp", "outp"]),
-    ("pfet_01v8_lvt", "cascode", "x|B|AA|BB|AA|BB|AA|B|x", ["ln", "outn", "lp", "outp"]),
-    ("pfet_01v8_lvt", "cascode", "x|A|BB|AA|BB|AA|BB|A|x", ["ln", "outn", "lp", "outp"]),
-    ("pfet_01v8_lvt", "cascode", "x|B|AA|BB|AA|BB|AA|B|x", ["ln", "outn", "lp", "outp"]),
-    ("pfet_01v8_lvt", "load", "xFgfGFgfGFgfGx", ["vdd", "ln", "lp"]),
-    ("pfet_01v8_lvt", "load", "xfGFgfGFgfGFgx", ["vdd", "ln", "lp"]),
-    ("pfet_01v8_lvt", "load", "xFgfGFgfGFgfGx", ["vdd", "ln", "lp"]),
-    ("pfet_01v8_lvt", "load", "xfGFgfGFgfGFgx", ["vdd", "ln", "lp"]),
+    ("pfet_01v8_lvt", "cascode", "x|A|BB|AA|BB|AA|BB|A|x", ["ln", "outn", "outp", "lp"]),
+    ("pfet_01v8_lvt", "cascode", "x|B|AA|BB|AA|BB|AA|B|x", ["ln", "outn", "outp", "lp"]),
+    ("pfet_01v8_lvt", "cascode", "x|A|BB|AA|BB|AA|BB|A|x", ["ln", "outn", "outp", "lp"]),
+    ("pfet_01v8_lvt", "cascode", "x|B|AA|BB|AA|BB|AA|B|x", ["ln", "outn", "outp", "lp"]),
+    ("pfet_01v8_lvt", "load", "xFgfGFgfGFgfGx", ["ln", "vdd", "lp"]),
+    ("pfet_01v8_lvt", "load", "xfGFgfGFgfGFgx", ["ln", "vdd", "lp"]),
+    ("pfet_01v8_lvt", "load", "xFgfGFgfGFgfGx", ["ln", "vdd", "lp"]),
+    ("pfet_01v8_lvt", "load", "xfGFgfGFgfGFgx", ["ln", "vdd", "lp"]),
     ("pfet_01v8_lvt", "bias", "xPPPQQx", ["vdd", "pb", "vbp", "vg"]),
     ("pfet_01v8_lvt", "bias", "xYYY|c|x", ["vdd", "py", "cmc", "vbc"]),
     ("pfet_01v8_lvt", "bias", "xZZZx", ["vdd", "pd", "cmd"]),
@@ -654,14 +657,15 @@ ROWS = [
     ("nfet_01v8_lvt", "pair", "x|b|aa|bb|aa|b|r|x", ["s1", "dn", "sr", "dr", "dp", "s2"]),
     ("nfet_01v8_lvt", "degeneration", "x|d|m|x", ["s1", "gt", "sm", "s2"]),
     ("nfet_01v8_lvt", "cmfb", "x|e|x", ["cmd", "ca", "cmc", "cb"]),
-    ("nfet_01v8", "mirror", "x12121KRC12121x", ["s1", "sm", "sr", "vbc", "s2"]),
-    ("nfet_01v8", "mirror", "x21212AAB21212x", ["s1", "ca", "cb", "s2"]),
-    ("nfet_01v8", "mirror", "x1212DDRDD2121x", ["s1", "ibias", "sr", "s2"]),
-    ("nfet_01v8", "mirror", "x21212BBA21212x", ["s1", "ca", "cb", "s2"]),
-    ("nfet_01v8", "mirror", "x12121CRK12121x", ["s1", "sm", "sr", "vbc", "s2"]),
+    ("nfet_01v8", "mirror", "x111111K111111x", ["s1", "sm"]),
+    ("nfet_01v8", "mirror", "x222222C222222x", ["vbc", "s2"]),
+    ("nfet_01v8", "mirror", "xABRDDRABDDBRAx", ["ibias", "sr", "ca", "cb"]),
+    ("nfet_01v8", "mirror", "x222222C222222x", ["vbc", "s2"]),
+    ("nfet_01v8", "mirror", "x111111K111111x", ["s1", "sm"]),
 ]
-# The pair sources s1 and s2 keep to the outer buses of their rows, away from each other: a capacitance
-# between them bypasses the degeneration and costs notch depth. Rows without a rail bus reach the taps in met1.
+# The pair sources s1 and s2 keep to the outer buses of their rows, away from each other, and each tail has rows
+# of its own (xt1 outside, xt2 inside): capacitance on the sources, and most of all between them, bypasses the
+# degeneration and costs notch depth. Rows without a rail bus reach the taps in met1.
 # single islands of the rows above
 SINGLES = {
     "c": [("xpc", "t")], "n": [("xnrp", "t")], "r": [("xmrp", "t")] * 2,
@@ -890,8 +894,8 @@ def gm_cell(cv, x, y_top, names, reach):
     for net, at in reach.items():
         places.setdefault(net, []).extend([at, at])
     spans = {net: (min(found), max(found)) for net, found in places.items() if len(found) > 1}
-    left = channel({net: span for net, span in spans.items() if net in LEFT_NETS}, 0, 1.1)
-    right = channel({net: span for net, span in spans.items() if net not in LEFT_NETS}, 0, 1.1)
+    left = channel({net: span for net, span in spans.items() if net in LEFT_NETS}, 0, 1.6)
+    right = channel({net: span for net, span in spans.items() if net not in LEFT_NETS}, 0, 1.6)
     lines = {}
     for net, offset in left.items():
         lines[net] = vline(cv, MET3, x_rows - 1.4 - offset, spans[net][0] - 0.6, spans[net][1] + 0.6)
