@@ -328,7 +328,7 @@ TAB = 6.7           # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
 TRACK = (0.4, 0.7)  # width and pitch of the met2 tracks
-RAILS = ((2.6, 4.6), (9.6, 11.6))  # met5 top-plate rails above each capm's lower edge, p side then n side
+RAIL = 2.0          # met5 top-plate rails, one in each gap between rows, p and n sides in turn
 
 
 def unit(letter):
@@ -367,6 +367,20 @@ def capacitor_array(cv, x, y):
     right = lefts[-1] + DUMMY + PLATE
     top = bottoms[-1] + DUMMY + PLATE
     tracks, rails = [], []
+    # Gaps take the rails of the p and n sides in turn, outward from the middle gap, which takes both;
+    # so that both sides have as many rails, with as many next to the dummy ring.
+    centres = [(bottoms[k] + rows[k] + bottoms[k + 1]) / 2 for k in range(len(rows) - 1)]
+    middle = len(centres) // 2
+    gap_side = ["pn" if k == middle else "p" if (k % 2 == 0) == (k < middle) else "n" for k in range(len(centres))]
+    rail_y = {}
+    for k, sides in enumerate(gap_side):
+        if len(sides) == 1:
+            rail_y[k, sides] = centres[k]
+        else:
+            lower = "n" if "p" in gap_side[k - 1] else "p"
+            rail_y[k, lower] = centres[k] - 1.8
+            rail_y[k, "pn".replace(lower, "")] = centres[k] + 1.8
+    needed = {}
 
     for row, (slot_bottom, slot_height) in enumerate(zip(bottoms, rows)):
         letters = "." * len(columns) if row in (0, len(rows) - 1) else "." + ARRAY[len(rows) - 2 - row] + "."
@@ -405,36 +419,31 @@ def capacitor_array(cv, x, y):
             finger_width, finger_end = (2.0, slot_bottom - TAB + 0.2) if dummy else (1.0, track.y0 - 0.1)
             plate_finger = cv.rect(MET3, Rect(capm.cx - finger_width / 2, finger_end, capm.cx + finger_width / 2, capm.y0))
             cv.via(Rect(plate_finger.x0, track.y0, plate_finger.x1, track.y1), MET2, MET3, ex=0.085, ey=0.1)
-            band = RAILS[top_net[1] == "n"]
-            landing = Rect(capm.cx - 1.6, slot_bottom + band[0], capm.cx + 1.6, slot_bottom + band[1])
+            # The top plate is contacted along one met4 stripe only: met4 over the rest of the capm would add
+            # nothing but capacitance between the plates in the extraction.
+            stripe = cv.rect(MET4, Rect(capm.x0 + 0.2, capm.cy - 1.0, capm.x1 - 0.2, capm.cy + 1.0))
+            cv.cuts(VIA3, stripe.grow(-0.14), 0.2, 0.6)
             if dummy:
-                top_plate = cv.rect(MET4, capm.grow(-0.2))
-                cv.cuts(VIA3, capm.grow(-0.34), 0.2, 0.6)
                 short = Rect(plate_finger.x0, plate_finger.y0, plate_finger.x1, capm.y0 - 0.4)
-                cv.rect(MET4, Rect(short.x0, short.y0, short.x1, top_plate.y0 + 1.0))
+                cv.rect(MET4, Rect(short.x0, short.y0, short.x1, stripe.y1))
                 cv.cuts(VIA3, short.grow(-0.1), 0.2, 0.6)
                 continue
-            # The top plate's met4 keeps clear of both rails, but for a neck to its own rail's vias: a rail over the
-            # other side's met4 couples p to n, and p and n units must keep the same met4 for the same parasitics.
-            inner = capm.grow(-0.2)
-            edges = [inner.y0] + [slot_bottom + edge for rail in RAILS for edge in (rail[0] - 1.4, rail[1] + 1.4)] + [inner.y1]
-            pieces = [Rect(inner.x0, low, inner.x1, min(high, inner.y1)) for low, high in zip(edges[::2], edges[1::2])]
-            for piece in pieces:
-                if piece.h > 1.0:
-                    cv.rect(MET4, piece)
-                    # Magic cannot stack via4 on a MiM contact, so the top plate has no via3 under the rail's vias.
-                    cv.cuts(VIA3, piece.grow(-0.14), 0.2, 0.6)
-            neck = (slot_bottom + band[1], pieces[1].y0) if top_net[1] == "p" else (pieces[1].y1, slot_bottom + band[0])
-            cv.rect(MET4, Rect(capm.cx - 0.5, neck[0], capm.cx + 0.5, neck[1]))
-            cv.via(landing, MET4, MET5)
+            # A met4 neck, clear of the plate's finger, takes the stripe to its side's rail above or below.
+            single = [k for k in (row - 1, row) if gap_side[k] == top_net[1]]
+            gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in gap_side[k])
+            neck_x = capm.cx + 2.5
+            y_rail = rail_y[gap, top_net[1]]
+            reach_to = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
+            cv.rect(MET4, Rect(neck_x - 1.0, reach_to[0], neck_x + 1.0, reach_to[1]))
+            cv.via(Rect(neck_x - 1.0, y_rail - RAIL / 2, neck_x + 1.0, y_rail + RAIL / 2), MET4, MET5)
+            needed.setdefault((side, top_net), set()).add(gap)
 
-        # RAILS
-        for side in ("left", "right"):
-            needed = {top_net for unit_side, capm, top_net, bottom_net, dummy in units if unit_side == side and not dummy}
-            for net in sorted(needed):
-                band = RAILS[net[1] == "n"]
-                x0, x1 = (x - 0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, right + 0.5)
-                rails.append((side, net, cv.rect(MET5, Rect(x0, slot_bottom + band[0], x1, slot_bottom + band[1]))))
+    # RAILS
+    for (side, net), found in sorted(needed.items()):
+        x0, x1 = (x - 0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, right + 0.5)
+        for gap in sorted(found):
+            y_rail = rail_y[gap, net[1]]
+            rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2))))
     return Array(Rect(x, y, right, top), tracks, rails, boundary)
 
 
