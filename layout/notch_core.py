@@ -324,10 +324,10 @@ ARRAY = [
 ]
 C3_COLUMNS = 1
 PLATE = 0.2         # met3 beyond capm
-TAB = 6.7           # below each capm for the row's bottom-plate tracks
+TAB = 8.3           # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
-TRACK = (0.4, 0.7)  # width and pitch of the met2 tracks
+TRACK = (0.4, 0.9)  # width and pitch of the met2 tracks
 RAIL = 2.0          # met5 top-plate rails, one in each gap between rows, p and n sides in turn
 
 
@@ -342,6 +342,14 @@ def unit(letter):
     if kind in "ABCD":
         return f"b{side}", f"bank_s{side}{'ABCD'.index(kind)}", C2_UNIT
     return "vss", "vss", None
+
+
+def track_order(net):
+    """The p side's tracks first, then vss, then the n side's."""
+    if net == "vss":
+        return 1, net
+    side = net[-2] if net[-1].isdigit() else net[-1]
+    return (0 if side == "p" else 2), net
 
 
 @dataclass
@@ -403,7 +411,7 @@ def capacitor_array(cv, x, y):
         track_of = {}
         for side, names in nets.items():
             x0, x1 = (x - 0.5, boundary - 0.3) if side == "left" else (boundary + 0.3, right + 0.5)
-            for k, net in enumerate(sorted(names)):
+            for k, net in enumerate(sorted(names, key=track_order)):
                 low = slot_bottom - TAB + 0.3 + k * TRACK[1]
                 track_of[side, net] = cv.rect(MET2, Rect(x0, snap(low), x1, snap(low + TRACK[0])))
                 tracks.append((side, net, track_of[side, net]))
@@ -416,7 +424,7 @@ def capacitor_array(cv, x, y):
             # The bottom plate reaches its track by a narrow finger, which keeps the switched nodes' parasitics low.
             cv.rect(MET3, capm.grow(PLATE))
             track = track_of[side, bottom_net]
-            finger_width, finger_end = (2.0, slot_bottom - TAB + 0.2) if dummy else (1.0, track.y0 - 0.1)
+            finger_width, finger_end = (2.0, slot_bottom - TAB + 0.2) if dummy else (0.6, track.y0 - 0.1)
             plate_finger = cv.rect(MET3, Rect(capm.cx - finger_width / 2, finger_end, capm.cx + finger_width / 2, capm.y0))
             cv.via(Rect(plate_finger.x0, track.y0, plate_finger.x1, track.y1), MET2, MET3, ex=0.085, ey=0.1)
             # The top plate is contacted along one met4 stripe only: met4 over the rest of the capm would add
@@ -449,8 +457,10 @@ def capacitor_array(cv, x, y):
 
 # PERIPHERY
 
-RIGHT_LINES = ["vss", "bank_sp3", "bank_sn3", "bank_sp2", "bank_sn2", "bank_sp1", "bank_sn1", "bank_sp0", "bank_sn0"]
-LEFT_LINES = ["vss", "sp", "sn"]
+# The p and n sides' switched nodes keep apart, with vss between them: coupling from one side's to the
+# other's acts across node B while the bits are off.
+RIGHT_LINES = ["bank_sp3", "bank_sp2", "bank_sp1", "bank_sp0", "vss", "bank_sn0", "bank_sn1", "bank_sn2", "bank_sn3"]
+LEFT_LINES = ["sp", "vss", "sn"]
 NODE_BUS = 3.2
 BOTTOM = ["vss", "vdd", "vcm", "bypass", "vcn"]   # horizontal met4 lines along the lower edge, top first
 
