@@ -32,10 +32,11 @@ testmode: deps
 	signoff sim signoff/glotch.toml testmode --corner tt
 
 # The notch core's layout, its picture in doc/, and its own sign-off (DRC, LVS, extraction, rejection).
+# Two cores keep at most two of its simulations running at once.
 notch-layout:
 	$(PYTHON_EXE) layout/notch_core.py
 	$(PYTHON_EXE) layout/render.py
-	signoff run signoff/notch_core.toml
+	signoff run signoff/notch_core.toml -j 2
 
 corners mc model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -410,8 +410,10 @@ def capacitor_array(cv, x, y):
                 nets[side].append(bottom_net)
         track_of = {}
         for side, names in nets.items():
-            x0, x1 = (x - 0.5, boundary - 0.3) if side == "left" else (boundary + 0.3, right + 0.5)
             for k, net in enumerate(sorted(names, key=track_order)):
+                # A track runs from its farthest unit to the array's edge only.
+                reach = [capm.cx for unit_side, capm, top_net, bottom_net, dummy in units if (unit_side, bottom_net) == (side, net)]
+                x0, x1 = (x - 0.5, max(reach) + 1.0) if side == "left" else (min(reach) - 1.0, right + 0.5)
                 low = slot_bottom - TAB + 0.3 + k * TRACK[1]
                 track_of[side, net] = cv.rect(MET2, Rect(x0, snap(low), x1, snap(low + TRACK[0])))
                 tracks.append((side, net, track_of[side, net]))
