@@ -23,7 +23,7 @@ CUTS = {
 }
 
 # DEVICE SIZES
-# w, l and fingers of every instance, as in cells/notch_core.spice, cells/c2_bank.spice and cells/gm_cell.spice
+# w, l and fingers of every instance of cells/notch_core.spice and cells/c2_bank.spice; the Gm cell's are in GM below
 INVERTER_N = (1, 0.15, 1)          # xminv
 INVERTER_P = (2, 0.15, 1)          # xpinv
 BYPASS_N = (220, 0.15, 44)         # xmswp, xmswn
@@ -32,11 +32,10 @@ CLAMP = (6, 0.15, 2)               # xmcl*
 C3_UNIT = 15.66                    # xc3p*, xc3n*, four a side
 C2_UNIT = 15.66                    # xcp*_*, xcn*_*
 C2_FIXED = 15.66                   # xcfp, xcfn
+FIXED_PLATES = 1                   # plates the fixed part of C2 is drawn in
 C2_SWITCHES = {0: (10, 0.15, 2), 1: (20, 0.15, 4), 2: (40, 0.15, 8), 3: (80, 0.15, 16)}   # xmp0 to xmp3, xmn0 to xmn3
 DIVIDER = ((0.35, 75.4, 5), (0.35, 140, 10))   # xrcn1, xrcn2: w, l and the segments they are drawn in
 DIVIDER_CAP = 15.66                # xccn
-
-FIXED_PLATES = 1                   # plates the fixed part of C2 is drawn in
 
 
 def nm(value):
@@ -643,6 +642,7 @@ GM_NETS = {
     "xph1": ("vbp", "vbp", "vdd"), "xph2": ("cmc", "cmc", "vdd"), "xph3": ("cmd", "cmd", "vdd"),
 }
 LVT_NFETS = {"xm1", "xm2", "xn1", "xn2", "xr1", "xr2", "xmt", "xmrp", "xnrp", "xm5", "xm6", "xm7", "xm8"}
+PFETS = {"xpr", "xpb", "xpbc", "xpc", "xf1", "xf2", "xl1", "xl2", "xc1", "xc2", "xpy", "xpyc", "xpd", "xpdc", "xph1", "xph2", "xph3"}
 
 # UNITS
 # A unit is a few fingers in a row that share diffusion; side t or b puts the finger's gate bar above or below.
@@ -660,6 +660,9 @@ UNITS = {
 
 # ROWS
 # Top first: kind, units of each island ("|" between islands, "x" a dummy finger), buses top first.
+# The pair sources s1 and s2 keep to the outer buses of their rows, away from each other, and each tail has rows
+# of its own (xt1 outside, xt2 inside): capacitance on the sources, and most of all between them, bypasses the
+# degeneration and costs notch depth. Rows without a rail bus reach the taps in met1.
 ROWS = [
     ("pfet_01v8_lvt", "cascode", "x|A|BB|AA|BB|AA|BB|A|x", ["ln", "outn", "outp", "lp"]),
     ("pfet_01v8_lvt", "cascode", "x|B|AA|BB|AA|BB|AA|B|x", ["ln", "outn", "outp", "lp"]),
@@ -684,10 +687,8 @@ ROWS = [
     ("nfet_01v8", "mirror", "x222222C222222x", ["vbc", "s2"]),
     ("nfet_01v8", "mirror", "x111111K111111x", ["s1", "sm"]),
 ]
-# The pair sources s1 and s2 keep to the outer buses of their rows, away from each other, and each tail has rows
-# of its own (xt1 outside, xt2 inside): capacitance on the sources, and most of all between them, bypasses the
-# degeneration and costs notch depth. Rows without a rail bus reach the taps in met1.
-# single islands of the rows above
+
+# SINGLE ISLANDS
 SINGLES = {
     "c": [("xpc", "t")], "n": [("xnrp", "t")], "r": [("xmrp", "t")] * 2,
     "k": [("xph1", "t")], "h": [("xph2", "b")], "j": [("xph3", "t")],
@@ -727,7 +728,7 @@ class Counter:
         self.fingers[name] = self.fingers.get(name, 0) + 1
 
     def check(self):
-        for name, (total, length, count) in GM.items():
+        for name, (_, _, count) in GM.items():
             if self.fingers.get(name, 0) != count:
                 raise ValueError(f"{name} has {self.fingers.get(name, 0)} fingers drawn and {count} in its schematic")
 
@@ -801,7 +802,7 @@ def island_row(cv, x, y, kind, islands, buses, count, tap_strip, gap=0.6):
             fw, fl = finger(name)
             if abs(fw - width) > 1e-6 or length is not None and abs(fl - length) > 1e-6:
                 raise ValueError(f"{name} does not share the finger size of its island")
-            if kind != ("nfet_01v8_lvt" if name in LVT_NFETS else "pfet_01v8_lvt" if name.startswith("xp") or name[:2] in ("xf", "xl", "xc") else "nfet_01v8"):
+            if kind != ("pfet_01v8_lvt" if name in PFETS else "nfet_01v8_lvt" if name in LVT_NFETS else "nfet_01v8"):
                 raise ValueError(f"{name} is not a {kind}")
             length = fl
             count.add(name, fw, fl)
@@ -849,15 +850,21 @@ def channel(spans, x0, step):
     return found
 
 
+def split(length, parts):
+    """Segment lengths on the 5 nm grid that add up to length exactly."""
+    lengths = [snap(length / parts) for _ in range(parts - 1)]
+    return lengths + [snap(length - sum(lengths))]
+
+
 def gm_cell(cv, x, y_top, names, reach):
-    """One Gm cell hanging from y_top, its left channel starting at x.
+    """One Gm cell hanging from y_top, its rows starting at x and its channels on either side.
 
     names maps the gm_cell ports to the core's nets, and reach gives the height to which
     a port's channel line runs beyond the cell. Returns the channel lines and the cell's lower edge.
     """
     count = Counter()
     rows, taps, y = [], [], y_top
-    x_rows = x + 12.0
+    x_rows = x
     nwell = None
     pending = []
     for kind, units, pattern, buses in ROWS:
@@ -866,8 +873,9 @@ def gm_cell(cv, x, y_top, names, reach):
         if well == "p" and nwell is None:
             nwell = y
             y -= 1.0
+        # Taps are drawn once the rows' width is known; until then only their height counts.
         y -= 0.34
-        strip = tap(cv, Rect(x_rows, y, x_rows + 36.0, y + 0.34), well)
+        strip = Rect(x_rows, y, x_rows + 1.0, y + 0.34)
         taps.append((well, strip))
         rail_down(cv, pending, strip)
         y -= 0.6 + BAR[1] + w
@@ -877,21 +885,17 @@ def gm_cell(cv, x, y_top, names, reach):
         y -= BAR[1] + 0.6
     if pending:
         y -= 0.34
-        strip = tap(cv, Rect(x_rows, y, x_rows + 36.0, y + 0.34), "p")
+        strip = Rect(x_rows, y, x_rows + 1.0, y + 0.34)
         taps.append(("p", strip))
         rail_down(cv, pending, strip)
         y -= 0.6
     right_edge = max(row.x1 for row in rows)
-    for well, strip in taps:
-        cv.rect(MET1, Rect(strip.x0, strip.y0, right_edge, strip.y1))
-        cv.rect(TAP, Rect(strip.x0 + 0.05, strip.y0 + 0.03, right_edge - 0.05, strip.y1 - 0.03))
+    taps = [(well, tap(cv, Rect(x_rows, strip.y0, right_edge, strip.y1), well)) for well, strip in taps]
     cv.rect(NWELL, Rect(x_rows - 0.6, nwell + 0.3, right_edge + 0.6, y_top + 0.4))
 
     # DEGENERATION RESISTOR
     res_w, res_l = GM_RESISTOR
-    parts = 4
-    lengths = [snap(res_l / parts + (0.0025 if k % 2 == 0 else -0.0025)) for k in range(parts)]
-    lengths[-1] = snap(res_l - sum(lengths[:-1]))
+    lengths = split(res_l, 4)
     y -= 1.0 + max(lengths) + 2 * 2.08
     first, last = serpentine(cv, x_rows + 4.0, y, res_w, lengths, 1.8)
     heads = {"vg": first, "gt": last}
@@ -941,12 +945,6 @@ def gm_cell(cv, x, y_top, names, reach):
     return lines, y_bottom
 
 
-def split(length, parts):
-    """Segment lengths on the 5 nm grid that add up to length exactly."""
-    lengths = [snap(length / parts) for _ in range(parts - 1)]
-    return lengths + [snap(length - sum(lengths))]
-
-
 def drop(cv, head, line):
     """A resistor head or a pad down to a horizontal met4 line, by a met3 riser."""
     pad = Rect(head.cx - 0.3, head.cy - 0.3, head.cx + 0.3, head.cy + 0.3)
@@ -993,6 +991,7 @@ def main():
         cv.via(Rect(line.x0, bottom["vss"].y0, line.x1, bottom["vss"].y1), MET3, MET4)
 
     # GM CELLS
+    # A first drawing on a scratch canvas gives the cell's size.
     trial, bottom_edge = gm_cell(Canvas("scratch"), 0, 0, {"ibias": "it1"}, {"outn": 0})
     gm_width = max(line.x1 for line in trial.values()) - min(line.x0 for line in trial.values())
     offset = -min(line.x0 for line in trial.values())
@@ -1074,6 +1073,7 @@ def main():
         cv.via(Rect(line.x0, bottom[net].y0, line.x1, bottom[net].y1), MET3, MET4)
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
     bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
+
     os.makedirs(os.path.dirname(TARGET), exist_ok=True)
     cv.layout.write(TARGET)
 
