@@ -5,12 +5,12 @@ CBANK ?= 5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typical check deps test signoff testmode corners mc crossings notch-layout model datasheet
+.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout model datasheet
 
 typical: deps
 	$(PYTHON) -m glotch.typical --gain '$(GAIN)' --notch '$(NOTCH)' --cbank '$(CBANK)'
 
-check: deps test
+check: deps test layout
 	@echo "signoff/pending (open rows, cells and faults):"
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory signoff
@@ -46,5 +46,14 @@ crossings: deps
 	signoff sim benches/extended.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/corners
 	signoff sim benches/extended.toml gain_steps power_up im3 --corner ss_cold,ff_hot --samples 0 --at incm=0.8,1.0 --out build/crossings/incm
 
-notch-layout model datasheet:
+# The notch core's layout and its picture in doc/; notch-layout adds its own sign-off
+# (DRC, LVS, extraction and the core's rejection).
+layout:
+	$(PYTHON_EXE) layout/notch_core.py
+
+notch-layout: layout
+	$(PYTHON_EXE) layout/render.py
+	signoff run signoff/notch_core.toml
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
