@@ -38,7 +38,7 @@ xpie enable bypass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 * GM DAC REFERENCE
 * The DAC has its own pfet diode, so nothing it switches reaches vbp and the op-amp bias.
 xmdr vbd iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpdr vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=48 ad=27.84 as=27.84 pd=192.58 ps=192.58   ; 12 units of 0.83 uA
+xpdr vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=40 ad=23.2 as=23.2 pd=160.58 ps=160.58   ; 10 units of 1 uA: the drawn core needs 20 % more tail than the schematic for 30 MHz at ss_hot
 
 * GM TAIL DAC
 * Each output is 12 fixed units plus the binary code, one unit being four 2 um fingers at l=4,
