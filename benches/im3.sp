@@ -16,7 +16,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option reltol=1e-5
-tran 2n 12u 0 2n
+tran 2n 7u 0 2n
 wrdata im3.dat v(outp)-v(outn)
 .endc
 .end

@@ -6,6 +6,8 @@ vind srcp srcn dc 0 ac 1
 vtp tsrcp 0 dc {incm}
 vtn tsrcn 0 dc {incm}
 .include benches/fixture.sp
+* ngspice's noise analysis refuses KLU, which [spice] options choose for every run
+.options sparse
 .control
 set num_threads=1
 noise v(outp,outn) vind lin 1 1meg 1meg

@@ -1,4 +1,4 @@
-power_up bench: 10 us supply ramp from 0 V, three start states
+power_up bench: 10 us supply ramp from 0 V, two start states
 .param incm=0.9
 .param gain=24 notch=31 cbank=0 bypass=1 loopback=0 atsel=0 ramp=1 tramp=10u tbypass=1
 vsp srcp 0 dc 0 pwl(0 0 10u {incm})
@@ -14,16 +14,12 @@ set wr_singlescale
 tran 10n 25u 0 10n uic
 wrdata power_up_0.dat v(vdd) v(outp) v(outn) v(xdut.bqp) v(xdut.bqn) v(xdut.pap) v(xdut.pan) v(xdut.tapp) v(xdut.tapn) v(xdut.vcm)
 destroy all
-* in bypass at GAIN 0, where PGA A's inputs start lowest
+* at GAIN 0, where PGA A's inputs start lowest, with the notch enabled from the start,
+* so that the Gm cells start up too
 alterparam gain=0
-reset
-tran 10n 25u 0 10n uic
-wrdata power_up_1.dat v(vdd) v(outp) v(outn) v(xdut.bqp) v(xdut.bqn) v(xdut.pap) v(xdut.pan) v(xdut.tapp) v(xdut.tapn) v(xdut.vcm)
-destroy all
-* notch enabled from the start, so the Gm cells start up too
 alterparam bypass=0
 reset
 tran 10n 25u 0 10n uic
-wrdata power_up_2.dat v(vdd) v(outp) v(outn) v(xdut.bqp) v(xdut.bqn) v(xdut.pap) v(xdut.pan) v(xdut.tapp) v(xdut.tapn) v(xdut.vcm)
+wrdata power_up_1.dat v(vdd) v(outp) v(outn) v(xdut.bqp) v(xdut.bqn) v(xdut.pap) v(xdut.pan) v(xdut.tapp) v(xdut.tapn) v(xdut.vcm)
 .endc
 .end

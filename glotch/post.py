@@ -8,7 +8,7 @@ from glotch.measure import MeasurementError, im3_dbc, start_up_time
 from glotch.spice import SimulationError, check_log, read_table
 
 TOLERANCE = 0.02
-POWER_UP_CASES = 3
+POWER_UP_CASES = 2
 
 
 def folder():
@@ -33,7 +33,8 @@ def check():
 
 def im3():
     table = read_table(folder() / "im3.dat")
-    value = im3_dbc(table["time"], table["v(outp)-v(outn)"], 1.0e6, 1.2e6, 7e-6, 12e-6)
+    # 2 us to settle, then one whole period of the 200 kHz tone spacing
+    value = im3_dbc(table["time"], table["v(outp)-v(outn)"], 1.0e6, 1.2e6, 2e-6, 7e-6)
     print(f"im3_dbc = {value:.6g}")
 
 

@@ -1,5 +1,6 @@
 """Decks and ngspice runs for the benches that search codes or post-process."""
 
+import ctypes
 import os
 import re
 import subprocess
@@ -29,11 +30,13 @@ def context():
     return header, netlist, folder
 
 
+DEFAULTS = {"gain": 24, "notch": 16, "cbank": 8, "bypass": 0, "loopback": 0, "atsel": 0,
+            "ramp": 0, "tramp": 10e-6, "tbypass": 1.0}
+
+
 def settings(**codes):
     """.param lines for a fixture; unnamed settings take their defaults."""
-    values = {"gain": 24, "notch": 16, "cbank": 8, "bypass": 0, "loopback": 0, "atsel": 0,
-              "ramp": 0, "tramp": 10e-6, "tbypass": 1.0,
-              "incm": float(os.environ.get("SIGNOFF_INCM", 0.9))}
+    values = dict(DEFAULTS, incm=float(os.environ.get("SIGNOFF_INCM", 0.9)))
     unknown = set(codes) - set(values)
     if unknown:
         raise ValueError("unknown setting " + ", ".join(sorted(unknown)))
@@ -133,6 +136,115 @@ def run(text, folder, name):
     check_log(log, path.name)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}")
+    return log
+
+
+def split_deck(text):
+    """The circuit of a deck, and the lines of its control block."""
+    circuit, control, inside = [], [], False
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside:
+            control.append(line)
+        elif word != ".end":
+            circuit.append(line)
+    return "\n".join(circuit), control
+
+
+class _Library:
+    """ngspice's shared library, holding one circuit at a time.
+
+    Reading the channel with the extracted notch core takes 15 to 25 s, longer than
+    a dozen operating points, so the AC searches read it once and run each of their
+    control blocks against it.
+    """
+
+    def __init__(self):
+        try:
+            self.lib = ctypes.CDLL("libngspice.so")
+        except OSError as error:
+            raise SimulationError(f"ngspice's shared library: {error}") from None
+        self.output = []
+        self.exited = []
+        self.circuit = None
+        text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        ended = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                 ctypes.c_int, ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+        def printed(line, _ident, _user):
+            # each line comes as "stdout ..." or "stderr ..."
+            self.output.append(line.decode(errors="replace").split(" ", 1)[-1])
+            return 0
+
+        def status(_line, _ident, _user):
+            return 0
+
+        def exit_(code, _unload, _quit, _ident, _user):
+            self.exited.append(code)
+            return 0
+
+        def background(_running, _ident, _user):
+            return 0
+
+        # kept on the object, so that ctypes does not free them while ngspice holds them
+        self.callbacks = (text(printed), text(status), ended(exit_), running(background))
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None,
+                              self.callbacks[3], None)
+        for line in SPICEINIT.splitlines():
+            self.command(line)
+
+    def command(self, line):
+        failed = self.lib.ngSpice_Command(line.encode())
+        if failed or self.exited:
+            raise SimulationError(f"ngspice failed on '{line}'" + "".join(
+                f"; {text}" for text in self.output[-3:]))
+
+    def run(self, circuit, control, folder):
+        """Reads the circuit unless it is the one held, then runs the control lines."""
+        self.output = []
+        if circuit != self.circuit:
+            if self.circuit is not None:
+                self.circuit = None
+                self.command("remcirc")
+            path = folder / "circuit.sp"
+            path.write_text(circuit + "\n.end\n")
+            self.command(f"source {path}")
+            self.circuit = circuit
+            check_log("\n".join(self.output), path.name)
+        self.command(f"cd {folder}")
+        for line in control:
+            self.command(line)
+        return "\n".join(self.output)
+
+
+_LIBRARY = None
+
+
+def run_held(text, folder, name):
+    """Runs a deck in ngspice's shared library; a deck with the circuit of the last one
+    is not read again. The deck is kept as it would run in batch mode, with its log."""
+    global _LIBRARY
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    circuit, control = split_deck(text)
+    if _LIBRARY is None:
+        _LIBRARY = _Library()
+    try:
+        log = _LIBRARY.run(circuit, control, folder)
+    except SimulationError:
+        (folder / f"{name}.log").write_text("\n".join(_LIBRARY.output))
+        raise
+    (folder / f"{name}.log").write_text(log)
+    check_log(log, path.name)
     return log
 
 

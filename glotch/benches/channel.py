@@ -18,7 +18,9 @@ WANTED = 1e6
 WANTED_PEAK = 10e-3                 # differential, at the input
 BLOCKER_PEAK = 10 * WANTED_PEAK     # 200 mVpp, 20 dB above
 BLOCKERS = (20e6, 12e6)
-START, STOP = 3e-6, 8e-6
+# The notch's ring after a kick falls by 40 dB or more within five cycles (ring bench), so
+# a 1 us wait holds no onset; the window holds whole cycles of 1, 12 and 20 MHz.
+START, STOP = 1e-6, 3e-6
 OUT = "v(outp)-v(outn)"
 
 # wanted and blocker sources in series on each side

@@ -3,6 +3,8 @@
 import math
 import sys
 
+import numpy as np
+
 from glotch import spice
 from glotch.measure import MeasurementError, notch_centre
 
@@ -16,29 +18,38 @@ vtp tsrcp 0 dc {incm}
 vtn tsrcn 0 dc {incm}"""
 
 
-def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, lines=None, netlist=None):
+def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, lines=None, netlist=None,
+              with_log=False):
     """AC analyses in one ngspice run, one for each step (a dict of settings), each saved apart.
 
     analysis is one ngspice AC sweep for every step, or a list with one a step.
     lines, where given, holds more control lines for each step (alter lines of
     a probe, say), and netlist another copy of the listed cells. A step whose
     operating point fails fails the bench. Returns a list of tables, one a step,
-    each with the frequency and every probe.
+    each with the frequency and every probe, and with with_log the log as well.
     """
     header, listed, folder = spice.context()
     netlist = netlist or listed
     vdd = spice.supply()
     analyses = analysis if isinstance(analysis, list) else [analysis] * len(steps)
-    body = [spice.settings(**steps[0]), sources, ".control", "set num_threads=1",
-            "set wr_vecnames", "set wr_singlescale"]
+    # The circuit holds every code at its default and each run sets all its codes,
+    # so that the searches of a bench share one reading of the circuit.
+    fixed = {name: value for name, value in steps[0].items() if name not in spice.SOURCES}
+    text = spice.deck("ac bench", header, netlist, spice.settings(**fixed) + "\n" + sources, fixture)
+    held = {line.split()[0].lower() for line in text.splitlines() if line.strip()}
+    codes = {code: value for code, value in dict(spice.DEFAULTS, **steps[0]).items()
+             if code in spice.SOURCES and spice.SOURCES[code][0] in held}
+    body = [spice.settings(**fixed), sources, ".control", "set num_threads=1",
+            "set wr_vecnames", "set wr_singlescale"] + spice.alter_codes(codes, vdd)
     for k, step in enumerate(steps):
         (folder / f"{name}_{k}.dat").unlink(missing_ok=True)
         body += spice.alter_codes(step, vdd)
         body += lines[k] if lines else []
         body += [f"ac {analyses[k]}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
     body.append(".endc")
-    spice.run(spice.deck(f"{name} bench", header, netlist, "\n".join(body), fixture), folder, name)
-    return [spice.read_table(folder / f"{name}_{k}.dat") for k in range(len(steps))]
+    log = spice.run_held(spice.deck("ac bench", header, netlist, "\n".join(body), fixture), folder, name)
+    tables = [spice.read_table(folder / f"{name}_{k}.dat") for k in range(len(steps))]
+    return (tables, log) if with_log else tables
 
 
 def db(value):
@@ -58,59 +69,112 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def centres_by_cbank(name, gain, notch=16, probe=TAP):
-    """Notch centre at each C2 code for one Gm code; None where the sweep holds none.
+SAMPLED_CBANKS = (0, 3, 6, 9, 12, 15)
 
-    Each enabled sweep is divided by a bypassed one, so the channel's own
-    roll-off does not pull the minimum to the top of the sweep.
+
+def centres_by_cbank(name, gain, notch=16, probe=TAP):
+    """Notch centre at each C2 code for one Gm code; None where it falls outside the sweep.
+
+    Six C2 codes are swept, each divided by a bypassed sweep so that the
+    channel's own roll-off does not pull the minimum to the top of the sweep.
+    The others are interpolated in 1/f0^2, which is linear in C2.
     """
     steps = [dict(gain=gain, notch=notch, cbank=0, bypass=1)]
-    steps += [dict(gain=gain, notch=notch, cbank=cbank, bypass=0) for cbank in range(16)]
+    steps += [dict(gain=gain, notch=notch, cbank=cbank, bypass=0) for cbank in SAMPLED_CBANKS]
     tables = ac_sweeps(name, steps, "dec 40 4meg 120meg", [probe])
     bypassed = abs(tables[0][probe])
-    centres = {}
-    for cbank, table in enumerate(tables[1:]):
+    sampled = {}
+    for cbank, table in zip(SAMPLED_CBANKS, tables[1:]):
         try:
-            centres[cbank] = notch_centre(table["frequency"].real, abs(table[probe]) / bypassed)[0]
+            sampled[cbank] = notch_centre(table["frequency"].real, abs(table[probe]) / bypassed)[0]
         except MeasurementError:
-            centres[cbank] = None
-    return centres
+            pass
+    return interpolate_centres(sampled)
+
+
+def interpolate_centres(sampled):
+    """Centres of all 16 C2 codes from some of them, linear in 1/f0^2 (f0^2 (C2 + CB) is fixed).
+
+    A code outside the sampled ones, or any code with fewer than two samples, has none.
+    """
+    if len(sampled) < 2:
+        return {cbank: sampled.get(cbank) for cbank in range(16)}
+    codes = sorted(sampled)
+    inverse = np.interp(range(16), codes, [sampled[cbank] ** -2 for cbank in codes])
+    return {cbank: sampled.get(cbank) or (float(inverse[cbank] ** -0.5) if codes[0] <= cbank <= codes[-1] else None)
+            for cbank in range(16)}
 
 
 def best_code(name, gain, target=20e6, probe=OUT, candidates=2, centres=None):
     """Code of most rejection at the target frequency, enabled against bypassed.
 
     The C2 codes whose centres at mid Gm code lie nearest the target are
-    searched over every fourth Gm code, then over the codes around the best
-    of those. Rejection falls away on both sides of the best Gm code, so the
-    second pass finds it. centres, from centres_by_cbank at the same gain,
-    spares that sweep where a bench searches more than one target. Returns
+    taken in turn. The centres at NOTCH 4, 16 and 28 place the Gm code whose
+    centre is the target (log f0 is near linear in the code), and the
+    rejection is read over two codes either side of it; while the best is at
+    an edge of that window, the window moves on. Rejection falls away on both
+    sides of the best Gm code. centres, from centres_by_cbank at the same
+    gain, spares that sweep where a bench searches more than one target.
+    Where no C2 code shows a notch, the best of a coarse grid of codes is
+    taken, so that a missing notch reads as a small rejection. Returns
     (cbank, notch, rejection_db, centres).
     """
     centres = centres or centres_by_cbank(name + "_centres", gain)
     found = [cbank for cbank, f0 in centres.items() if f0]
-    if not found:
-        raise spice.SimulationError("no C2 code gives a notch between 4 and 120 MHz")
-    ranked = sorted(found, key=lambda cbank: abs(math.log(centres[cbank] / target)))[:candidates]
-
-    def at_target(label, steps):
-        tables = ac_sweeps(label, steps, f"lin 1 {target} {target}", [probe])
-        return [db(table[probe][0]) for table in tables]
 
     def enabled(codes):
         return [dict(gain=gain, notch=notch, cbank=cbank, bypass=0) for cbank, notch in codes]
 
-    coarse = [(cbank, notch) for cbank in ranked for notch in list(range(0, 32, 4)) + [31]]
-    levels = at_target(name + "_coarse", [dict(gain=gain, notch=16, cbank=ranked[0], bypass=1)] + enabled(coarse))
-    bypassed = levels.pop(0)
-    results = {code: bypassed - level for code, level in zip(coarse, levels)}
-    fine = []
+    if not found:
+        # No notch anywhere: the rejection is still read, over a coarse grid of codes.
+        grid = [(cbank, notch) for cbank in SAMPLED_CBANKS for notch in (0, 16, 31)]
+        steps = [dict(gain=gain, notch=16, cbank=0, bypass=1)] + enabled(grid)
+        levels = [db(table[probe][0]) for table in ac_sweeps(name + "_grid", steps, f"lin 1 {target} {target}", [probe])]
+        results = {code: levels[0] - level for code, level in zip(grid, levels[1:])}
+        (cbank, notch), rejection = max(results.items(), key=lambda item: item[1])
+        return cbank, notch, rejection, centres
+    ranked = sorted(found, key=lambda cbank: abs(math.log(centres[cbank] / target)))[:candidates]
+
+    guide_notches = (4, 16, 28)
+    steps = [dict(gain=gain, notch=16, cbank=ranked[0], bypass=1)] * 2
+    steps += enabled([(cbank, notch) for cbank in ranked for notch in guide_notches])
+    sweeps = [f"lin 1 {target} {target}"] + ["dec 40 4meg 120meg"] * (len(steps) - 1)
+    tables = ac_sweeps(name + "_guide", steps, sweeps, [probe])
+    reference = db(tables[0][probe][0])
+    bypassed = abs(tables[1][probe])
+    guides = iter(tables[2:])
+
+    def rejection_at_target(label, codes):
+        tables = ac_sweeps(label, enabled(codes), f"lin 1 {target} {target}", [probe])
+        return [reference - db(table[probe][0]) for table in tables]
+
+    results = {}
     for cbank in ranked:
-        best = max((code for code in results if code[0] == cbank), key=results.get)[1]
-        fine += [(cbank, notch) for notch in range(max(best - 3, 0), min(best + 4, 32))
-                 if (cbank, notch) not in results]
-    if fine:
-        levels = at_target(name + "_fine", enabled(fine))
-        results.update({code: bypassed - level for code, level in zip(fine, levels)})
+        points = []
+        for notch in guide_notches:
+            table = next(guides)
+            try:
+                points.append((notch, math.log(notch_centre(table["frequency"].real, abs(table[probe]) / bypassed)[0])))
+            except MeasurementError:
+                pass
+        if len(points) >= 2:
+            (n0, y0), (n1, y1) = points[0], points[-1]
+            slope = (y1 - y0) / (n1 - n0)
+            aim = n0 + (math.log(target) - y0) / slope if slope > 0 else 16
+        else:
+            aim = 16
+        aim = int(round(min(max(aim, 0), 31)))
+        todo = list(range(max(aim - 2, 0), min(aim + 2, 31) + 1))
+        while todo:
+            label = f"{name}_c{cbank}_n{todo[0]}"
+            codes = [(cbank, notch) for notch in todo]
+            results.update(zip(codes, rejection_at_target(label, codes)))
+            best = max((code[1] for code in results if code[0] == cbank), key=lambda n: results[(cbank, n)])
+            todo = []
+            if best > 0 and (cbank, best - 1) not in results:
+                todo += range(max(best - 3, 0), best)
+            if best < 31 and (cbank, best + 1) not in results:
+                todo += range(best + 1, min(best + 4, 32))
     (cbank, notch), rejection = max(results.items(), key=lambda item: item[1])
     return cbank, notch, rejection, centres
+

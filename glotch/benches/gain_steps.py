@@ -8,25 +8,31 @@ from glotch.measure import corner_frequency, worst_step_error
 BANDWIDTH_GAINS = (0, 24, 31)
 
 
+def at(table, frequency):
+    """The response at a frequency that the sweep holds."""
+    freqs = table["frequency"].real
+    k = abs(freqs - frequency).argmin()
+    if abs(freqs[k] / frequency - 1) > 1e-6:
+        raise spice.SimulationError(f"the sweep holds no point at {frequency:g} Hz")
+    return table[OUT][k]
+
+
 def main():
+    # The codes whose bandwidth is read are swept wide, on a grid that holds 1 and 10 MHz.
     steps = [dict(gain=gain, bypass=1) for gain in range(32)]
-    steps += [dict(gain=gain, bypass=1) for gain in BANDWIDTH_GAINS]
-    sweeps = ["lin 10 1meg 10meg"] * 32 + ["dec 40 100k 100meg"] * len(BANDWIDTH_GAINS)
+    sweeps = ["dec 40 100k 100meg" if gain in BANDWIDTH_GAINS else "lin 10 1meg 10meg" for gain in range(32)]
     tables = ac_sweeps("gain_steps", steps, sweeps, [OUT])
-    for gain, table in zip(BANDWIDTH_GAINS, tables[32:]):
+    for gain in BANDWIDTH_GAINS:
+        table = tables[gain]
         emit(f"bandwidth_mhz_gain{gain}", corner_frequency(table["frequency"].real, abs(table[OUT])) / 1e6)
-    tables = tables[:32]
-    at_1mhz = [db(table[OUT][0]) for table in tables]
-    droop = [db(table[OUT][0]) - db(table[OUT][-1]) for table in tables]
+    at_1mhz = [db(at(table, 1e6)) for table in tables]
+    droop = [db(at(table, 1e6)) - db(at(table, 10e6)) for table in tables]
     error, low = worst_step_error(at_1mhz)
 
-    header, netlist, folder = spice.context()
-    body = "\n".join([
-        spice.settings(gain=31, bypass=1),
-        "vsp srcp 0 dc {incm}", "vsn srcn 0 dc {incm}", "vtp tsrcp 0 dc {incm}", "vtn tsrcn 0 dc {incm}",
-        ".control", "set num_threads=1", "op",
-        "let offset = 1000*(v(outp)-v(outn))", 'echo "offset_mv = $&offset"', ".endc"])
-    log = spice.run(spice.deck("gain_steps offset", header, netlist, body), folder, "gain_steps_offset")
+    # output offset at the top gain, bypassed, from the operating point before a sweep
+    _, log = ac_sweeps("gain_steps_offset", [dict(gain=31, bypass=1)], "lin 1 1meg 1meg", [OUT],
+                       lines=[["op", "let offset = 1000*(v(outp)-v(outn))", 'echo "offset_mv = $&offset"']],
+                       with_log=True)
 
     emit("step_error_db", error)
     emit("worst_step_from", low)

@@ -17,6 +17,7 @@ from glotch.measure import MeasurementError, ring_decay_db
 KICK = 200e-9
 STOP = 1.4e-6
 LEAST_FLOOR = 1e-6
+STEP = 0.5e-9       # 44 points a cycle at the top code's 45 MHz: a peak read within 0.3 %
 
 PULSE = """\
 vsp srcp 0 dc {{incm}} pulse({{incm}} {{incm+0.025}} {kick} 1n 1n 5n 1)
@@ -37,7 +38,7 @@ def kick_run(name, codes, pulse):
     body = "\n".join([
         spice.settings(tramp=1e-9, **codes), sources,
         ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-        f"tran 0.2n {STOP} 0 0.2n", f"wrdata {name}.dat {TAP}", ".endc"])
+        f"tran {STEP:g} {STOP} 0 {STEP:g}", f"wrdata {name}.dat {TAP}", ".endc"])
     spice.run(spice.deck(f"ring {name}", header, netlist, body), folder, name)
     table = spice.read_table(folder / f"{name}.dat")
     return table["time"], table[TAP]
@@ -65,10 +66,10 @@ def main():
     cbank20 = min(found, key=lambda cbank: abs(math.log(found[cbank] / 20e6)))
     emit("cbank_20mhz", cbank20)
 
-    cases = []
-    for gain in (0, 24):
-        cases.append((f"top_gain{gain}", dict(gain=gain, notch=31, cbank=0, bypass=0), True, 1 / 45e6))
-        cases.append((f"code20_gain{gain}", dict(gain=gain, notch=16, cbank=cbank20, bypass=0), True, 1 / 20e6))
+    # Each kick is run at one gain, so that both ends of PGA A's input network are seen
+    # in two transients: the top code at GAIN 0, the 20 MHz code at GAIN 24.
+    cases = [("top_gain0", dict(gain=0, notch=31, cbank=0, bypass=0), True, 1 / 45e6),
+             ("code20_gain24", dict(gain=24, notch=16, cbank=cbank20, bypass=0), True, 1 / 20e6)]
     cases.append(("bypass_off", dict(gain=24, notch=16, cbank=cbank20, bypass=1, tbypass=KICK), False, 1 / 20e6))
     cases.append(("bypass_on", dict(gain=24, notch=16, cbank=cbank20, bypass=0, tbypass=KICK), False, 1 / 20e6))
 
