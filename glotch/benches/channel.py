@@ -8,8 +8,9 @@ most. Each case uses the code that rejects its frequency best in a small-signal
 search.
 """
 
+import os
 
-from glotch import spice
+from glotch.benches import common
 from glotch.benches.common import TAP, best_code, centres_by_cbank, db, emit, run_bench
 from glotch.measure import tone_amplitudes
 
@@ -23,27 +24,15 @@ BLOCKERS = (20e6, 12e6)
 START, STOP = 1e-6, 3e-6
 OUT = "v(outp)-v(outn)"
 
-# wanted and blocker sources in series on each side
-SOURCES = """\
-vwp wantp 0 dc {{incm}} sin({{incm}} {wanted} {fw} 0 0 0)
-vbp srcp wantp dc 0 sin(0 {blocker} {fb} 0 0 0)
-vwn wantn 0 dc {{incm}} sin({{incm}} {wanted} {fw} 0 0 180)
-vbn srcn wantn dc 0 sin(0 {blocker} {fb} 0 0 180)
-vtp tsrcp 0 dc {{incm}}
-vtn tsrcn 0 dc {{incm}}"""
-
 
 def transient(name, blocker, cbank, notch, bypass):
     """Peak wanted and blocker amplitudes at the output and at the notch node."""
-    header, netlist, folder = spice.context()
-    body = "\n".join([
-        spice.settings(gain=GAIN, notch=notch, cbank=cbank, bypass=bypass),
-        SOURCES.format(wanted=WANTED_PEAK / 2, fw=WANTED, blocker=BLOCKER_PEAK / 2, fb=blocker),
-        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-        f"tran 1n {STOP} 0 1n",
-        f"wrdata {name}.dat {OUT} {TAP}", ".endc"])
-    spice.run(spice.deck(f"channel {name}", header, netlist, body), folder, name)
-    table = spice.read_table(folder / f"{name}.dat")
+    incm = float(os.environ.get("SIGNOFF_INCM", 0.9))
+    wanted, peak = WANTED_PEAK / 2, BLOCKER_PEAK / 2
+    waves = [("vsp", "sin", (incm, wanted, WANTED, 0, 0, 0)), ("vbp", "sin", (0, peak, blocker, 0, 0, 0)),
+             ("vsn", "sin", (incm, wanted, WANTED, 0, 0, 180)), ("vbn", "sin", (0, peak, blocker, 0, 0, 180))]
+    codes = dict(gain=GAIN, notch=notch, cbank=cbank, bypass=bypass)
+    table = common.transient(name, codes, waves, STOP, 1e-9, [OUT, TAP])
     return {probe: tone_amplitudes(table["time"], table[probe], [WANTED, blocker], START, STOP)
             for probe in (OUT, TAP)}
 

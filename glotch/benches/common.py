@@ -1,6 +1,7 @@
 """Runs shared by the command benches: AC sweeps of the channel over a list of codes."""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -11,9 +12,14 @@ from glotch.measure import MeasurementError, notch_centre
 OUT = "v(outp)-v(outn)"
 TAP = "v(xdut.tapp)-v(xdut.tapn)"
 
+# Wanted (with the AC drive) and blocker sources in series on each side. Their
+# sines are zero here; the channel bench's transients set them by alter, so that
+# the AC searches and the transients of one bench share one reading of the circuit.
 AC_SOURCES = """\
-vsp srcp 0 dc {incm} ac 0.5
-vsn srcn 0 dc {incm} ac 0.5 180
+vsp srcp bsp dc {incm} ac 0.5 sin({incm} 0 1meg 0 0 0)
+vbp bsp 0 dc 0 sin(0 0 20meg 0 0 0)
+vsn srcn bsn dc {incm} ac 0.5 180 sin({incm} 0 1meg 0 0 180)
+vbn bsn 0 dc 0 sin(0 0 20meg 0 0 180)
 vtp tsrcp 0 dc {incm}
 vtn tsrcn 0 dc {incm}"""
 
@@ -50,6 +56,38 @@ def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, l
     log = spice.run_held(spice.deck("ac bench", header, netlist, "\n".join(body), fixture), folder, name)
     tables = [spice.read_table(folder / f"{name}_{k}.dat") for k in range(len(steps))]
     return (tables, log) if with_log else tables
+
+
+def transient(name, codes, waves, stop, step, probes):
+    """A transient of the channel fixture that ac_sweeps holds, its codes and inputs set by alter.
+
+    Each code source holds its level through the run. The input sources vsp,
+    vbp, vsn and vbn start from their quiet state (DC at the input common mode,
+    sines of zero amplitude); waves then sets a source's DC value (kind "dc"),
+    or its waveform ("sin", "pulse" or "pwl", with ngspice's values). A DC value
+    that differs from the waveform's start would kick the circuit at time 0, so
+    the two are set together. Returns the table of the probes.
+    """
+    header, netlist, folder = spice.context()
+    vdd = spice.supply()
+    incm = float(os.environ.get("SIGNOFF_INCM", 0.9))
+    full = {code: value for code, value in dict(spice.DEFAULTS, **codes).items() if code in spice.SOURCES}
+    quiet = [("vsp", "dc", incm), ("vsn", "dc", incm), ("vbp", "dc", 0), ("vbn", "dc", 0),
+             ("vsp", "sin", (incm, 0, 1e6, 0, 0, 0)), ("vbp", "sin", (0, 0, 20e6, 0, 0, 0)),
+             ("vsn", "sin", (incm, 0, 1e6, 0, 0, 180)), ("vbn", "sin", (0, 0, 20e6, 0, 0, 180))]
+    body = [spice.settings(), AC_SOURCES, ".control", "set num_threads=1", "set wr_vecnames",
+            "set wr_singlescale"]
+    for line in spice.alter_codes(full, vdd):
+        source, level = line.split()[1], line.split("=")[1]
+        body += [line, f"alter @{source}[pwl] = [ 0 {level} 1 {level} ]"]
+    for source, kind, values in quiet + list(waves):
+        if kind == "dc":
+            body.append(f"alter {source} dc={values:g}")
+        else:
+            body.append(f"alter @{source}[{kind}] = [ {' '.join(f'{value:g}' for value in values)} ]")
+    body += [f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {name}.dat {' '.join(probes)}", "destroy all", ".endc"]
+    spice.run_held(spice.deck("ac bench", header, netlist, "\n".join(body)), folder, name)
+    return spice.read_table(folder / f"{name}.dat")
 
 
 def db(value):

@@ -7,10 +7,12 @@ at the notch node, from the kick's peak over five ring cycles.
 """
 
 import math
+import os
 
 import numpy as np
 
 from glotch import spice
+from glotch.benches import common
 from glotch.benches.common import TAP, centres_by_cbank, emit, run_bench
 from glotch.measure import MeasurementError, ring_decay_db
 
@@ -19,28 +21,22 @@ STOP = 1.4e-6
 LEAST_FLOOR = 1e-6
 STEP = 0.5e-9       # 44 points a cycle at the top code's 45 MHz: a peak read within 0.3 %
 
-PULSE = """\
-vsp srcp 0 dc {{incm}} pulse({{incm}} {{incm+0.025}} {kick} 1n 1n 5n 1)
-vsn srcn 0 dc {{incm}} pulse({{incm}} {{incm-0.025}} {kick} 1n 1n 5n 1)
-vtp tsrcp 0 dc {{incm}}
-vtn tsrcn 0 dc {{incm}}"""
-
-OFFSET = """\
-vsp srcp 0 dc {incm+0.005}
-vsn srcn 0 dc 0.895
-vtp tsrcp 0 dc {incm}
-vtn tsrcn 0 dc {incm}"""
-
-
 def kick_run(name, codes, pulse):
-    header, netlist, folder = spice.context()
-    sources = PULSE.format(kick=KICK) if pulse else OFFSET
-    body = "\n".join([
-        spice.settings(tramp=1e-9, **codes), sources,
-        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-        f"tran {STEP:g} {STOP} 0 {STEP:g}", f"wrdata {name}.dat {TAP}", ".endc"])
-    spice.run(spice.deck(f"ring {name}", header, netlist, body), folder, name)
-    table = spice.read_table(folder / f"{name}.dat")
+    """The notch node after a 5 ns differential pulse at the input, or, with pulse false,
+    after the BYPASS edge at KICK with a 10 mV differential offset held at the input."""
+    incm = float(os.environ.get("SIGNOFF_INCM", 0.9))
+    codes = dict(codes)
+    edge = codes.pop("tbypass", None)
+    if pulse:
+        waves = [("vsp", "pulse", (incm, incm + 0.025, KICK, 1e-9, 1e-9, 5e-9, 1)),
+                 ("vsn", "pulse", (incm, incm - 0.025, KICK, 1e-9, 1e-9, 5e-9, 1))]
+    else:
+        waves = [("vsp", "dc", incm + 0.005), ("vsp", "sin", (incm + 0.005, 0, 1e6, 0, 0, 0)),
+                 ("vsn", "dc", incm - 0.005), ("vsn", "sin", (incm - 0.005, 0, 1e6, 0, 0, 180))]
+    if edge is not None:
+        level, vdd = spice.supply() * codes["bypass"], spice.supply()
+        waves.append(("vbyp", "pwl", (0, level, 1e-9, level, edge, level, edge + 2e-9, vdd - level)))
+    table = common.transient(name, codes, waves, STOP, STEP, [TAP])
     return table["time"], table[TAP]
 
 
