@@ -42,9 +42,13 @@ mc: deps
 # common mode at 0.8 and 1.0 V at the slow-cold and fast-hot ends.
 CROSSINGS := ss_cold_typ,ff_hot,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := gain_steps tuning power_up stability im3
+# Both runs go on when a row is missed (channel_bandwidth, a tt row, moves with the RC corners),
+# and the target fails at the end if either run did.
 crossings: deps
-	signoff sim benches/extended.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/corners
-	signoff sim benches/extended.toml gain_steps power_up im3 --corner ss_cold,ff_hot --samples 0 --at incm=0.8,1.0 --out build/crossings/incm
+	@status=0; \
+	signoff sim benches/extended.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/corners || status=1; \
+	signoff sim benches/extended.toml gain_steps power_up im3 --corner ss_cold,ff_hot --samples 0 --at incm=0.8,1.0 --out build/crossings/incm || status=1; \
+	exit $$status
 
 # The notch core's layout and its picture in doc/; notch-layout adds its own sign-off
 # (DRC, LVS, extraction and the core's rejection).

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, and again later by reading the plan
-against the specification. Each finding below was a failing case worked by hand.
+against the specification. The first cut was then read and run from a clean
+clone (rows F1 to F13). Each finding below was a failing case worked by hand or
+seen in a run.
 The table gives the fix that went into the design and the bench, row or test
 that covers it. Rows are those of the sign-off configuration; figures are in the
 README.
@@ -86,3 +88,68 @@ README.
      - misses power_up
      - Settling is judged against VDD/2; ramps start in bypass at GAIN 24 and 0, and with the notch enabled.
      - power_up
+   * - F1
+     - Newton failed at every channel operating point. gmin stepping rescued tt, but in mismatch samples gmin and source stepping failed, and half of the notch bench's analyses started from ngspice's transient operating point, whose result depends on its length.
+     - blocks the notch mismatch row
+     - No run has a transient fallback (optran 1 1 1 0 0 0), and "Transient op started" fails it. The fixture's supply and references carry DC values, so source stepping ramps them. The op-amp's load is wholly steered by a 1:1 mirror of its CMFB diode, which leaves gmin stepping no fold and the op-amp no second state, so its start-up detector is gone. Every operating point of the benches, at the four corners and over the mismatch samples, now comes from gmin stepping.
+     - every bench (no transient fallback in any run, and a log line "Transient op started" fails the run); power_up_mismatch (project row, ten samples at tt)
+   * - F2
+     - At ss_cold the biquad and PGA A outputs settled 44 mV and the channel outputs 23 mV above VDD/2. The CMFB's steered share could not balance the first stage's current at an even split.
+     - misses power_up
+     - The CMFB pair carries the whole first-stage load current (itail/2 plus the 10 uA bleed a side), so an even split meets it at every corner; tails, sinks, loads and steered devices are built from one 10 uA finger. Every output sits within 1 mV of VCM at the four corners.
+     - power_up at every corner
+   * - F3
+     - notch_rejection_mismatch not measured: four of ten samples found no operating point.
+     - misses a row
+     - Follows from F1 and the redesigned core. All ten samples are measured at tt on DC operating points, on the extracted core.
+     - notch_rejection_mismatch
+   * - F4
+     - The Gm cells' common-mode loops were never probed. Broken at the gates of its control net, Gm1's loop read a DC loop gain of about -490 at NOTCH 0 and tt: with one cell's loop open, the other cell's tail couples the two common modes, so that opened loop has a pole in the right half-plane and its margin means nothing.
+     - misses loop_stability
+     - The stability bench breaks each Gm cell's loop at its outputs, driven in common mode, which opens both cells' paths at once, at NOTCH 0 and 31 and at every corner.
+     - loop_stability (each Gm cell's loop, broken at its outputs in common mode, at NOTCH 0 and 31)
+   * - F5
+     - The channel's -3 dB point was 9.1 MHz at tt (GAIN 0, 24 and 31).
+     - off target
+     - The biquad's capacitor unit went from 30.31 to 28.74 um (C1 = 15.0 pF, C2 = 6.7 pF).
+     - channel_bandwidth (project row, 9.5 to 10.5 MHz at tt); the figure is printed at every corner
+   * - F6
+     - pga_coarse, pga_fine, c2_bank, notch_core and bias_dac were generator output.
+     - style
+     - Every cell is hand-written SPICE with the reasons for its sizes; the generators are gone.
+     - reading
+   * - F7
+     - CI took 37.8 minutes on 8 cores and 193 CPU-minutes; pinned to 2 cores it took 94 minutes, near CI's 120-minute cut.
+     - blocks landing on 2 cores
+     - Each bench was timed on the extracted core and cut where it was cheap: KLU and gmin steps of 2 (2.4 times fewer Newton iterations), one reading of the circuit per bench in ngspice's shared library with transients set by alter, tuning sweeps only the codes predicted near the band, guided notch searches, shorter transient windows and steps where the ring and the tones allow, two power-up states, and the planted circuit fault aimed at the notch bench. F9's 20 MHz case runs inside the channel bench.
+     - the timed clean-clone run in the design notes
+   * - F8
+     - The crossings of the ranges were never run, and make corners and make mc were missing.
+     - unknown margin
+     - make crossings runs each block's shortest bench (gain_steps, tuning, power_up, stability, im3) at the four crossings, and gain_steps, power_up and im3 at 0.8 and 1.0 V input common mode at ss_cold and ff_hot; make corners and make mc run the channel bench at the four corners and over ten fixed-seed mismatch samples. Nothing stopped working; every row holds except channel_bandwidth, which the RC corners move and which is judged at tt (figures in the design notes).
+     - make crossings, make corners and make mc; figures in the design notes
+   * - F9
+     - A 200 mVpp blocker at 12 MHz was rejected by 4.6 dB at tt (20.6 dB small-signal): node A swings about +-85 mV against the Gm pairs' linear range of +-60 to 80 mV since C3 went to 2 pF.
+     - product fails its purpose
+     - Each Gm cell's pair is degenerated by two triode devices whose gate drive follows the tail current, so gm follows the DAC code while the linear range stays put; the pair runs at about 2.5 V^-1 of gm per unit of tail current. The channel bench runs both blocker frequencies, each at its own best code.
+     - blocker_rejection (project row, 200 mVpp at 12 and 20 MHz, GAIN 24, every corner)
+   * - F10
+     - Each BYPASS edge moved the shared PMOS bias by about 40 mV through the Gm DAC's gate charge and starved every op-amp bias for about 40 ns.
+     - minor
+     - The Gm DAC has its own pfet diode and steers its whole outputs at the drains, so nothing it switches reaches vbp.
+     - notch_ring at both BYPASS edges
+   * - F11
+     - The biquad's cascode replica followed VCM while its input pair follows the input common mode, leaving about 0.1 V across the pair at 1.0 V input common mode and at the hot crossings.
+     - minor
+     - The replica's gate is the op-amp's own inputs, which gives 0.14 to 0.17 V across the pair at 0.8 and 1.0 V input common mode at ss_cold and at ff, 85 C, 1.71 V.
+     - make crossings at 0.8 and 1.0 V input common mode
+   * - F12
+     - The notch centre was read by a three-point parabola on a sweep of 24 points a decade. On a notch 0.9 % wide the reading was off by up to 2.3 %, so notch_tuning's 2.63 % against 3 % was not resolved.
+     - margin unknown
+     - Each centre is read again from a 41-point sweep between the coarse neighbours of its minimum (0.03 % worst on an ideal notch of that width).
+     - notch_tuning; known-answer test of the measurement on a narrow series notch between grid points
+   * - F13
+     - Once the core is drawn its children leave the listed netlist, so a probe or block run that places gm_cell would fail, and parents.sp would give notch_core two definitions.
+     - blocks the drawn core
+     - notch_core is the listed leaf block and brings in its Gm cells and C2 bank itself. The Gm cells' loops are probed by net name. Every run fails on a "redefinition" warning.
+     - loop_stability; every notch row on the extracted core

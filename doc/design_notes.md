@@ -1,6 +1,8 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix that went in.
+Failures met while building the channel, each with its cause and the fix that went in. The
+sections on the first cut come first; the later sections cover the work that closed the corners
+and mismatch on DC operating points and drew the notch core.
 
 ## Op-amp and gain stages
 
@@ -29,15 +31,89 @@ Failures met while building the first cut, each with its cause and the fix that 
 ## Benches and integration
 
 - **Notch too wide.** With C3 = 10 pF the enabled notch took about 4 dB from the top of the channel at 10 MHz. C3 is 4 pF and the C2 bank was rescaled for the same centres.
-- **Slow operating points.** The channel's operating point needs gmin stepping, and at some codes ngspice falls back to a transient operating point, 2 to 20 s each. The cause is in the op-amp: besides the wanted state it has DC solutions with both outputs near ground or near VDD, and a start-up detector hides the low one behind a high-gain node where Newton cycles. A replica-biased first-stage load was tried and fixed the common-mode error, but Newton still failed and the channel landed in the low state at ss_cold, so it was not taken. The benches therefore change codes with `alter` instead of `alterparam` and `reset`, and set each code source's waveform as well as its DC value, because a transient operating point takes the waveform's value at time 0. Raising the Newton iteration limit and disabling gmin stepping failed outright at GAIN = 17. The op-amp's false states remain open.
+- **Slow operating points.** The channel's operating point needs gmin stepping, and at some codes ngspice falls back to a transient operating point, 2 to 20 s each. The cause is in the op-amp: besides the wanted state it has DC solutions with both outputs near ground or near VDD, and a start-up detector hides the low one behind a high-gain node where Newton cycles. A replica-biased first-stage load was tried and fixed the common-mode error, but Newton still failed and the channel landed in the low state at ss_cold, so it was not taken. The benches therefore change codes with `alter` instead of `alterparam` and `reset`, and set each code source's waveform as well as its DC value, because a transient operating point takes the waveform's value at time 0. Raising the Newton iteration limit and disabling gmin stepping failed outright at GAIN = 17. The op-amp's false states remained open then; the later section on operating points closes them.
 - **Biquad output common mode.** With itail = 360 uA the biquad's op-amp tail outran its fixed loads and the output common mode sat 32 mV above VCM at tt, so power-up never came within 20 mV of VDD/2. The biquad runs its op-amp at itail = 200 uA, which costs 1.4 nV/rtHz of input noise at tt.
 - **Notch too wide for the passband row.** At C3 = 4 pF the enabled notch still took 1.6 dB at 10 MHz at tt, because the damping RC is reactive there, and at 3 pF it took 1.95 dB at ss_hot and 1.72 dB at ss_cold, where PGA A holds its virtual ground less well. C3 is 2 pF, and the C2 bank's unit is 1 pF to keep the centres.
 - **Notch centres lost in the roll-off.** At the notch node the biquad's roll-off puts the sweep's deepest point at 120 MHz for most C2 codes, so the centre finder refused them. The benches divide each enabled sweep by a bypassed one.
 - **Loop gain read with the input live.** The stability bench first kept the channel fixture's AC input sources, which added to the probe's injection and gave a loop gain of -3 for the biquad. The inputs are held at DC in that bench.
 - **Symmetric BYPASS edges.** A BYPASS edge in a perfectly matched channel kicks only the common mode, so the ring bench saw no differential kick at all. The edges are run with a 10 mV differential offset at the input, as a real part has.
 - **Slow drift read as a ring.** After the BYPASS edge that disconnects the notch at ss_cold, the notch node drifts by 0.15 mV over a microsecond with no oscillation, and the ring figure read it as a 17 dB decay. The ring measurement takes off the mean over one ring period before it reads the envelope.
-- **Operating points that fail in a sequence.** In 2 of 10 mismatch samples one operating point of the notch search ended in "Transient op failed". The code searches now run such a step again in a fresh ngspice process, and fail only if it fails there too.
-- **No operating point under mismatch.** In 3 of 10 mismatch samples of the notch bench, codes next to the 20 MHz code found no operating point: gmin and source stepping failed and the transient operating point either stopped on a timestep too small or crawled for over 20 minutes. The code searches now bound the transient operating point at 2 us. With that bound, 4 of 10 samples still fail and the rejection of one sample moved from 35.6 to 18.2 dB, so the figures under mismatch rest on unsettled operating points. The cause, the op-amp's false states or a gyrator oscillation under mismatch, is open.
+- **Operating points that fail in a sequence.** In 2 of 10 mismatch samples one operating point of the notch search ended in "Transient op failed". The code searches now run such a step again in a fresh ngspice process, and fail only if it fails there too. (Later removed with the transient fallback itself.)
+- **No operating point under mismatch.** In 3 of 10 mismatch samples of the notch bench, codes next to the 20 MHz code found no operating point: gmin and source stepping failed and the transient operating point either stopped on a timestep too small or crawled for over 20 minutes. The code searches now bound the transient operating point at 2 us. With that bound, 4 of 10 samples still fail and the rejection of one sample moved from 35.6 to 18.2 dB, so the figures under mismatch rest on unsettled operating points. The cause, the op-amp's false states, was closed later (see the section on operating points), and the bound went with the fallback.
 - **Retry skipped.** ngspice exits with 1 when the last analysis of a deck fails, and the deck runner treated that as a crash even where a failed operating point was to be retried, so a sweep whose last step failed was never retried. The runner now leaves the exit code to the caller in that case; the caller still fails on any step without a result.
-- **Op-amp common mode at ss_cold.** At ss_cold the biquad's and PGA A's outputs sit 44 mV and the channel outputs 23 mV above VDD/2, outside the power-up window. Doubling the CMFB current made it worse (91 mV). This stays open with the op-amp's false states.
+- **Op-amp common mode at ss_cold.** At ss_cold the biquad's and PGA A's outputs sit 44 mV and the channel outputs 23 mV above VDD/2, outside the power-up window. Doubling the CMFB current made it worse (91 mV). Closed later: see the section on the op-amp's common mode.
 - **`ac lin 2`.** ngspice gives one point for `ac lin 2 f1 f2`. The benches sweep `lin 10` and take the ends.
+
+## Operating points without a transient fallback
+
+- **Transient operating points.** ngspice falls back to a transient from zero when gmin and source stepping fail, and the end state of that transient depends on its length. Every run now sets `optran 1 1 1 0 0 0`, which keeps Newton, gmin stepping and source stepping and drops the fallback, and a log line "Transient op started" fails the run. The code searches no longer retry a failed step in a fresh process.
+- **Source stepping that steps nothing.** The supply, VREF and IREF sources of the channel fixture had only PWL values, so source stepping never ramped them and failed for every op-amp tried. They now carry DC values as well, which made ff_cold converge.
+- **Gmin-stepping fold in the op-amp.** With the CMFB diode mirrored 5.5:1, the conductance that gmin stepping puts on the cmfb node became about 20 uA of load current, and the outputs stayed near ground until the path folded near 1 uS. The steered load is now a 1:1 mirror of the CMFB diode.
+- **False low state.** The first cut kept a start-up detector on a high-gain node where Newton cycled. The load is now wholly steered by the CMFB, and with the pair off the 10 uA bleeds pull the first stage down, so no second DC state is left and the detector is gone.
+- **Offset taken for a false state.** Under mismatch, power_up judged each output alone against VDD/2, and a 24 mV offset at GAIN 24 failed six of ten samples that had started up correctly. Each pair's common mode is now judged against VDD/2 and its difference against its own final value.
+
+## Op-amp common mode and matching
+
+- **CMFB share out of balance.** At ss_cold the steered part of the first-stage load had to give 55 uA where an even CMFB split gave 45 uA, so the outputs sat 44 mV high. The load now has no fixed part: the CMFB pair carries the whole stack current (itail/2 + 10 uA a side), so an even split meets it at every corner. Every output is within 1 mV of VCM at the four corners and within 4.8 mV over 20 mismatch samples.
+- **Finger width.** One 80 um finger drew 11 % more than twenty 4 um fingers, because the two fall in different model bins. Every mirror is built from 10 uA fingers of one width and length, with ratios by finger count.
+- **Diode drain voltage.** Steered loads at L = 0.5 with 0.42 V across them ran about 16 % below their diode at 0.73 V. Each CMFB diode sits under a copy of the load cascode.
+- **Tail channel-length modulation.** An nfet tail at 0.3 V runs about 4 % below its diode even at L = 2. The CMFB pair uses the input pair's finger density, so both tails sit at the same voltage and err alike.
+- **Load and cascode headroom.** The pfet loads had 0.34 V against a 0.31 V saturation voltage, and at ss_cold with 1.0 V input common mode the nfet cascode had 0.11 V. A lower cascode gate, wider cascode fingers, a wider output device and a smaller replica resistor give 0.43 V and 0.16 V.
+- **Cascode replica at VCM.** The biquad's input pair follows the input common mode while its cascode replica followed VCM, leaving the pair about 0.1 V at 1.0 V input common mode. The replica's gate is now the op-amp's own inputs, which gives 0.14 to 0.17 V at 0.8 and 1.0 V at ss_cold and at ff_hot.
+- **Channel corner.** The channel's -3 dB point was 9.1 MHz at tt. The biquad's capacitor unit went from 30.31 to 28.74 um (C1 = 15.0 pF, C2 = 6.7 pF), which gives 9.97 MHz.
+
+## Measurements
+
+- **Notch centre on a coarse grid.** A parabola through three points of a 24-point-a-decade sweep read a 0.9 % wide notch up to 2.3 % off. Each centre is now read from a second, 41-point sweep between the coarse neighbours of its minimum.
+- **Gm loops probed at the control net.** Broken at the gates of cmc, Gm1's common-mode loop read a DC loop gain of about -490 (first cut) and -1340 (second cut), though the closed loop is stable. With one cell's CMFB open, the other cell's tail couples the two common modes through its output conductance (about 0.2 uS against 0.02 uS at the cascoded output), so the opened loop has a pole in the right half-plane and its Bode margin means nothing. The loop is now broken at each cell's outputs and driven in common mode, which opens both paths; it reads 72 to 87 deg at tt.
+
+## Notch core drawn
+
+Failures met while drawing layout/notch_core.py and closing DRC and LVS on it, then on the channel with the extracted core.
+
+- **Via over a MiM contact.** DRC flagged via4 placed over the MiM capacitor's contact. The script keeps via4 off it; the top plates are contacted along one met4 stripe.
+- **Bypass pfets without an nwell.** The bypass switches' pfets were first drawn without their nwell, which DRC and LVS both reported. They are drawn in an nwell now.
+- **Shorts at the supplies and the gate ties.** LVS found supply nets shorted together and gate ties merged with their neighbours. The ties were redrawn to read the bars they join (commit "bar ties and channel spans read the bars directly") until LVS matched.
+- **Via stacks, resistor heads, via margins.** DRC flagged incomplete via stacks, the poly resistors' heads and vias too close to the edge of their metal. Each was mended in the part of the script that draws it.
+- **Floating dummies.** Dummies were first left floating, which LVS reports as extra nets. They are tied.
+- **Parasitics at the Gm sources and the bank's switched nodes.** With the tails beside the pairs and wide buses, the sources s1/s2 and the switched bottom plates carried enough capacitance to cost up to 6 dB of rejection. The tails sit on rows of their own, the buses are slim and the bottom plates reach their tracks by narrow fingers.
+- **Coupling across node B.** The p and n bottom-plate tracks ran side by side, 361 fF from one side of node B to the other while the bits were off. Tracks and lines are grouped by side with vss between them and run from their farthest unit only: 50 fF.
+- **Bottom-plate capacitance moved the top of the range.** The extracted core's top centre came out at 24.9 MHz; narrower plate fingers and tracks run from their farthest unit only brought it to 27.3 MHz, and the DAC rescale below did the rest.
+- **Top of the range at ss_hot.** On the extracted core the top centre at ss_hot was 27.6 MHz and notch_tuning's gap 8.1 %. The DAC's reference diode went from 48 to 40 fingers, one unit from 0.83 to 1 uA, which raises every Gm tail by 20 %: the top is 31.0 MHz at ss_hot, the worst gap 1.3 % (ff_cold), and the supply current rises by about 0.2 mA.
+
+## Simulation cost of the extracted core
+
+- **A second an operating point.** The flat extraction holds 1260 finger instances where the schematic has a few dozen multi-finger ones. Plain Newton diverges from the initial guess in the op-amps' loops and in the Gm cells at every code (seen with gmin and source stepping turned off), even from a full nodeset of another code's solution, so every operating point goes through gmin stepping: 524 iterations, 1 to 2.5 s each. Reading the circuit took another 15 to 25 s a deck. One pass of all benches at the four corners took 286 CPU-minutes.
+- **Fixes, each measured.** `klu noopiter gminfactor=2` in [spice] options: gmin stepping from the start in steps of 2 rather than 10, and KLU, took the 32 gain codes from 13,555 to 5,681 iterations (33.8 to 21.1 s of analysis) with the same operating points. The AC searches hold the circuit in ngspice's shared library and read it once a bench. The tuning bench predicts each code's centre from a few wide sweeps and sweeps only the codes predicted within 3 % of 12 to 30 MHz, once each (about 240 of 512, against 927 sweeps before). The notch searches place the Gm code from three guide sweeps instead of a coarse pass over every fourth code. The ring bench runs four kicks at a 0.5 ns step instead of six at 0.2 ns (21.04 against 21.26 dB at tt), and power_up starts from two states instead of three, each gain and each notch state still started.
+- **Transients read the circuit again.** Reading the channel took 36 s under a full machine, against 15 s alone, and each of the channel bench's four transients and the ring bench's four kicks read it anew. The fixture's input sources are now a wanted and a blocker source in series on each side, and a transient sets the codes (DC value and waveform) and the input waves by `alter` in the circuit that the AC searches hold, so each of those benches reads the channel once. The channel's window moved from 3-8 us to 1-3 us, since the notch rings down by 40 dB or more within five cycles; the figures at tt did not move (24.47 and 20.18 dB).
+- **Noise refuses KLU.** ngspice's noise analysis stops with "not supported with option KLU", which left the noise row unmeasured in one sign-off run. The noise deck sets `.options sparse` for itself.
+- **A missing notch stopped the bench.** With the planted DAC fault the notch bench stopped on "no C2 code gives a notch", so the fault check saw an error, not a failed row. The search now reads the rejection over a coarse grid of codes when no notch is found (0.53 dB at ff_cold with the fault in place).
+- **Merged fingers rejected.** Merging the extraction's parallel fingers ran six times faster but moved the centres by up to 0.96 % and the depths by up to 3.3 dB, so the benches keep the extraction as signoff gives it.
+
+## Crossings of the ranges
+
+`make crossings` on commit 4a88b29 plus the channel and ring transients of the next commit (which do not enter these benches), on the extracted core, 2026-12-22; 5 min 56 s on 8 cores, 42 CPU-minutes for the first run. Corners: ss_cold_typ (ss, 1.71 V, -20 C, typical res and cap), ff_hot (ff, 1.71 V, 85 C, low res and cap), ff_rc_high (ff, 1.89 V, -20 C, high res and cap), ss_rc_low (ss, 1.71 V, 85 C, low res and cap).
+
+| figure | ss_cold_typ | ff_hot | ff_rc_high | ss_rc_low | row |
+|---|---|---|---|---|---|
+| gain step error, dB | 0.022 | 0.024 | 0.012 | 0.024 | met |
+| -3 dB bandwidth at GAIN 0, MHz | 10.17 | 12.98 | 7.87 | 13.06 | channel_bandwidth holds at tt only: the corner is an untrimmed RC |
+| gain droop 1 to 10 MHz, dB | 0 | 0.016 | 0.080 | 0 | met |
+| notch_tuning worst gap, % | 0.74 | 0.98 | 0.71 | 1.07 | met |
+| notch centres, MHz (lowest to highest) | 6.1 to 49.7 | 4.6 to 32.9 | 6.4 to 52.3 | 4.3 to 32.5 | |
+| IM3 at GAIN 0 / 24, dBc | -124.8 / -107.1 | -105.4 / -110.2 | -124.0 / -118.7 | -111.4 / -109.2 | met |
+| worst loop phase margin, deg | 53.6 | 62.9 | 51.7 | 60.9 | met |
+| power_up settling, us | 9.79 | 9.81 | 9.81 | 9.79 | met |
+
+Nothing stopped working at the crossings. The only row missed is channel_bandwidth, which the specification's RC corners move by design; it is judged at tt and printed elsewhere. The first `make crossings` stopped after this run on that miss; the target now runs both parts and fails at the end if either missed a row.
+
+At 0.8 and 1.0 V input common mode (`make crossings`, second run, same commits; 2 min 30 s, 16 CPU-minutes), at ss_cold and ff_hot:
+
+| figure | ss_cold 0.8 V | ss_cold 1.0 V | ff_hot 0.8 V | ff_hot 1.0 V |
+|---|---|---|---|---|
+| gain step error, dB | 0.021 | 0.021 | 0.024 | 0.024 |
+| IM3 at GAIN 0 / 24, dBc | -124.4 / -107.8 | -120.8 / -107.4 | -107.3 / -110.2 | -103.8 / -110.3 |
+| power_up settling, us | 9.80 | 9.79 | 9.82 | 9.81 |
+| -3 dB bandwidth at GAIN 0, MHz | 7.90 | 7.91 | 12.97 | 12.99 |
+
+The input common mode moves none of these figures by more than 4 dB of IM3 (ff_hot, GAIN 0), far inside its row. The pair's drain-source voltage was not printed by these runs; the figures of 0.14 to 0.17 V in the op-amp section come from the op-amp's own operating point runs.
