@@ -117,3 +117,27 @@ At 0.8 and 1.0 V input common mode (`make crossings`, second run, same commits; 
 | -3 dB bandwidth at GAIN 0, MHz | 7.90 | 7.91 | 12.97 | 12.99 |
 
 The input common mode moves none of these figures by more than 4 dB of IM3 (ff_hot, GAIN 0), far inside its row. The pair's drain-source voltage was not printed by these runs; the figures of 0.14 to 0.17 V in the op-amp section come from the op-amp's own operating point runs.
+
+## CI time
+
+`.ci/run` on a clean clone of commit 49979d0 with an empty HOME, 2026-12-22, on 8 cores: 19 min 41 s, 135.6 CPU-minutes (user 130.4, sys 5.2); the first cut took 37 min 50 s and 193 CPU-minutes, and the extracted core before the cuts of the section on simulation cost took 286 CPU-minutes for the benches at the four corners alone. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the runs is 129 minutes, the rest being signoff, DRC, LVS, extraction and the faults.
+
+| bench | runs | CPU-minutes | share |
+|---|---|---|---|
+| channel | 4 corners | 18.8 | 14 % |
+| testmode | 4 corners | 18.2 | 13 % |
+| gain_steps | 20 mismatch samples | 17.0 | 13 % |
+| power_up | 10 mismatch samples | 14.8 | 11 % |
+| tuning | 4 corners | 14.7 | 11 % |
+| notch | 10 mismatch samples | 9.8 | 7 % |
+| ring | 4 corners | 8.8 | 6 % |
+| im3 | 4 corners, 2 gains | 6.9 | 5 % |
+| stability | 4 corners | 6.7 | 5 % |
+| power_up | 4 corners | 4.6 | 3 % |
+| notch | 4 corners | 4.4 | 3 % |
+| gain_steps | 4 corners | 3.5 | 3 % |
+| noise, supply, sequencer | 4 + 1 + 1 | 0.7 | 1 % |
+| notch_core configuration: DRC, LVS, extraction, core_rejection at 3 corners, its fault | | about 1.8 | 1 % |
+| planted DAC fault: notch_rejection at 4 corners | | about 1.3 | 1 % |
+
+Two cores would take about 135.6 / 2 = 68 minutes, within the 120-minute cut; this was worked out from the 8-core run, not run on 2 cores.
