@@ -120,7 +120,7 @@ The input common mode moves none of these figures by more than 4 dB of IM3 (ff_h
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 49979d0 with an empty HOME, 2026-12-22, on 8 cores: 19 min 41 s, 135.6 CPU-minutes (user 130.4, sys 5.2); the first cut took 37 min 50 s and 193 CPU-minutes, and the extracted core before the cuts of the section on simulation cost took 286 CPU-minutes for the benches at the four corners alone. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the runs is 129 minutes, the rest being signoff, DRC, LVS, extraction and the faults.
+`.ci/run` on a clean clone of commit 49979d0 with an empty HOME, 2026-12-22, on 8 cores: 19 min 41 s, 135.6 CPU-minutes (user 130.4, sys 5.2); the first cut took 37 min 50 s and 193 CPU-minutes, and the extracted core before the cuts of the section on simulation cost took 286 CPU-minutes for the benches at the four corners alone. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the bench runs is 129 minutes; the faults, the notch core's configuration, pytest and signoff itself take the rest.
 
 | bench | runs | CPU-minutes | share |
 |---|---|---|---|
@@ -138,6 +138,6 @@ The input common mode moves none of these figures by more than 4 dB of IM3 (ff_h
 | gain_steps | 4 corners | 3.5 | 3 % |
 | noise, supply, sequencer | 4 + 1 + 1 | 0.7 | 1 % |
 | notch_core configuration: DRC, LVS, extraction, core_rejection at 3 corners, its fault | | about 1.8 | 1 % |
-| planted DAC fault: notch_rejection at 4 corners | | about 1.3 | 1 % |
+| planted DAC fault: notch_rejection at 4 corners | 4 | 4.5 | 3 % |
 
 Two cores would take about 135.6 / 2 = 68 minutes, within the 120-minute cut; this was worked out from the 8-core run, not run on 2 cores.
