@@ -144,4 +144,4 @@ Two cores would take about 135.6 / 2 = 68 minutes, within the 120-minute cut; th
 
 ## Channel across the corners and under mismatch
 
-`make corners` and `make mc` on a clean clone of commit 2344f16, 2026-12-22, extracted core. `make corners`: 5 min 4 s on 8 cores, 18.9 CPU-minutes; the channel row 22.6 dB at ff_cold (24.5 tt, 25.9 ss_hot, 29.7 ss_cold) and the 200 mVpp blocker at 12 MHz 15.4 dB at ff_cold (20.2 tt, 20.9 ss_hot, 22.9 ss_cold). `make mc` (ten fixed-seed samples at tt): 9 min 56 s, 53.4 CPU-minutes; channel rejection 20.3 to 25.0 dB (worst sample 7), blocker at 12 MHz 16.5 to 21.7 dB, the AC rejection at 20 MHz 20.9 to 26.4 dB. The 12 MHz blocker at ff_cold is the thinnest margin of the channel (0.4 dB), because the Gm tails are smallest at the low end of the band where node A swings most.
+`make corners` and `make mc` on a clean clone of commit 2344f16, 2026-12-22, extracted core. `make corners`: 5 min 4 s on 8 cores, 18.9 CPU-minutes; the channel row 22.6 dB at ff_cold (24.5 tt, 25.9 ss_hot, 29.7 ss_cold) and the 200 mVpp blocker at 12 MHz 15.4 dB at ff_cold (20.2 tt, 20.9 ss_hot, 22.9 ss_cold). `make mc` (ten fixed-seed samples at tt): 9 min 56 s, 53.4 CPU-minutes; channel rejection 20.3 to 25.0 dB (worst sample 7), blocker at 12 MHz 16.5 to 21.7 dB, the AC rejection at 20 MHz 20.9 to 26.4 dB. The 12 MHz blocker at ff_cold is the thinnest margin of the channel (0.4 dB). Its best code there is CBANK 14, NOTCH 11, where the small-signal rejection is itself only 19.4 dB; what costs the further 4 dB under the 200 mVpp blocker was not analysed.
