@@ -34,9 +34,14 @@ DEFAULTS = {"gain": 24, "notch": 16, "cbank": 8, "bypass": 0, "loopback": 0, "at
             "ramp": 0, "tramp": 10e-6, "tbypass": 1.0}
 
 
+def input_common_mode():
+    """The input common mode of this run: signoff's --at incm=..., else 0.9 V."""
+    return float(os.environ.get("SIGNOFF_INCM", 0.9))
+
+
 def settings(**codes):
     """.param lines for a fixture; unnamed settings take their defaults."""
-    values = dict(DEFAULTS, incm=float(os.environ.get("SIGNOFF_INCM", 0.9)))
+    values = dict(DEFAULTS, incm=input_common_mode())
     unknown = set(codes) - set(values)
     if unknown:
         raise ValueError("unknown setting " + ", ".join(sorted(unknown)))

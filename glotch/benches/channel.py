@@ -8,8 +8,7 @@ most. Each case uses the code that rejects its frequency best in a small-signal
 search.
 """
 
-import os
-
+from glotch import spice
 from glotch.benches import common
 from glotch.benches.common import TAP, best_code, centres_by_cbank, db, emit, run_bench
 from glotch.measure import tone_amplitudes
@@ -27,7 +26,7 @@ OUT = "v(outp)-v(outn)"
 
 def transient(name, blocker, cbank, notch, bypass):
     """Peak wanted and blocker amplitudes at the output and at the notch node."""
-    incm = float(os.environ.get("SIGNOFF_INCM", 0.9))
+    incm = spice.input_common_mode()
     wanted, peak = WANTED_PEAK / 2, BLOCKER_PEAK / 2
     waves = [("vsp", "sin", (incm, wanted, WANTED, 0, 0, 0)), ("vbp", "sin", (0, peak, blocker, 0, 0, 0)),
              ("vsn", "sin", (incm, wanted, WANTED, 0, 0, 180)), ("vbn", "sin", (0, peak, blocker, 0, 0, 180))]

@@ -1,7 +1,6 @@
 """Runs shared by the command benches: AC sweeps of the channel over a list of codes."""
 
 import math
-import os
 import sys
 
 import numpy as np
@@ -24,6 +23,15 @@ vtp tsrcp 0 dc {incm}
 vtn tsrcn 0 dc {incm}"""
 
 
+HELD_TITLE = "held bench"
+
+
+def held_circuit(fixed, sources):
+    """The bench's lines of the circuit that ac_sweeps and transient read once and share:
+    every code at its default (each run sets its own by alter), the fixed settings, the sources."""
+    return [spice.settings(**fixed), sources]
+
+
 def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, lines=None, netlist=None,
               with_log=False):
     """AC analyses in one ngspice run, one for each step (a dict of settings), each saved apart.
@@ -41,19 +49,20 @@ def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, l
     # The circuit holds every code at its default and each run sets all its codes,
     # so that the searches of a bench share one reading of the circuit.
     fixed = {name: value for name, value in steps[0].items() if name not in spice.SOURCES}
-    text = spice.deck("ac bench", header, netlist, spice.settings(**fixed) + "\n" + sources, fixture)
+    circuit = held_circuit(fixed, sources)
+    text = spice.deck(HELD_TITLE, header, netlist, "\n".join(circuit), fixture)
     held = {line.split()[0].lower() for line in text.splitlines() if line.strip()}
     codes = {code: value for code, value in dict(spice.DEFAULTS, **steps[0]).items()
              if code in spice.SOURCES and spice.SOURCES[code][0] in held}
-    body = [spice.settings(**fixed), sources, ".control", "set num_threads=1",
-            "set wr_vecnames", "set wr_singlescale"] + spice.alter_codes(codes, vdd)
+    body = circuit + [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    body += spice.alter_codes(codes, vdd)
     for k, step in enumerate(steps):
         (folder / f"{name}_{k}.dat").unlink(missing_ok=True)
         body += spice.alter_codes(step, vdd)
         body += lines[k] if lines else []
         body += [f"ac {analyses[k]}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
     body.append(".endc")
-    log = spice.run_held(spice.deck("ac bench", header, netlist, "\n".join(body), fixture), folder, name)
+    log = spice.run_held(spice.deck(HELD_TITLE, header, netlist, "\n".join(body), fixture), folder, name)
     tables = [spice.read_table(folder / f"{name}_{k}.dat") for k in range(len(steps))]
     return (tables, log) if with_log else tables
 
@@ -70,13 +79,12 @@ def transient(name, codes, waves, stop, step, probes):
     """
     header, netlist, folder = spice.context()
     vdd = spice.supply()
-    incm = float(os.environ.get("SIGNOFF_INCM", 0.9))
+    incm = spice.input_common_mode()
     full = {code: value for code, value in dict(spice.DEFAULTS, **codes).items() if code in spice.SOURCES}
     quiet = [("vsp", "dc", incm), ("vsn", "dc", incm), ("vbp", "dc", 0), ("vbn", "dc", 0),
              ("vsp", "sin", (incm, 0, 1e6, 0, 0, 0)), ("vbp", "sin", (0, 0, 20e6, 0, 0, 0)),
              ("vsn", "sin", (incm, 0, 1e6, 0, 0, 180)), ("vbn", "sin", (0, 0, 20e6, 0, 0, 180))]
-    body = [spice.settings(), AC_SOURCES, ".control", "set num_threads=1", "set wr_vecnames",
-            "set wr_singlescale"]
+    body = held_circuit({}, AC_SOURCES) + [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     for line in spice.alter_codes(full, vdd):
         source, level = line.split()[1], line.split("=")[1]
         body += [line, f"alter @{source}[pwl] = [ 0 {level} 1 {level} ]"]
@@ -86,7 +94,7 @@ def transient(name, codes, waves, stop, step, probes):
         else:
             body.append(f"alter @{source}[{kind}] = [ {' '.join(f'{value:g}' for value in values)} ]")
     body += [f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {name}.dat {' '.join(probes)}", "destroy all", ".endc"]
-    spice.run_held(spice.deck("ac bench", header, netlist, "\n".join(body)), folder, name)
+    spice.run_held(spice.deck(HELD_TITLE, header, netlist, "\n".join(body)), folder, name)
     return spice.read_table(folder / f"{name}.dat")
 
 
@@ -213,6 +221,7 @@ def best_code(name, gain, target=20e6, probe=OUT, candidates=2, centres=None):
                 todo += range(max(best - 3, 0), best)
             if best < 31 and (cbank, best + 1) not in results:
                 todo += range(best + 1, min(best + 4, 32))
+            todo = [notch for notch in todo if (cbank, notch) not in results]
     (cbank, notch), rejection = max(results.items(), key=lambda item: item[1])
     return cbank, notch, rejection, centres
 

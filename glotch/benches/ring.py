@@ -7,7 +7,6 @@ at the notch node, from the kick's peak over five ring cycles.
 """
 
 import math
-import os
 
 import numpy as np
 
@@ -21,10 +20,11 @@ STOP = 1.4e-6
 LEAST_FLOOR = 1e-6
 STEP = 0.5e-9       # 44 points a cycle at the top code's 45 MHz: a peak read within 0.3 %
 
+
 def kick_run(name, codes, pulse):
     """The notch node after a 5 ns differential pulse at the input, or, with pulse false,
     after the BYPASS edge at KICK with a 10 mV differential offset held at the input."""
-    incm = float(os.environ.get("SIGNOFF_INCM", 0.9))
+    incm = spice.input_common_mode()
     codes = dict(codes)
     edge = codes.pop("tbypass", None)
     if pulse:
@@ -34,7 +34,8 @@ def kick_run(name, codes, pulse):
         waves = [("vsp", "dc", incm + 0.005), ("vsp", "sin", (incm + 0.005, 0, 1e6, 0, 0, 0)),
                  ("vsn", "dc", incm - 0.005), ("vsn", "sin", (incm - 0.005, 0, 1e6, 0, 0, 180))]
     if edge is not None:
-        level, vdd = spice.supply() * codes["bypass"], spice.supply()
+        vdd = spice.supply()
+        level = vdd * codes["bypass"]
         waves.append(("vbyp", "pwl", (0, level, 1e-9, level, edge, level, edge + 2e-9, vdd - level)))
     table = common.transient(name, codes, waves, STOP, STEP, [TAP])
     return table["time"], table[TAP]
