@@ -69,7 +69,7 @@ and mismatch on DC operating points and drew the notch core.
 
 ## Notch core drawn
 
-Failures met while drawing layout/notch_core.py and closing DRC and LVS on it, then on the channel with the extracted core.
+Failures met while drawing layout/notch_core.py and closing DRC and LVS on it (signoff/notch_core.toml runs on the commits up to 5cdb36e), then on the channel with the extracted core. The figures of the first seven items come from those runs.
 
 - **Via over a MiM contact.** DRC flagged via4 placed over the MiM capacitor's contact. The script keeps via4 off it; the top plates are contacted along one met4 stripe.
 - **Bypass pfets without an nwell.** The bypass switches' pfets were first drawn without their nwell, which DRC and LVS both reported. They are drawn in an nwell now.
@@ -79,15 +79,15 @@ Failures met while drawing layout/notch_core.py and closing DRC and LVS on it, t
 - **Parasitics at the Gm sources and the bank's switched nodes.** With the tails beside the pairs and wide buses, the sources s1/s2 and the switched bottom plates carried enough capacitance to cost up to 6 dB of rejection. The tails sit on rows of their own, the buses are slim and the bottom plates reach their tracks by narrow fingers.
 - **Coupling across node B.** The p and n bottom-plate tracks ran side by side, 361 fF from one side of node B to the other while the bits were off. Tracks and lines are grouped by side with vss between them and run from their farthest unit only: 50 fF.
 - **Bottom-plate capacitance moved the top of the range.** The extracted core's top centre came out at 24.9 MHz; narrower plate fingers and tracks run from their farthest unit only brought it to 27.3 MHz, and the DAC rescale below did the rest.
-- **Top of the range at ss_hot.** On the extracted core the top centre at ss_hot was 27.6 MHz and notch_tuning's gap 8.1 %. The DAC's reference diode went from 48 to 40 fingers, one unit from 0.83 to 1 uA, which raises every Gm tail by 20 %: the top is 31.0 MHz at ss_hot, the worst gap 1.3 % (ff_cold), and the supply current rises by about 0.2 mA.
+- **Top of the range at ss_hot.** On the extracted core (`signoff sim signoff/glotch.toml tuning --corner ss_hot` on 5cdb36e, then on f1cff72) the top centre at ss_hot was 27.6 MHz and notch_tuning's gap 8.1 %. The DAC's reference diode went from 48 to 40 fingers, one unit from 0.83 to 1 uA, which raises every Gm tail by 20 %: the top is 31.0 MHz at ss_hot, the worst gap 1.3 % (ff_cold), and the supply current rises by about 0.2 mA.
 
 ## Simulation cost of the extracted core
 
-- **A second an operating point.** The flat extraction holds 1260 finger instances where the schematic has a few dozen multi-finger ones. Plain Newton diverges from the initial guess in the op-amps' loops and in the Gm cells at every code (seen with gmin and source stepping turned off), even from a full nodeset of another code's solution, so every operating point goes through gmin stepping: 524 iterations, 1 to 2.5 s each. Reading the circuit took another 15 to 25 s a deck. One pass of all benches at the four corners took 286 CPU-minutes.
-- **Fixes, each measured.** `klu noopiter gminfactor=2` in [spice] options: gmin stepping from the start in steps of 2 rather than 10, and KLU, took the 32 gain codes from 13,555 to 5,681 iterations (33.8 to 21.1 s of analysis) with the same operating points. The AC searches hold the circuit in ngspice's shared library and read it once a bench. The tuning bench predicts each code's centre from a few wide sweeps and sweeps only the codes predicted within 3 % of 12 to 30 MHz, once each (about 240 of 512, against 927 sweeps before). The notch searches place the Gm code from three guide sweeps instead of a coarse pass over every fourth code. The ring bench runs four kicks at a 0.5 ns step instead of six at 0.2 ns (21.04 against 21.26 dB at tt), and power_up starts from two states instead of three, each gain and each notch state still started.
-- **Transients read the circuit again.** Reading the channel took 36 s under a full machine, against 15 s alone, and each of the channel bench's four transients and the ring bench's four kicks read it anew. The fixture's input sources are now a wanted and a blocker source in series on each side, and a transient sets the codes (DC value and waveform) and the input waves by `alter` in the circuit that the AC searches hold, so each of those benches reads the channel once. The channel's window moved from 3-8 us to 1-3 us, since the notch rings down by 40 dB or more within five cycles; the figures at tt did not move (24.47 and 20.18 dB).
-- **Noise refuses KLU.** ngspice's noise analysis stops with "not supported with option KLU", which left the noise row unmeasured in one sign-off run. The noise deck sets `.options sparse` for itself.
-- **A missing notch stopped the bench.** With the planted DAC fault the notch bench stopped on "no C2 code gives a notch", so the fault check saw an error, not a failed row. The search now reads the rejection over a coarse grid of codes when no notch is found (0.53 dB at ff_cold with the fault in place).
+- **A second an operating point.** The flat extraction holds 1260 finger instances where the schematic has a few dozen multi-finger ones. Plain Newton diverges from the initial guess in the op-amps' loops and in the Gm cells at every code (seen with gmin and source stepping turned off), even from a full nodeset of another code's solution, so every operating point goes through gmin stepping: 524 iterations, 1 to 2.5 s each. Reading the circuit took another 15 to 25 s a deck. One pass of all benches at the four corners (`signoff sim ... --samples 0 -j 7` on the working tree of f1cff72, 46 min on 8 cores) took 286 CPU-minutes. The iteration counts and times here come from ngspice's `rusage` on decks of those runs at tt, rerun by hand.
+- **Fixes, each measured.** `klu noopiter gminfactor=2` in [spice] options: gmin stepping from the start in steps of 2 rather than 10, and KLU, took the 32 gain codes from 13,555 to 5,681 iterations (33.8 to 21.1 s of analysis) with the same operating points. The AC searches hold the circuit in ngspice's shared library and read it once a bench. The tuning bench predicts each code's centre from a few wide sweeps and sweeps only the codes predicted within 3 % of 12 to 30 MHz, once each (about 240 of 512, against 927 sweeps before). The notch searches place the Gm code from three guide sweeps instead of a coarse pass over every fourth code. The ring bench runs four kicks at a 0.5 ns step instead of six at 0.2 ns (21.04 against 21.26 dB at tt, `signoff sim ... ring --corner tt` before and after), and power_up starts from two states instead of three, each gain and each notch state still started.
+- **Transients read the circuit again.** Reading the channel took 36 s under a full machine, against 15 s alone, and each of the channel bench's four transients and the ring bench's four kicks read it anew. The fixture's input sources are now a wanted and a blocker source in series on each side, and a transient sets the codes (DC value and waveform) and the input waves by `alter` in the circuit that the AC searches hold, so each of those benches reads the channel once. The channel's window moved from 3-8 us to 1-3 us, since the notch rings down by 40 dB or more within five cycles; the figures at tt did not move (24.47 and 20.18 dB, `signoff sim ... channel --corner tt` before and after).
+- **Noise refuses KLU.** ngspice's noise analysis stops with "not supported with option KLU", which left the noise row unmeasured in the `signoff run` of the working tree before 49979d0. The noise deck sets `.options sparse` for itself.
+- **A missing notch stopped the bench.** With the planted DAC fault the notch bench stopped on "no C2 code gives a notch", so the fault check saw an error, not a failed row. The search now reads the rejection over a coarse grid of codes when no notch is found (0.53 dB, `signoff sim ... notch --corner ff_cold` on a copy with the fault's patch applied).
 - **Merged fingers rejected.** Merging the extraction's parallel fingers ran six times faster but moved the centres by up to 0.96 % and the depths by up to 3.3 dB, so the benches keep the extraction as signoff gives it.
 
 ## Crossings of the ranges
