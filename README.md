@@ -14,7 +14,7 @@ Glotch is the receive baseband channel of a W-band FMCW radar sensor on SKY130 a
 
 ## Results
 
-The figures come from `.ci/run` (`make check`, then `signoff run` on each configuration) on a clean clone of commit 49979d0 with an empty HOME, on 2026-12-22 with signoff 1.6c: 19 min 41 s on 8 cores and 135.6 CPU-minutes (user 130.4, sys 5.2). signoff/glotch.toml ended in SIGNOFF OPEN and signoff/notch_core.toml in SIGNOFF PASS. The corners are tt, ss_hot (ss, 1.71 V, 85 C), ss_cold (ss, 1.71 V, -20 C) and ff_cold (ff, 1.89 V, -20 C), and each figure is the worst over the corners the row names; mismatch rows run at tt.
+The figures come from `.ci/run` (`make check`, then `signoff run` on each configuration) on a clean clone of commit f99f8c1 with an empty HOME, on 2026-12-22 with signoff 1.6c: 19 min 5 s on 8 cores and 134.2 CPU-minutes (user 129.0, sys 5.2). The same run on commit 49979d0 gave the same value for every row (19 min 41 s, 135.6 CPU-minutes). signoff/glotch.toml ended in SIGNOFF OPEN and signoff/notch_core.toml in SIGNOFF PASS. The corners are tt, ss_hot (ss, 1.71 V, 85 C), ss_cold (ss, 1.71 V, -20 C) and ff_cold (ff, 1.89 V, -20 C), and each figure is the worst over the corners the row names; mismatch rows run at tt.
 
 Every channel bench simulates the notch core from its drawn layout: signoff extracts build/layout/notch_core.gds (capacitance only) and the benches place that netlist. The op-amps, the bias and Gm DAC and the test mux are still schematics, which is why signoff marks the rows "met on the schematic". The notch core alone is 102,750 um2 with 5,479 fF of extracted wiring; its own row, core_rejection (20 MHz rejection in the notch fixture, at least 15 dB), is 21.8 dB at ss_hot, with zero DRC errors (KLayout and Magic) and an LVS match. Open rows are listed with their reasons in `signoff/pending`.
 

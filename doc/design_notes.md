@@ -140,6 +140,8 @@ The input common mode moves none of these figures by more than 4 dB of IM3 (ff_h
 | notch_core configuration: DRC, LVS, extraction, core_rejection at 3 corners, its fault | | about 1.8 | 1 % |
 | planted DAC fault: notch_rejection at 4 corners | 4 | 4.5 | 3 % |
 
+The same run on a clean clone of commit f99f8c1 (after the benches' helpers were tidied) took 19 min 5 s and 134.2 CPU-minutes (user 129.0, sys 5.2), with the same value for every row and each bench within 3.2 CPU-minutes of the table (tuning 17.9, ring 11.8, channel 16.4).
+
 Two cores would take about 135.6 / 2 = 68 minutes, within the 120-minute cut; this was worked out from the 8-core run, not run on 2 cores.
 
 ## Channel across the corners and under mismatch
