@@ -16,7 +16,7 @@ check: deps test layout
 	@$(MAKE) --no-print-directory signoff
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 test: deps
 	$(PYTHON) -m pytest -q

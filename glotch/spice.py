@@ -85,6 +85,13 @@ def supply():
     return float(value)
 
 
+def temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if not value:
+        raise SimulationError("SIGNOFF_TEMP is unset")
+    return float(value)
+
+
 def alter_codes(codes, vdd):
     """alter lines that set the fixture's code sources for .op and .ac."""
     lines = []
@@ -291,3 +298,14 @@ def read_table(path):
             table[names[k]] = data[:, k]
             k += 1
     return table
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number such as 3k, 2p or 1.5meg; units after the scale are ignored."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)

@@ -33,12 +33,13 @@ def held_circuit(fixed, sources):
 
 
 def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, lines=None, netlist=None,
-              with_log=False):
+              with_log=False, verb="ac"):
     """AC analyses in one ngspice run, one for each step (a dict of settings), each saved apart.
 
     analysis is one ngspice AC sweep for every step, or a list with one a step.
     lines, where given, holds more control lines for each step (alter lines of
-    a probe, say), and netlist another copy of the listed cells. A step whose
+    a probe, say), and netlist another copy of the listed cells. verb "sp"
+    runs ngspice's S-parameter analysis in place of AC. A step whose
     operating point fails fails the bench. Returns a list of tables, one a step,
     each with the frequency and every probe, and with with_log the log as well.
     """
@@ -60,7 +61,7 @@ def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, l
         (folder / f"{name}_{k}.dat").unlink(missing_ok=True)
         body += spice.alter_codes(step, vdd)
         body += lines[k] if lines else []
-        body += [f"ac {analyses[k]}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
+        body += [f"{verb} {analyses[k]}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
     body.append(".endc")
     log = spice.run_held(spice.deck(HELD_TITLE, header, netlist, "\n".join(body), fixture), folder, name)
     tables = [spice.read_table(folder / f"{name}_{k}.dat") for k in range(len(steps))]

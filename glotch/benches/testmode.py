@@ -4,8 +4,9 @@ The sequencer (Icarus) takes over CBANK, LOOPBACK and BYPASS through kit
 buffer cells. A 20 MHz tone of 100 mVpp differential is looped from TIN; each
 C2 code is held 0.5 us and read over its last 0.2 us (four cycles). The step
 that a code change starts has died to 0.1 % of the output 0.3 us after the
-strobe. The code of least output is printed; the model that gives the expected
-code is not built yet.
+strobe. The code of least output is held against the model's, which comes
+from block runs of the extracted core at this corner (every C2 code at the
+test's Gm code) and PGA A's input network as drawn.
 """
 
 import shutil
@@ -13,7 +14,7 @@ import subprocess
 
 import numpy as np
 
-from glotch import spice
+from glotch import blocks, spice
 from glotch.benches.common import emit, run_bench
 from glotch.measure import tone_amplitudes
 
@@ -63,6 +64,9 @@ def build(folder):
 def main():
     header, netlist, folder = spice.context()
     build(folder)
+    codes = blocks.core_codes("testmode_blocks", notches=[NOTCH], reference_notch=NOTCH)
+    expected = codes.least_output_code(blocks.channel_network(), TONE, NOTCH)
+
     stop = START + (CODES + 0.5) * HOLD
     fixture = "\n".join(line for line in spice.fixture_text().splitlines()
                         if line.split()[:1] not in ([name] for name in DRIVEN))
@@ -84,7 +88,10 @@ def main():
             raise spice.SimulationError(f"C2 pins read {held} where the sequence holds {code}")
     for code, amplitude in enumerate(amplitudes):
         emit(f"amplitude_mv_code{code}", 1e3 * amplitude)
-    emit("least_code", int(np.argmin(amplitudes)))
+    least = int(np.argmin(amplitudes))
+    emit("least_code", least)
+    emit("model_code", expected)
+    emit("code_error", abs(least - expected))
     emit("done", int(table["v(done)"][-1] > 0.9))
 
 
