@@ -5,7 +5,7 @@ CBANK ?= 5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout model datasheet
+.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout sequencer-flow model datasheet
 
 typical: deps
 	$(PYTHON) -m glotch.typical --gain '$(GAIN)' --notch '$(NOTCH)' --cbank '$(CBANK)'
@@ -58,6 +58,10 @@ layout:
 notch-layout: layout
 	$(PYTHON_EXE) layout/render.py
 	signoff run signoff/notch_core.toml
+
+# The sequencer's stock ORFS flow in build/sequencer_flow, with the figures of its bench.
+sequencer-flow:
+	bash benches/sequencer_flow.sh
 
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -147,3 +147,39 @@ Two cores would take about 135.6 / 2 = 68 minutes, within the 120-minute cut; th
 ## Channel across the corners and under mismatch
 
 `make corners` and `make mc` on a clean clone of commit 2344f16, 2026-12-22, extracted core. `make corners`: 5 min 4 s on 8 cores, 18.9 CPU-minutes; the channel row 22.6 dB at ff_cold (24.5 tt, 25.9 ss_hot, 29.7 ss_cold) and the 200 mVpp blocker at 12 MHz 15.4 dB at ff_cold (20.2 tt, 20.9 ss_hot, 22.9 ss_cold). `make mc` (ten fixed-seed samples at tt): 9 min 56 s, 53.4 CPU-minutes; channel rejection 20.3 to 25.0 dB (worst sample 7), blocker at 12 MHz 16.5 to 21.7 dB, the AC rejection at 20 MHz 20.9 to 26.4 dB. The 12 MHz blocker at ff_cold is the thinnest margin of the channel (0.4 dB). Its best code there is CBANK 14, NOTCH 11, where the small-signal rejection is itself only 19.4 dB; what costs the further 4 dB under the 200 mVpp blocker was not analysed.
+
+## Sequencer flow
+
+The sequencer goes through the stock OpenROAD-flow-scripts flow on sky130hd, from rtl/glotch_seq.sv to a routed block, with flow/sequencer.sh. The run folder is never tracked: build/sequencer_flow when the flow is run by hand (`make sequencer-flow`), and the bench's own folder under signoff. The command bench sequencer_flow runs the flow and reads every figure back from what the flow wrote.
+
+| setting | value |
+|---|---|
+| clock | clk, 20 ns |
+| on-chip variation | set_timing_derate -early 0.95 and -late 1.05, in the SDC |
+| corners | CORNERS = slow fast, with ss_100C_1v60 and ff_n40C_1v95 Liberty from the PDK |
+| ports | 5 ns input and output delay, false paths from rst_n and from test_en and strobe into registers |
+| drive and load | buf_2 on every input, 20 fF on every output |
+| repair | HOLD_SLACK_MARGIN = 0.1 ns, OR_SEED = 17 |
+| floorplan | CORE_UTILIZATION = 30, PLACE_DENSITY = 0.6 |
+| synthesis | Yosys with read_slang (SYNTH_HDL_FRONTEND = slang) |
+| threads | nproc, at most 2 |
+
+The kit has no Liberty at 1.71 V and 85 C, so the two corners bracket the supply and temperature ranges. The reasons for the port constraints are given in the SDC.
+
+The figures below come from `signoff sim signoff/glotch.toml sequencer_flow --out /tmp/seqflow_run -j 2` on the working tree of commit 2c343b6 with the flow added (OpenROAD 26Q2, Yosys 0.69).
+
+| figure | value | row |
+|---|---|---|
+| period_ns | 20 | sequencer_period, met |
+| derate_pct | 5 | sequencer_derate, met |
+| setup_slack_ns | 7.97 | sequencer_setup_slack, met |
+| hold_slack_ns | 0.207 | sequencer_hold_slack, met |
+| violations | 0 | sequencer_route, met |
+
+- **Where the figures come from.** The period and the derate are read from 6_final.sdc, which the flow writes from its own timing session. The bench accepts exactly one early and one late derate line and fails on any other form. The slacks are the final report's metrics (finish__timing__setup__ws and finish__timing__hold__ws in 6_report.json), timed on the OpenRCX extraction of the routed block. The violations are the router's last DRC count plus the net count of the last antenna check, both from the route log.
+- **No slack per corner.** No file of the flow holds a slack for each corner. The final report loads both Liberty corners in one session, so its metrics and the "worst slack" of 6_finish.rpt are the worst over the two. Rerun by hand in OpenROAD (report_checks -scenes) on the 6_final.odb, .sdc and .spef of the run above, slow gives 7.97 ns of setup slack and 0.68 ns of hold slack, fast 9.32 and 0.21 ns. The worst setup path is the test_en select to cbank[1] at slow, and the worst hold path is strobe_meta to strobe_sync at fast.
+- **The block.** The die is 40.9 um square and holds 70 cells besides the fillers, 11 of them flip-flops. The router's first iteration left one DRC violation, which its second cleared.
+- **Port buffers.** The stock flow's buffer_ports puts sky130_fd_sc_hd__clkdlybuf4s15_1 on all 16 ports but clk, about 0.6 ns each at slow. This was left as it is at a 20 ns clock.
+- **CPU time.** The run above took 70 s of wall time and 72 s of CPU time (user 61.5, sys 10.3) on one flow thread, because signoff sets OMP_NUM_THREADS=1 and nproc honours it. `time make sequencer-flow` took 62 s and 72 s of CPU time (user 62.0, sys 10.5) on two threads. With eight threads the flow took 80 s of CPU time for the same wall time and wrote the same DEF, so NUM_CORES is capped at 2. The steps' own logs account for 32 to 44 s of each run.
+- **The bench's own failures.** A run with the late derate taken out of the SDC stopped the bench with "expected exactly an early and a late derate" and exit code 1. One with FLOW_HOME pointing to a missing folder stopped before the flow. No step of the flow failed in these runs. OpenROAD warns that one input has no set_input_delay: that is rst_n, a false path.
+- **Planted logic fault.** tests/faults/strobe_falling_edge.patch makes the edge detector take the strobe's falling edge. On a copy of the working tree with the patch applied, `signoff sim signoff/glotch.toml sequencer` gave 3146 failures (0 without it), with no unknown outputs. The faults check of `signoff run` was not run for it.
