@@ -5,7 +5,7 @@ CBANK ?= 5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout sequencer-flow model datasheet
+.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout sequencer-flow model record datasheet
 
 typical: deps
 	$(PYTHON) -m glotch.typical --gain '$(GAIN)' --notch '$(NOTCH)' --cbank '$(CBANK)'
@@ -63,5 +63,19 @@ notch-layout: layout
 sequencer-flow:
 	bash benches/sequencer_flow.sh
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The model's long sweeps at the four corners and the desense case on transistors at tt,
+# recorded in doc/model with what failed; the target fails at the end if any run did.
+model: deps
+	@mkdir -p build; status=0; \
+	signoff sim benches/extended.toml model_sweeps --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/model || status=1; \
+	signoff sim benches/extended.toml desense --corner tt --samples 0 --out build/desense || status=1; \
+	$(PYTHON) -m glotch.record model || status=1; \
+	exit $$status
+
+# The last whole sign-off's table in doc/records/signoff, which the datasheet reads.
+record:
+	$(PYTHON) -m glotch.record signoff --note '$(NOTE)'
+
+datasheet: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m glotch.datasheet
