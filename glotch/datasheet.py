@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import io
 import os
 import re
 import sys
@@ -12,6 +13,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib import ticker  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "glotch.toml"
@@ -21,23 +24,23 @@ SEQUENCER = ROOT / "rtl" / "glotch_seq.sv"
 LAYOUT_PICTURE = ROOT / "doc" / "notch_core_layout.png"
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-MODEL_COLUMNS = {                               # required columns, then the prefix of the swept ones
-    "gain_response": (["frequency_hz"], "code"),
-    "notch_response": (["frequency_hz"], "cbank"),
-    "notch_map": (["corner", "cbank", "notch", "centre_mhz", "depth_db"], None),
-    "noise": (["frequency_hz", "total_nv_rthz"], None),
-    "im3": (["corner", "gain", "level_mvpp", "im3_dbc"], None),
-    "desense": (["source", "corner", "notch", "wanted_dbv", "leakage_dbv", "margin_db"], None),
+MODEL_FILES = {                 # required columns, prefix of the swept columns, text columns
+    "gain_response": (["frequency_hz"], "code", []),
+    "notch_response": (["frequency_hz"], "cbank", []),
+    "notch_map": (["corner", "cbank", "notch", "centre_mhz", "depth_db"], None, ["corner"]),
+    "noise": (["frequency_hz", "total_nv_rthz"], None, []),
+    "im3": (["corner", "gain", "level_mvpp", "im3_dbc"], None, ["corner"]),
+    "desense": (["source", "corner", "notch", "wanted_dbv", "leakage_dbv", "margin_db"], None, ["source", "corner", "notch"]),
 }
-TEXT_COLUMNS = {"corner", "source"}
-OTHER_SOURCES = {
+BENCH_SOURCES = {
     "model": "model against the extracted core",
     "testmode": "transistors (extracted core) against the model",
     "sequencer": "RTL in Icarus",
     "sequencer_flow": "routed layout (OpenROAD, slow and fast Liberty)",
 }
 
-# Pins as in the architecture's port list, by the netlist's node names
+# PINS
+# Described as in the architecture's port list; the netlist and the RTL give the names.
 CHANNEL_PINS = [
     ("VDD, VSS", "vdd vss", "supply", "1.71 to 1.89 V"),
     ("INP, INN", "inp inn", "in", "beat signal, DC-coupled, common mode 0.8 to 1.0 V, source at most 200 Ω per side"),
@@ -67,9 +70,9 @@ class DatasheetError(Exception):
 
 # READERS
 
-def text(path):
+def text(path, maker=None):
     if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
+        raise DatasheetError(f"{path} is missing" + (f", {maker} writes it" if maker else ""))
     return path.read_text()
 
 
@@ -79,7 +82,7 @@ def cells(line):
 
 def read_table(path):
     """Rows of the sign-off's table.md, keyed by their about text."""
-    lines = [line for line in text(path).splitlines() if line.startswith("|")]
+    lines = [line for line in text(path, "make record").splitlines() if line.startswith("|")]
     if not lines or cells(lines[0]) != TABLE_COLUMNS:
         raise DatasheetError(f"{path} does not start with the columns {', '.join(TABLE_COLUMNS)}")
     rows = {}
@@ -93,7 +96,7 @@ def read_table(path):
 
 def read_values(path):
     """Each row's (where, value) pairs from the sign-off's values.csv."""
-    reader = csv.DictReader(text(path).splitlines())
+    reader = csv.DictReader(text(path, "make record").splitlines())
     if reader.fieldnames != VALUE_COLUMNS:
         raise DatasheetError(f"{path} does not have the columns {','.join(VALUE_COLUMNS)}")
     values = {}
@@ -106,26 +109,24 @@ def read_values(path):
 
 
 def read_model(path):
-    """Comment lines and columns of one of the model's CSV files."""
-    lines = text(path).splitlines()
+    """The comment lines naming the run, and the columns, of one of the model's CSV files."""
+    lines = text(path, "make model").splitlines()
     comments = [line.removeprefix("# ").strip() for line in lines if line.startswith("# ")]
-    reader = csv.DictReader(line for line in lines if not line.startswith("#") and line.strip())
-    required, prefix = MODEL_COLUMNS[path.stem]
+    reader = csv.DictReader(line for line in lines if line.strip() and not line.startswith("#"))
+    required, prefix, words = MODEL_FILES[path.stem]
     names = reader.fieldnames or []
     missing = [name for name in required if name not in names]
-    if missing or (prefix and not any(name.startswith(prefix) for name in names)):
-        raise DatasheetError(f"{path} lacks the columns {', '.join(missing or [prefix + 'N'])}")
-    if not comments:
-        raise DatasheetError(f"{path} has no comment line naming its run")
+    if prefix and not any(re.fullmatch(prefix + r"\d+", name) for name in names):
+        missing.append(prefix + "0")
+    if missing or not comments:
+        raise DatasheetError(f"{path} lacks {'the columns ' + ', '.join(missing) if missing else 'a comment naming its run'}")
     columns = {name: [] for name in names}
     for line, entry in enumerate(reader, start=len(comments) + 2):
         for name in names:
-            value = entry[name]
-            numeric = name not in TEXT_COLUMNS and not (path.stem == "desense" and name == "notch")
             try:
-                columns[name].append(float(value) if numeric else value.strip())
+                columns[name].append(entry[name].strip() if name in words else float(entry[name]))
             except (TypeError, ValueError, AttributeError):
-                raise DatasheetError(f"{path} line {line}: {name} = {value!r}") from None
+                raise DatasheetError(f"{path} line {line}: {name} = {entry[name]!r}") from None
     if not columns[names[0]]:
         raise DatasheetError(f"{path} has no data")
     return comments, columns
@@ -134,7 +135,7 @@ def read_model(path):
 def read_config(path):
     config = tomllib.loads(text(path))
     included = tomllib.loads(text(ROOT / config["include"])) if "include" in config else {}
-    for key in ("spec", "corner", "bench", "cell"):
+    for key in ("spec", "corner", "cell"):
         config[key] = included.get(key, []) + config.get(key, [])
     return config
 
@@ -143,45 +144,25 @@ def read_pending(path):
     """Open rows of signoff/pending with their reasons."""
     reasons = {}
     for line in text(path).splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
         key, _, reason = line.partition(" ")
         if key.startswith("glotch:spec:"):
             reasons[key.removeprefix("glotch:spec:")] = reason.strip()
     return reasons
 
 
-def netlist_ports(path, name):
-    match = re.search(rf"^\.subckt {name} (.*\n(?:\+.*\n)*)", text(path), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise DatasheetError(f"{path} has no .subckt {name}")
-    return [word for word in match[1].replace("+", " ").split() if "=" not in word]
-
-
-def module_ports(path):
-    found = re.findall(r"^\s*(?:input|output)\s+logic\s*(?:\[[^]]*\])?\s*(\w+)", text(path), re.MULTILINE)
-    if not found:
-        raise DatasheetError(f"{path} has no port list")
-    return found
-
-
-def pin_rows(pins, path, names, exact):
+def pin_rows(pins, path, found, exact):
+    """The pin table, failing where the described pins and the design's own differ."""
     described = [node for _, nodes, _, _ in pins for node in nodes.split()]
-    unknown = set(described) - set(names)
-    undescribed = set(names) - set(described) if exact else set()
-    if unknown or undescribed:
-        raise DatasheetError(f"pins of {path} differ from the datasheet's: {', '.join(sorted(unknown | undescribed))}")
+    differ = (set(described) ^ set(found)) if exact else set(described) - set(found)
+    if not found or differ:
+        raise DatasheetError(f"the pins of {path} differ from those described: {', '.join(sorted(differ)) or 'none found'}")
     return [[name, direction, description] for name, _, direction, description in pins]
 
 
 # FIGURES OF THE ROWS
 
 def margin(spec, value):
-    margins = []
-    if "min" in spec:
-        margins.append(value - spec["min"])
-    if "max" in spec:
-        margins.append(spec["max"] - value)
+    margins = ([value - spec["min"]] if "min" in spec else []) + ([spec["max"] - value] if "max" in spec else [])
     return min(margins)
 
 
@@ -191,7 +172,7 @@ def worst(spec, entries):
 
 
 def typical(spec, entries):
-    """Worst entry at tt: over the mismatch samples, or over the settings of the row's `at`."""
+    """The worst entry at tt: over the mismatch samples, or over the settings that the row names."""
     return worst(spec, [entry for entry in entries if entry[0].split()[0] == "tt"])
 
 
@@ -212,83 +193,87 @@ def where_text(entry):
     return "" if entry is None else re.sub(r" (\w+)=", lambda match: f", {match[1].upper()} ", entry[0])
 
 
-def source(spec, config):
-    bench = spec["figure"].split(".")[0]
-    extracted = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+def source(spec, extracted):
     channel = f"transistors, {' and '.join(extracted)} extracted" if extracted else "transistors, schematic"
-    return OTHER_SOURCES.get(bench, channel).replace("notch_core", "notch core")
+    return BENCH_SOURCES.get(spec["figure"].split(".")[0], channel)
 
 
-def row_table(config, table, values):
-    rows = []
-    for spec in config["spec"]:
-        entries = values.get(spec["name"], [])
-        recorded = table.get(spec["about"])
-        if recorded is None:
-            raise DatasheetError(f"the sign-off table has no row for {spec['name']} ({spec['about']!r})")
-        least = worst(spec, entries)
-        if least and (not recorded["Worst"] or abs(float(recorded["Worst"]) - least[1]) > 1e-3 * max(1, abs(least[1]))):
-            raise DatasheetError(f"{spec['name']}: table.md gives {recorded['Worst']!r}, values.csv {least[1]:.6g}")
-        unit = spec.get("unit", "")
-        status = recorded["Status"].replace(" on the schematic", "")
-        rows.append([f"`{spec['name']}`", spec["about"], limit_text(spec), figure_text(typical(spec, entries), unit),
-                     figure_text(least, unit), where_text(least), status, source(spec, config)])
+def row_table(config, table, values, extracted):
     unknown = set(table) - {spec["about"] for spec in config["spec"]}
     if unknown:
         raise DatasheetError(f"the sign-off table has rows that {CONFIG.name} lacks: {'; '.join(sorted(unknown))}")
+    rows = []
+    for spec in config["spec"]:
+        if spec["about"] not in table:
+            raise DatasheetError(f"the sign-off table has no row for {spec['name']} ({spec['about']!r})")
+        recorded, entries, unit = table[spec["about"]], values.get(spec["name"], []), spec.get("unit", "")
+        least = worst(spec, entries)
+        if (least is None) != (not recorded["Worst"]) or least and abs(float(recorded["Worst"]) - least[1]) > 1e-3 * max(1, abs(least[1])):
+            raise DatasheetError(f"{spec['name']}: table.md gives the worst as {recorded['Worst']!r}, values.csv {least and f'{least[1]:.6g}'}")
+        rows.append([f"`{spec['name']}`", spec["about"], limit_text(spec), figure_text(typical(spec, entries), unit),
+                     figure_text(least, unit), where_text(least), recorded["Status"].replace(" on the schematic", ""),
+                     source(spec, extracted)])
     return rows
 
 
 def open_rows(config, table, pending):
     reasons = dict(pending)
     for spec in config["spec"]:
-        status = table[spec["about"]]["Status"]
-        if spec["name"] not in reasons and status.startswith(("missed", "not measured")):
-            worst_at = f", {table[spec['about']]['Worst']} {spec.get('unit', '')} at {table[spec['about']]['Where']}"
-            reasons[spec["name"]] = status.replace(" on the schematic", "") + (worst_at if table[spec["about"]]["Worst"] else "")
+        recorded = table[spec["about"]]
+        status = recorded["Status"].replace(" on the schematic", "")
+        if spec["name"] in reasons or not status.startswith(("missed", "not measured")):
+            continue
+        reasons[spec["name"]] = f"{status.replace(' (stretch)', '')} in the recorded run" + (
+            f", worst {recorded['Worst']} {recorded['Unit']} at {recorded['Where']} against {limit_text(spec)}"
+            if recorded["Worst"] else "")
     return [[f"`{name}`", reason] for name, reason in reasons.items()]
 
 
 # PLOTS
 
-def save(figure, path):
+def save(figure, axes, path, xlabel, ylabel):
+    """Writes the figure as a PNG of 128 colours, which keeps each plot near 30 kB."""
+    axes.set(xlabel=xlabel, ylabel=ylabel)
+    axes.grid(True, which="both", alpha=0.3)
+    for axis, steps in ((axes.xaxis, (1,)), (axes.yaxis, (1, 2, 5))):
+        if axis.get_scale() == "log":
+            axis.set_major_locator(ticker.LogLocator(subs=steps))
+            axis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+            axis.set_minor_formatter(ticker.NullFormatter())
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=80)
     plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(128).save(path, optimize=True)
 
 
-def swept(columns, prefix):
-    return sorted((int(name.removeprefix(prefix)), values) for name, values in columns.items()
-                  if re.fullmatch(prefix + r"\d+", name))
-
-
-def family_plot(path, frequency, curves, label, ylabel):
+def family_plot(path, frequency, columns, prefix, ylabel):
+    """One curve for each code of a swept column, coloured by its code."""
+    curves = sorted((int(name.removeprefix(prefix)), values) for name, values in columns.items()
+                    if re.fullmatch(prefix + r"\d+", name))
     figure, axes = plt.subplots(figsize=(6, 4))
     colours = plt.get_cmap("viridis", len(curves))
-    for index, (code, values) in enumerate(curves):
+    for index, (_, values) in enumerate(curves):
         axes.semilogx([f / 1e6 for f in frequency], values, color=colours(index), linewidth=1)
     scale = plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(curves[0][0], curves[-1][0]))
-    figure.colorbar(scale, ax=axes, label=label)
-    axes.set(xlabel="Frequency (MHz)", ylabel=ylabel)
-    axes.grid(True, which="both", alpha=0.3)
-    save(figure, path)
+    figure.colorbar(scale, ax=axes, label=prefix.upper().replace("CODE", "GAIN"))
+    save(figure, axes, path, "Frequency (MHz)", ylabel)
 
 
 def map_plot(path, columns, corner):
     figure, axes = plt.subplots(figsize=(6, 4))
-    codes = sorted(set(columns["cbank"]))
-    colours = plt.get_cmap("viridis", len(codes))
-    points = list(zip(columns["corner"], columns["cbank"], columns["notch"], columns["centre_mhz"]))
-    for index, cbank in enumerate(codes):
-        line = sorted((notch, centre) for where, bank, notch, centre in points if where == corner and bank == cbank)
-        axes.semilogy([notch for notch, _ in line], [centre for _, centre in line], color=colours(index), marker=".")
+    points = [point for point in zip(columns["corner"], columns["cbank"], columns["notch"], columns["centre_mhz"])
+              if point[0] == corner]
+    banks = sorted({bank for _, bank, _, _ in points})
+    colours = plt.get_cmap("viridis", len(banks))
+    for index, bank in enumerate(banks):
+        line = sorted((notch, centre) for _, code, notch, centre in points if code == bank)
+        axes.semilogy(*zip(*line), color=colours(index), linewidth=1)
     axes.axhspan(12, 30, color="tab:orange", alpha=0.15, label="12 to 30 MHz")
-    scale = plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(codes[0], codes[-1]))
-    figure.colorbar(scale, ax=axes, label="CBANK")
-    axes.set(xlabel="NOTCH", ylabel="Notch centre (MHz)")
     axes.legend(loc="upper left")
-    axes.grid(True, which="both", alpha=0.3)
-    save(figure, path)
+    scale = plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(banks[0], banks[-1]))
+    figure.colorbar(scale, ax=axes, label="CBANK")
+    save(figure, axes, path, "NOTCH", "Notch centre (MHz)")
 
 
 def noise_plot(path, columns):
@@ -297,13 +282,11 @@ def noise_plot(path, columns):
     for name, values in columns.items():
         if name.endswith("_nv_rthz"):
             words = name.removesuffix("_nv_rthz").split("_")
-            label = " ".join(word.upper() if len(word) <= 3 else word for word in words)
             total = name == "total_nv_rthz"
-            axes.loglog(frequency, values, label=label, color="black" if total else None, linewidth=2 if total else 1)
-    axes.set(xlabel="Frequency (MHz)", ylabel="Input-referred noise (nV/√Hz)")
+            axes.loglog(frequency, values, color="black" if total else None, linewidth=2 if total else 1,
+                        label=" ".join(word.upper() if len(word) <= 3 else word for word in words))
     axes.legend()
-    axes.grid(True, which="both", alpha=0.3)
-    save(figure, path)
+    save(figure, axes, path, "Frequency (MHz)", "Input-referred noise (nV/√Hz)")
 
 
 # DOCUMENT
@@ -314,110 +297,105 @@ def markdown_table(header, rows):
 
 
 def shown(path):
-    return os.path.relpath(path, ROOT) if path.resolve().is_relative_to(ROOT) else str(path)
+    return os.path.relpath(path.resolve(), ROOT) if path.resolve().is_relative_to(ROOT) else str(path)
 
 
-def caption(number, what, path, comments):
-    return f"*Figure {number}. {what} From `{shown(path)}` ({'; '.join(comments)}).*"
+def model_section(model, results, plots):
+    gain, notch, notch_map, noise, im3, desense = (results[name][1] for name in MODEL_FILES)
+    family_plot(plots / "gain_response.png", gain["frequency_hz"], gain, "code", "Gain (dB)")
+    family_plot(plots / "notch_response.png", notch["frequency_hz"], notch, "cbank", "Against bypassed (dB)")
+    map_plot(plots / "notch_map.png", notch_map, "tt")
+    noise_plot(plots / "noise.png", noise)
+
+    def origin(name):
+        return f"`{shown(model / (name + '.csv'))}`, headed “{' '.join(results[name][0])}”"
+
+    def picture(number, name, what):
+        return f"![{what}](plots/{name}.png)\n\n*Figure {number}. {what} From {origin(name)}.*"
+
+    spans = []
+    for corner in dict.fromkeys(notch_map["corner"]):
+        centres = [c for where, c in zip(notch_map["corner"], notch_map["centre_mhz"]) if where == corner]
+        spans.append([corner, len(centres), f"{min(centres):.3g}", f"{max(centres):.3g}"])
+    settings = list(dict.fromkeys(zip(im3["corner"], im3["gain"])))
+    levels = {}
+    for corner, setting, level, value in zip(im3["corner"], im3["gain"], im3["level_mvpp"], im3["im3_dbc"]):
+        levels.setdefault(level, {})[corner, setting] = f"{value:.4g}"
+    names = MODEL_FILES["desense"][0]
+    return [
+        "## Model",
+        "The behavioural model takes its parameters from block runs of the transistors at each corner. "
+        "Its curves below are at tt.",
+        picture(1, "gain_response", "Gain against frequency at every GAIN code, notch bypassed."),
+        picture(2, "notch_response", "Response at the notch node for every CBANK code at NOTCH 16, enabled against bypassed."),
+        picture(3, "notch_map", "Notch centre of every code, one line for each CBANK, with the 12 to 30 MHz band marked."),
+        f"The span of the notch centres over every code at each corner, from {origin('notch_map')}:",
+        markdown_table(["Corner", "Codes", "Lowest centre (MHz)", "Highest centre (MHz)"], spans),
+        picture(4, "noise", "Input-referred noise density at GAIN 31, in total and from each block."),
+        f"IM3 of the notch against the level of the leakage tone at the input, in dBc, from {origin('im3')}:",
+        markdown_table(["Level (mVpp)"] + [f"{corner}, GAIN {setting:g}" for corner, setting in settings],
+                       [[f"{level:g}"] + [row.get(key, "") for key in settings] for level, row in sorted(levels.items())]),
+        f"The desense case, with the wanted tone and the leakage at the output, from {origin('desense')}:",
+        markdown_table(["Source", "Corner", "Notch", "Wanted (dBV)", "Leakage (dBV)", "Margin (dB)"],
+                       [list(row[:3]) + [f"{value:.4g}" for value in row[3:]] for row in zip(*(desense[n] for n in names))]),
+    ]
 
 
 def write(records, model, out):
     config = read_config(CONFIG)
     table = read_table(records / "table.md")
     values = read_values(records / "values.csv")
-    run = " ".join(text(records / "run.txt").split())
+    run = " ".join(text(records / "run.txt", "make record").split())
     pending = read_pending(PENDING)
-    results = {name: read_model(model / f"{name}.csv") for name in MODEL_COLUMNS}
-    channel_pins = pin_rows(CHANNEL_PINS, NETLIST, netlist_ports(NETLIST, "glotch"), True)
-    sequencer_pins = pin_rows(SEQUENCER_PINS, SEQUENCER, module_ports(SEQUENCER), False)
+    results = {name: read_model(model / f"{name}.csv") for name in MODEL_FILES}
+    netlist = re.search(r"^\.subckt glotch (.*\n(?:\+.*\n)*)", text(NETLIST), re.MULTILINE)
+    channel_pins = pin_rows(CHANNEL_PINS, NETLIST, netlist[1].replace("+", " ").split() if netlist else [], True)
+    sequencer_ports = re.findall(r"^\s*(?:input|output)\s+logic\s*(?:\[[^]]*\])?\s*(\w+)", text(SEQUENCER), re.MULTILINE)
+    sequencer_pins = pin_rows(SEQUENCER_PINS, SEQUENCER, sequencer_ports, False)
     corners = config["corner"]
     extracted = [cell["name"].replace("_", " ") for cell in config["cell"] if cell.get("layout")]
-
-    # Plots
+    rows = row_table(config, table, values, extracted)
+    unresolved = open_rows(config, table, pending)
     plots = out.parent / "plots"
     plots.mkdir(parents=True, exist_ok=True)
-    gain, notch, notch_map, noise = (results[name][1] for name in ("gain_response", "notch_response", "notch_map", "noise"))
-    family_plot(plots / "gain_response.png", gain["frequency_hz"], swept(gain, "code"), "GAIN", "Gain (dB)")
-    family_plot(plots / "notch_response.png", notch["frequency_hz"], swept(notch, "cbank"), "CBANK", "Response at the notch node (dB)")
-    map_plot(plots / "notch_map.png", notch_map, "tt")
-    noise_plot(plots / "noise.png", noise)
 
-    # Model tables
-    ranges = []
-    for corner in dict.fromkeys(notch_map["corner"]):
-        centres = [c for where, c in zip(notch_map["corner"], notch_map["centre_mhz"]) if where == corner]
-        depths = [d for where, d in zip(notch_map["corner"], notch_map["depth_db"]) if where == corner]
-        ranges.append([corner, len(centres), f"{min(centres):.3g}", f"{max(centres):.3g}", f"{max(depths):.3g}"])
-    im3 = results["im3"][1]
-    settings = list(dict.fromkeys(zip(im3["corner"], im3["gain"])))
-    by_level = {}
-    for corner, setting, level, value in zip(im3["corner"], im3["gain"], im3["level_mvpp"], im3["im3_dbc"]):
-        by_level.setdefault(level, {})[(corner, setting)] = f"{value:.4g}"
-    im3_rows = [[f"{level:g}"] + [row.get(key, "") for key in settings] for level, row in sorted(by_level.items())]
-    desense = results["desense"][1]
-    desense_rows = [[origin, corner, state, f"{wanted:.4g}", f"{leakage:.4g}", f"{excess:.4g}"]
-                    for origin, corner, state, wanted, leakage, excess in zip(*(desense[name] for name in MODEL_COLUMNS["desense"][0]))]
-
-    def quoted(name):
-        return model / f"{name}.csv", results[name][0]
+    def span(key):
+        return f"{min(c[key] for c in corners):g} to {max(c[key] for c in corners):g}"
 
     sections = [
-        "<!-- Generated by `make datasheet` (glotch/datasheet.py); edit its sources, not this file. -->",
+        "<!-- Written by make datasheet (glotch/datasheet.py). Edit its sources, not this file. -->",
         "# Glotch datasheet",
         "Glotch is the receive baseband channel of a W-band FMCW radar sensor, built on SKY130 at 1.8 V. "
         "It takes the mixer's differential beat signal, limits it to a 10 MHz channel with an active-RC biquad, "
-        "removes one close-in blocker (transmitter leakage between 12 and 30 MHz) with a tunable Gm-C gyrator notch, "
-        "and amplifies it by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. "
-        "A loopback input, an analog test output and a small sequencer let the tester find the notch code of a part.",
+        "removes one close-in blocker (transmitter leakage) with a tunable Gm-C gyrator notch, and amplifies it "
+        "by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. "
+        "A loopback input, an analog test output and a small sequencer let the tester find each part's notch code.",
         "## Pins",
         markdown_table(["Pin", "Direction", "Description"], channel_pins),
         "Control pins take 1.8 V CMOS levels. The test sequencer adds the pins below, and while TEST_EN is high "
         "it drives CBANK, LOOPBACK and BYPASS itself.",
         markdown_table(["Pin", "Direction", "Description"], sequencer_pins),
         "## Operating conditions",
-        f"The supply range is {min(c['vdd'] for c in corners):g} to {max(c['vdd'] for c in corners):g} V and the "
-        f"temperature range is {min(c['temp'] for c in corners):g} to {max(c['temp'] for c in corners):g} C. "
-        "Every row is judged at the corners below unless it names fewer, and mismatch rows run at tt.",
-        markdown_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"],
-                       [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}",
-                         c.get("res", "typical") if c.get("res") == c.get("cap") else f"{c.get('res')}, {c.get('cap')}"]
-                        for c in corners]),
+        f"The supply range is {span('vdd')} V and the temperature range is {span('temp')} C. "
+        "Each row is judged at the corners below unless it names fewer, and the mismatch rows run at tt.",
+        markdown_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors"],
+                       [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical"),
+                         c.get("cap", "typical")] for c in corners]),
         "## Specification",
-        f"The figures come from the sign-off run recorded with them ({run}). The typical figure is the worst at tt, "
-        "which for a mismatch row is the worst of its samples and for IM3 the worst of GAIN 0 and 24. "
-        f"Sign-off marks its rows \"on the schematic\", but every channel bench places the netlist extracted from the "
-        f"{' and '.join(extracted) or 'drawn'} layout and keeps the other cells as schematics.",
-        markdown_table(["Row", "Parameter", "Limit", "Typical", "Worst", "Worst at", "Status", "Source"],
-                       row_table(config, table, values)),
+        f"The figures come from the recorded sign-off run ({run}). The typical figure is the worst at tt, "
+        "which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. "
+        "Sign-off marks its rows \"on the schematic\", but every channel bench places the netlist extracted from "
+        f"the {' and '.join(extracted) or 'drawn'} layout and keeps the other cells as schematics.",
+        markdown_table(["Row", "Parameter", "Limit", "Typical", "Worst", "Worst at", "Status", "Source"], rows),
         "## Open rows",
-        "These rows are open in the sign-off, each with the reason it is open.",
-        markdown_table(["Row", "Reason"], open_rows(config, table, pending)),
-        "## Model",
-        "The behavioural model takes its parameters from block runs of the transistors, never from typed values, "
-        "and gives the curves below.",
-        f"![Gain against frequency](plots/gain_response.png)\n\n"
-        + caption(1, "Gain against frequency at every GAIN code, notch bypassed, at tt.", *quoted("gain_response")),
-        f"![Notch response](plots/notch_response.png)\n\n"
-        + caption(2, "Response at the notch node, enabled against bypassed, for every CBANK code at NOTCH 16, at tt.",
-                  *quoted("notch_response")),
-        f"![Notch centres](plots/notch_map.png)\n\n"
-        + caption(3, "Notch centre of every code at tt, one line for each CBANK, with the blocker band marked.",
-                  *quoted("notch_map")),
-        "The notch centres over every code at each corner are:",
-        markdown_table(["Corner", "Codes", "Lowest centre (MHz)", "Highest centre (MHz)", "Shallowest depth (dB)"], ranges),
-        f"![Input noise](plots/noise.png)\n\n"
-        + caption(4, "Input-referred noise density at GAIN 31 and tt, in total and from each block.", *quoted("noise")),
-        f"IM3 in dBc against the level of each output tone, from `{shown(model / 'im3.csv')}` "
-        f"({'; '.join(results['im3'][0])}):",
-        markdown_table(["Level (mVpp)"] + [f"{corner}, GAIN {setting:g}" for corner, setting in settings], im3_rows),
-        f"The desense case, from `{shown(model / 'desense.csv')}` ({'; '.join(results['desense'][0])}):",
-        markdown_table(["Source", "Corner", "Notch", "Wanted (dBV)", "Leakage (dBV)", "Margin (dB)"], desense_rows),
+        markdown_table(["Row", "Reason"], unresolved) if unresolved else "No row is open in the recorded run.",
+        *model_section(model, results, plots),
         "## Layout",
         f"![Notch core layout]({os.path.relpath(LAYOUT_PICTURE, out.parent.resolve())})\n\n"
-        "*The notch core as drawn. The Gm cells' input pairs sit in common centroid with dummies beside the C2 bank's unit array.*",
+        "*The notch core as drawn. Only the core is drawn, and the other cells are schematics.*",
         "## Sources",
         f"This file and its plots are written by `make datasheet` from `{shown(records / 'table.md')}`, "
-        f"`{shown(records / 'values.csv')}` and `{shown(records / 'run.txt')}`, from `{shown(CONFIG)}` with the limits it "
+        f"`{shown(records / 'values.csv')}`, `{shown(records / 'run.txt')}`, `{shown(CONFIG)}` with the limits it "
         f"includes, `{shown(PENDING)}`, `{shown(NETLIST)}`, `{shown(SEQUENCER)}` and the model's results in `{shown(model)}`.",
     ]
     out.write_text("\n\n".join(sections) + "\n")
@@ -425,15 +403,15 @@ def write(records, model, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "records" / "signoff")
-    parser.add_argument("--model", type=Path, default=ROOT / "doc" / "model")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "records" / "signoff", help="table.md, values.csv, run.txt")
+    parser.add_argument("--model", type=Path, default=ROOT / "doc" / "model", help="the CSV files of make model")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md", help="plots go to plots/ beside it")
     args = parser.parse_args(argv)
     try:
         write(args.records, args.model, args.out)
     except (DatasheetError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"datasheet: {error}")
-    print(f"wrote {args.out} and its plots in {args.out.parent / 'plots'}")
+    print(f"wrote {shown(args.out)} and its plots in {shown(args.out.parent / 'plots')}")
 
 
 if __name__ == "__main__":

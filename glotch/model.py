@@ -177,7 +177,7 @@ class TapNetwork:
         return (1 / self.ra) / (self.admittance(f) + trap)
 
 
-def notch_centre(core, network, low=4e6, high=80e6, points=400):
+def notch_centre(core, network, low=1e6, high=200e6, points=600):
     """Frequency and depth (dB against no trap) of the deepest point of the tap's response."""
     def depth(log_f):
         f = math.exp(log_f)
