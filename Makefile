@@ -16,7 +16,7 @@ check: deps test layout
 	@$(MAKE) --no-print-directory signoff
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 test: deps
 	$(PYTHON) -m pytest -q
@@ -77,5 +77,4 @@ record:
 	$(PYTHON) -m glotch.record signoff --note '$(NOTE)'
 
 datasheet: deps
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) -m glotch.datasheet
+	$(PYTHON) -m glotch.datasheet --readme README.md

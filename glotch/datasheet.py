@@ -30,7 +30,8 @@ MODEL_FILES = {                 # required columns, prefix of the swept columns,
     "notch_map": (["corner", "cbank", "notch", "centre_mhz", "depth_db"], None, ["corner"]),
     "noise": (["frequency_hz", "total_nv_rthz"], None, []),
     "im3": (["corner", "gain", "level_mvpp", "im3_dbc"], None, ["corner"]),
-    "desense": (["source", "corner", "notch", "wanted_dbv", "leakage_dbv", "margin_db"], None, ["source", "corner", "notch"]),
+    "desense": (["source", "corner", "notch", "wanted_dbv", "leakage_dbv", "margin_db"], None,
+                ["source", "corner", "notch"]),
 }
 BENCH_SOURCES = {
     "model": "model against the extracted core",
@@ -118,8 +119,10 @@ def read_model(path):
     missing = [name for name in required if name not in names]
     if prefix and not any(re.fullmatch(prefix + r"\d+", name) for name in names):
         missing.append(prefix + "0")
-    if missing or not comments:
-        raise DatasheetError(f"{path} lacks {'the columns ' + ', '.join(missing) if missing else 'a comment naming its run'}")
+    if missing:
+        raise DatasheetError(f"{path} lacks the columns {', '.join(missing)}")
+    if not comments:
+        raise DatasheetError(f"{path} lacks the comment lines that name its run")
     columns = {name: [] for name in names}
     for line, entry in enumerate(reader, start=len(comments) + 2):
         for name in names:
@@ -155,7 +158,8 @@ def pin_rows(pins, path, found, exact):
     described = [node for _, nodes, _, _ in pins for node in nodes.split()]
     differ = (set(described) ^ set(found)) if exact else set(described) - set(found)
     if not found or differ:
-        raise DatasheetError(f"the pins of {path} differ from those described: {', '.join(sorted(differ)) or 'none found'}")
+        listed = ", ".join(sorted(differ)) or "none found"
+        raise DatasheetError(f"the pins of {path} differ from the datasheet's: {listed}")
     return [[name, direction, description] for name, _, direction, description in pins]
 
 
@@ -198,6 +202,14 @@ def source(spec, extracted):
     return BENCH_SOURCES.get(spec["figure"].split(".")[0], channel)
 
 
+def check_worst(spec, recorded, least):
+    """Fails where table.md and values.csv disagree, as they would if copied from different runs."""
+    shown = recorded["Worst"]
+    if (least is None) != (not shown) or least and abs(float(shown) - least[1]) > 1e-3 * max(1, abs(least[1])):
+        found = "nothing" if least is None else f"{least[1]:.6g}"
+        raise DatasheetError(f"{spec['name']}: table.md gives the worst as {shown!r} and values.csv {found}")
+
+
 def row_table(config, table, values, extracted):
     unknown = set(table) - {spec["about"] for spec in config["spec"]}
     if unknown:
@@ -208,8 +220,7 @@ def row_table(config, table, values, extracted):
             raise DatasheetError(f"the sign-off table has no row for {spec['name']} ({spec['about']!r})")
         recorded, entries, unit = table[spec["about"]], values.get(spec["name"], []), spec.get("unit", "")
         least = worst(spec, entries)
-        if (least is None) != (not recorded["Worst"]) or least and abs(float(recorded["Worst"]) - least[1]) > 1e-3 * max(1, abs(least[1])):
-            raise DatasheetError(f"{spec['name']}: table.md gives the worst as {recorded['Worst']!r}, values.csv {least and f'{least[1]:.6g}'}")
+        check_worst(spec, recorded, least)
         rows.append([f"`{spec['name']}`", spec["about"], limit_text(spec), figure_text(typical(spec, entries), unit),
                      figure_text(least, unit), where_text(least), recorded["Status"].replace(" on the schematic", ""),
                      source(spec, extracted)])
@@ -270,7 +281,7 @@ def map_plot(path, columns, corner):
         line = sorted((notch, centre) for _, code, notch, centre in points if code == bank)
         axes.semilogy(*zip(*line), color=colours(index), linewidth=1)
     axes.axhspan(12, 30, color="tab:orange", alpha=0.15, label="12 to 30 MHz")
-    axes.legend(loc="upper left")
+    axes.legend(loc="lower right")
     scale = plt.cm.ScalarMappable(cmap=colours, norm=plt.Normalize(banks[0], banks[-1]))
     figure.colorbar(scale, ax=axes, label="CBANK")
     save(figure, axes, path, "NOTCH", "Notch centre (MHz)")
@@ -308,7 +319,9 @@ def model_section(model, results, plots):
     noise_plot(plots / "noise.png", noise)
 
     def origin(name):
-        return f"`{shown(model / (name + '.csv'))}`, headed “{' '.join(results[name][0])}”"
+        return f"`{shown(model / (name + '.csv'))}`"
+
+    headings = list(dict.fromkeys(" ".join(results[name][0]) for name in MODEL_FILES))
 
     def picture(number, name, what):
         return f"![{what}](plots/{name}.png)\n\n*Figure {number}. {what} From {origin(name)}.*"
@@ -321,23 +334,32 @@ def model_section(model, results, plots):
     levels = {}
     for corner, setting, level, value in zip(im3["corner"], im3["gain"], im3["level_mvpp"], im3["im3_dbc"]):
         levels.setdefault(level, {})[corner, setting] = f"{value:.4g}"
-    names = MODEL_FILES["desense"][0]
+    im3_rows = [[f"{level:g}"] + [row.get(key, "") for key in settings] for level, row in sorted(levels.items())]
+    desense_rows = [list(row[:3]) + [f"{value:.4g}" for value in row[3:]]
+                    for row in zip(*(desense[name] for name in MODEL_FILES["desense"][0]))]
     return [
         "## Model",
-        "The behavioural model takes its parameters from block runs of the transistors at each corner. "
-        "Its curves below are at tt.",
-        picture(1, "gain_response", "Gain against frequency at every GAIN code, notch bypassed."),
-        picture(2, "notch_response", "Response at the notch node for every CBANK code at NOTCH 16, enabled against bypassed."),
-        picture(3, "notch_map", "Notch centre of every code, one line for each CBANK, with the 12 to 30 MHz band marked."),
+        "The behavioural model takes its parameters from block runs of the transistors at each corner "
+        "(the extracted notch core's admittances at every code, the Gm cells' large-signal transfer, the drawn "
+        "passives and the op-amps' open-loop gain and noise). Its results below come from "
+        + " and ".join(f"“{heading}”" for heading in headings) + ".",
+        picture(1, "gain_response", "Gain against frequency at every GAIN code at tt, notch bypassed."),
+        picture(2, "notch_response",
+                "Response at the notch node for every CBANK code at NOTCH 16 and tt, enabled against bypassed."),
+        picture(3, "notch_map",
+                "Notch centre of every code at tt, one line for each CBANK, with the 12 to 30 MHz band marked."),
         f"The span of the notch centres over every code at each corner, from {origin('notch_map')}:",
         markdown_table(["Corner", "Codes", "Lowest centre (MHz)", "Highest centre (MHz)"], spans),
-        picture(4, "noise", "Input-referred noise density at GAIN 31, in total and from each block."),
-        f"IM3 of the notch against the level of the leakage tone at the input, in dBc, from {origin('im3')}:",
-        markdown_table(["Level (mVpp)"] + [f"{corner}, GAIN {setting:g}" for corner, setting in settings],
-                       [[f"{level:g}"] + [row.get(key, "") for key in settings] for level, row in sorted(levels.items())]),
-        f"The desense case, with the wanted tone and the leakage at the output, from {origin('desense')}:",
-        markdown_table(["Source", "Corner", "Notch", "Wanted (dBV)", "Leakage (dBV)", "Margin (dB)"],
-                       [list(row[:3]) + [f"{value:.4g}" for value in row[3:]] for row in zip(*(desense[n] for n in names))]),
+        picture(4, "noise", "Input-referred noise density at GAIN 31 and tt, in total and from each block."),
+        "Third-order product of the notch's Gm cells against each of two equal tones near 20 MHz, with the "
+        "notch at its best code for 20 MHz, in dBc, against the level of each tone at the input (differential), "
+        f"from {origin('im3')}:",
+        markdown_table(["Level (mVpp)"] + [f"{corner}, GAIN {setting:g}" for corner, setting in settings], im3_rows),
+        "The desense case: a 1 MHz wanted tone of 20 mVpp and a 20 MHz leakage tone 20 dB above it at the input, "
+        "GAIN 24, the notch at its best code for 20 MHz, enabled (on) and bypassed (off). The levels are at the "
+        "output, in dBV of the differential peak, and the margin is the wanted tone's over the leakage. The "
+        f"transistor rows are the channel with the extracted core. From {origin('desense')}:",
+        markdown_table(["Source", "Corner", "Notch", "Wanted (dBV)", "Leakage (dBV)", "Margin (dB)"], desense_rows),
     ]
 
 
@@ -350,12 +372,15 @@ def write(records, model, out):
     results = {name: read_model(model / f"{name}.csv") for name in MODEL_FILES}
     netlist = re.search(r"^\.subckt glotch (.*\n(?:\+.*\n)*)", text(NETLIST), re.MULTILINE)
     channel_pins = pin_rows(CHANNEL_PINS, NETLIST, netlist[1].replace("+", " ").split() if netlist else [], True)
-    sequencer_ports = re.findall(r"^\s*(?:input|output)\s+logic\s*(?:\[[^]]*\])?\s*(\w+)", text(SEQUENCER), re.MULTILINE)
+    port = r"^\s*(?:input|output)\s+logic\s*(?:\[[^]]*\])?\s*(\w+)"
+    sequencer_ports = re.findall(port, text(SEQUENCER), re.MULTILINE)
     sequencer_pins = pin_rows(SEQUENCER_PINS, SEQUENCER, sequencer_ports, False)
     corners = config["corner"]
     extracted = [cell["name"].replace("_", " ") for cell in config["cell"] if cell.get("layout")]
     rows = row_table(config, table, values, extracted)
     unresolved = open_rows(config, table, pending)
+    if not LAYOUT_PICTURE.is_file():
+        raise DatasheetError(f"{LAYOUT_PICTURE} is missing, make notch-layout renders it")
     plots = out.parent / "plots"
     plots.mkdir(parents=True, exist_ok=True)
 
@@ -385,7 +410,7 @@ def write(records, model, out):
         f"The figures come from the recorded sign-off run ({run}). The typical figure is the worst at tt, "
         "which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. "
         "Sign-off marks its rows \"on the schematic\", but every channel bench places the netlist extracted from "
-        f"the {' and '.join(extracted) or 'drawn'} layout and keeps the other cells as schematics.",
+        f"the layout of the {' and '.join(extracted)} and keeps the other cells as schematics.",
         markdown_table(["Row", "Parameter", "Limit", "Typical", "Worst", "Worst at", "Status", "Source"], rows),
         "## Open rows",
         markdown_table(["Row", "Reason"], unresolved) if unresolved else "No row is open in the recorded run.",
@@ -396,19 +421,44 @@ def write(records, model, out):
         "## Sources",
         f"This file and its plots are written by `make datasheet` from `{shown(records / 'table.md')}`, "
         f"`{shown(records / 'values.csv')}`, `{shown(records / 'run.txt')}`, `{shown(CONFIG)}` with the limits it "
-        f"includes, `{shown(PENDING)}`, `{shown(NETLIST)}`, `{shown(SEQUENCER)}` and the model's results in `{shown(model)}`.",
+        f"includes, `{shown(PENDING)}`, `{shown(NETLIST)}`, `{shown(SEQUENCER)}` and the model's results "
+        f"in `{shown(model)}`.",
     ]
     out.write_text("\n\n".join(sections) + "\n")
+    return rows, unresolved, run
+
+
+README_START = "<!-- datasheet table: written by make datasheet -->"
+README_END = "<!-- end of datasheet table -->"
+
+
+def update_readme(path, rows, unresolved, run):
+    """Puts the datasheet's row table and open rows between the README's markers."""
+    readme = text(path)
+    if readme.count(README_START) != 1 or readme.count(README_END) != 1:
+        raise DatasheetError(f"{path} must hold each datasheet table marker once")
+    head, rest = readme.split(README_START)
+    _, tail = rest.split(README_END)
+    block = [README_START, f"From the recorded sign-off run ({run}), as in doc/datasheet.md.", "",
+             markdown_table(["Row", "Parameter", "Limit", "Typical", "Worst", "Worst at", "Status", "Source"], rows), "",
+             "Open rows:", "",
+             markdown_table(["Row", "Reason"], unresolved) if unresolved else "No row is open in the recorded run.",
+             README_END]
+    path.write_text(head + "\n".join(block) + tail)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "records" / "signoff", help="table.md, values.csv, run.txt")
-    parser.add_argument("--model", type=Path, default=ROOT / "doc" / "model", help="the CSV files of make model")
+    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "records" / "signoff",
+                        help="folder of table.md, values.csv and run.txt")
+    parser.add_argument("--model", type=Path, default=ROOT / "doc" / "model", help="folder of the model's CSV files")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md", help="plots go to plots/ beside it")
+    parser.add_argument("--readme", type=Path, default=None, help="README whose datasheet table is rewritten")
     args = parser.parse_args(argv)
     try:
-        write(args.records, args.model, args.out)
+        rows, unresolved, run = write(args.records, args.model, args.out)
+        if args.readme:
+            update_readme(args.readme, rows, unresolved, run)
     except (DatasheetError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"datasheet: {error}")
     print(f"wrote {shown(args.out)} and its plots in {shown(args.out.parent / 'plots')}")

@@ -60,7 +60,8 @@ def model(sweeps, desense, out):
         if header is None:
             continue
         with open(out / name, "w", newline="") as target:
-            target.write(f"# Written by make model (glotch/record.py) from the model's block runs, not edited.\n{run}\n")
+            source = "the model's block runs" + (" and the desense bench on transistors" if name == "desense.csv" else "")
+            target.write(f"# Written by make model (glotch/record.py) from {source}, not edited.\n{run}\n")
             writer = csv.writer(target)
             writer.writerow(header)
             writer.writerows(rows)
