@@ -47,7 +47,7 @@ README.
      - A transmission gate on the swinging input has almost no overdrive at ss_cold, so IM3 and noise fail.
      - misses im3, noise
      - Separate R1 for INP and TIN, select switches at node X with bodies tied to node X.
-     - im3 at ss_cold; the runs at 0.8 and 1.0 V input common mode are not built yet (listed)
+     - im3 at ss_cold; im3 at 0.8 and 1.0 V input common mode at ss_cold and ff_hot in make crossings (design notes, crossings of the ranges)
    * - R7
      - 2.5 mV of op-amp offset gives about 200 mV at the output at GAIN 31.
      - margin risk
@@ -71,8 +71,8 @@ README.
    * - R11
      - The model's f0 omits node A's capacitance and routing, about 5% at CBANK 0.
      - misses model_f0
-     - The model reads node capacitances from the extracted core.
-     - model_f0; the model is not built yet (listed)
+     - The model reads CA, CB and each C2 code as node admittances from S-parameter runs of the extracted core with the Gm cells biased, and the channel's drawn network at the notch node.
+     - model_f0 at three codes per corner, one of them at CBANK 0; testmode_code through PGA A's drawn input network (worst 0.11 % and 0 codes in the CI run of 0f117a6)
    * - S1
      - With C3 = 10 pF and the notch at 20 MHz the resonator takes 4 dB at 10 MHz from the wanted channel; no row looked above 1 MHz.
      - channel narrowed

@@ -120,29 +120,29 @@ The input common mode moves none of these figures by more than 4 dB of IM3 (ff_h
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 49979d0 with an empty HOME, 2026-12-22, on 8 cores: 19 min 41 s, 135.6 CPU-minutes (user 130.4, sys 5.2); the first cut took 37 min 50 s and 193 CPU-minutes, and the extracted core before the cuts of the section on simulation cost took 286 CPU-minutes for the benches at the four corners alone. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the bench runs is 129 minutes; the faults, the notch core's configuration, pytest and signoff itself take the rest.
+`.ci/run` on a clean clone of commit 0f117a6 with an empty HOME, 2026-12-22, on 8 cores: 21 min 5 s, 143.6 CPU-minutes (user 137.5, sys 6.1), SIGNOFF PASS for both configurations. The first cut took 37 min 50 s and 193 CPU-minutes, and the extracted core before the cuts of the section on simulation cost took 286 CPU-minutes for the benches at the four corners alone. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the bench runs is 134 minutes, and the faults, the notch core's configuration, pytest and signoff itself take the rest.
 
 | bench | runs | CPU-minutes | share |
 |---|---|---|---|
-| channel | 4 corners | 18.8 | 14 % |
-| testmode | 4 corners | 18.2 | 13 % |
-| gain_steps | 20 mismatch samples | 17.0 | 13 % |
-| power_up | 10 mismatch samples | 14.8 | 11 % |
-| tuning | 4 corners | 14.7 | 11 % |
-| notch | 10 mismatch samples | 9.8 | 7 % |
-| ring | 4 corners | 8.8 | 6 % |
-| im3 | 4 corners, 2 gains | 6.9 | 5 % |
-| stability | 4 corners | 6.7 | 5 % |
-| power_up | 4 corners | 4.6 | 3 % |
-| notch | 4 corners | 4.4 | 3 % |
-| gain_steps | 4 corners | 3.5 | 3 % |
-| noise, supply, sequencer | 4 + 1 + 1 | 0.7 | 1 % |
+| gain_steps | 20 mismatch samples | 18.8 | 13 % |
+| tuning | 4 corners | 17.5 | 12 % |
+| testmode (with the model's block runs) | 4 corners | 17.1 | 12 % |
+| channel | 4 corners | 15.6 | 11 % |
+| power_up | 10 mismatch samples | 12.1 | 8 % |
+| ring | 4 corners | 10.8 | 8 % |
+| notch | 10 mismatch samples | 10.6 | 7 % |
+| im3 | 4 corners, 2 gains | 7.5 | 5 % |
+| stability | 4 corners | 7.3 | 5 % |
+| power_up | 4 corners | 4.5 | 3 % |
+| gain_steps | 4 corners | 4.2 | 3 % |
+| notch | 4 corners | 3.6 | 3 % |
+| model | 4 corners | 3.3 | 2 % |
+| sequencer_flow | 1 | 1.1 | 1 % |
+| noise, supply, sequencer | 4 + 1 + 1 | 0.7 | 0.5 % |
+| planted faults: DAC pass gate (notch_rejection), PGA A feedback length (gain_step), strobe edge (sequencer bench) | 4 + 4 + 1 | about 4.4 wall-minutes at 4 corners in parallel, 141 s in all | |
 | notch_core configuration: DRC, LVS, extraction, core_rejection at 3 corners, its fault | | about 1.8 | 1 % |
-| planted DAC fault: notch_rejection at 4 corners | 4 | 4.5 | 3 % |
 
-The same run on a clean clone of commit f99f8c1 (after the benches' helpers were tidied) took 19 min 5 s and 134.2 CPU-minutes (user 129.0, sys 5.2), with the same value for every row and each bench within 3.2 CPU-minutes of the table (tuning 17.9, ring 11.8, channel 16.4).
-
-Two cores would take about 135.6 / 2 = 68 minutes, within the 120-minute cut; this was worked out from the 8-core run, not run on 2 cores.
+The figures move by up to 3 CPU-minutes a bench from run to run with the load of the machine (tuning 14.7 and channel 18.8 in the run of 49979d0). Two cores would take about 143.6 / 2 = 72 minutes, within the 120-minute cut; this was worked out from the 8-core run, not run on 2 cores. About 6 CPU-minutes are left under the 150-minute ceiling.
 
 ## Channel across the corners and under mismatch
 
@@ -183,3 +183,14 @@ The figures below come from `signoff sim signoff/glotch.toml sequencer_flow --ou
 - **CPU time.** The run above took 70 s of wall time and 72 s of CPU time (user 61.5, sys 10.3) on one flow thread, because signoff sets OMP_NUM_THREADS=1 and nproc honours it. `time make sequencer-flow` took 62 s and 72 s of CPU time (user 62.0, sys 10.5) on two threads. With eight threads the flow took 80 s of CPU time for the same wall time and wrote the same DEF, so NUM_CORES is capped at 2. The steps' own logs account for 32 to 44 s of each run.
 - **The bench's own failures.** A run with the late derate taken out of the SDC stopped the bench with "expected exactly an early and a late derate" and exit code 1. One with FLOW_HOME pointing to a missing folder stopped before the flow. No step of the flow failed in these runs. OpenROAD warns that one input has no set_input_delay: that is rst_n, a false path.
 - **Planted logic fault.** tests/faults/strobe_falling_edge.patch makes the edge detector take the strobe's falling edge. On a copy of the working tree with the patch applied, `signoff sim signoff/glotch.toml sequencer` gave 3146 failures (0 without it), with no unknown outputs. The faults check of `signoff run` was not run for it.
+
+## Channel model
+
+The model (glotch/model.py) is a differential half circuit in numpy and scipy, and every parameter comes from block runs at the corner being judged (glotch/blocks.py), never from typed values.
+
+- **Notch core.** Each node of the extracted core (the notch node P and the gyrator nodes A and B, both sides) meets an ngspice S-parameter port through 1 uF, which is open at DC, so the operating point is the core's own with its Gm cells biased. One `sp` run per code gives the six-port Y matrix at 10 to 30 MHz, and its differential half circuit gives C3 with the bypass switch (from Y_PA), CA and its loss (Y_AA less the C3 branch), CB with the bank open and its loss (Y_BB), each Gm cell's gm and excess delay (Y_BA and Y_AB), and P's own shunt once the fixture's network is taken off. The DAC sweep runs every NOTCH code at CBANK 0 and the bank sweep every CBANK code at NOTCH 16, 47 operating points in all. Each C2 code is the rise of Y_BB over CBANK 0, fitted as a capacitor through its switch. The trap at P is the Kron reduction of the 3 by 3 matrix, and the centre is the deepest point of the notch node's response, searched from 1 to 200 MHz.
+- **Why S-parameters.** A capacitance-only extraction lists the wires and MIMs but no gate or junction capacitance, and the alternative of holding the other nodes with sources moves the operating point. The ports cost one operating point per code (0.4 s on the extracted core), against about 10 s to read the circuit.
+- **Gain stages.** Every kit resistor and MIM capacitor of the biquad, PGA A and PGA B is simulated as drawn (the kit device at its width and length, at the corner) and read from the cell files by name, so a wrongly drawn resistor moves the model. The op-amps run open loop at each cell's own settings (1 Gohm DC feedback, 1 F to the drive), loaded by the stage's feedback at GAIN 0, and give A0, GBW, a second pole from the phase margin and their input noise. The biquad is the multiple-feedback network solved with A(f); each PGA stage is Vout/Vin = -(Isc/Vin)/(yf + Ys/A), with the tee of PGA A's top code and the lead capacitors. PGA A's input is the drawn Ra, Rb and damping network with the trap at the notch node. The test mux's select switch and the gain switches are left out: their Ron/R is matched by design.
+- **Large signal and noise.** A DC sweep of Gm1's differential input, with a source across node A and a 0 V source across node B, gives the cubic term of each Gm code; gm compresses as g1 + 3/4 g3 X^2, which the desense case iterates. Noise sums 4kT Re(Y) of each passive network at its summing node, the op-amps' input noise and the core's noise current at the tap (the fixture's .noise less its own resistors), referred to the input through the model's gains.
+- **Agreement.** In the CI run of commit 0f117a6 the model's centre is within 0.11 % of the extracted core's at three codes near 12, 20 and 30 MHz at every corner (model_f0 0.093 % tt, 0.108 % ss_hot, 0.076 % ss_cold, 0.101 % ff_cold; limit 3 %), and its code of least output at 20 MHz equals the transistors' at every corner (codes 3, 1, 4 and 6; testmode_code 0, limit one code). The model bench also prints the model's worst gain step, 0.005 to 0.008 dB over the corners against 0.013 to 0.021 dB on transistors. With the planted PGA A fault the model's worst gain step moves from 0.005 to 0.81 dB at GAIN 7 to 8, beside 0.86 dB on transistors (`signoff sim ... model` and `... gain_steps` at tt on a copy with the patch applied). The desense case at tt gives a margin of 21.8 dB with the notch on and -2.1 dB off in the model, against 21.2 and -3.3 dB on transistors with the extracted core (make model on commit cc329e5). The model's worst coverage gap over all 512 codes is 1.07 % at ss_hot against 1.07 % from the tuning bench, and its input noise at 1 MHz and GAIN 31 is 26.2 nV/rtHz at tt and 31.2 at ss_hot, against 27.4 and 32.5 from the noise bench.
+- **Model sweep that failed.** The first `make model` stopped at ss_hot: the lowest code's centre (CBANK 15, NOTCH 0) fell at 3.97 MHz, below the 4 MHz floor of the centre search, and the search treats an edge minimum as no notch. The search now runs from 1 to 200 MHz, and the record of that run listed the three files missing at ss_hot.

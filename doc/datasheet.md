@@ -1,0 +1,150 @@
+<!-- Written by make datasheet (glotch/datasheet.py). Edit its sources, not this file. -->
+
+# Glotch datasheet
+
+Glotch is the receive baseband channel of a W-band FMCW radar sensor, built on SKY130 at 1.8 V. It takes the mixer's differential beat signal, limits it to a 10 MHz channel with an active-RC biquad, removes one close-in blocker (transmitter leakage) with a tunable Gm-C gyrator notch, and amplifies it by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. A loopback input, an analog test output and a small sequencer let the tester find each part's notch code.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| INP, INN | in | beat signal, DC-coupled, common mode 0.8 to 1.0 V, source at most 200 Ω per side |
+| TIN_P, TIN_N | in | loopback tone from the tester, same levels as INP and INN |
+| OUTP, OUTN | out | common mode VCM, load 2 pF per side and 20 kΩ differential |
+| ATP, ATN | out | analog test output through followers, load 10 pF per side |
+| IREF | in | 10 µA sourced into the pin |
+| GAIN[4:0] | in | gain in dB |
+| NOTCH[4:0] | in | Gm DAC code |
+| CBANK[3:0] | in | C2 code, a higher code gives a lower notch centre |
+| BYPASS | in | 1 disconnects the notch, clamps it and turns its Gm cells off |
+| LOOPBACK | in | 1 feeds TIN_P and TIN_N to the channel in place of INP and INN |
+| ATSEL[1:0] | in | test output: 0 off, 1 biquad output, 2 notch node, 3 PGA A output |
+
+Control pins take 1.8 V CMOS levels. The test sequencer adds the pins below, and while TEST_EN is high it drives CBANK, LOOPBACK and BYPASS itself.
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | in | clock, at most 50 MHz |
+| RST_N | in | reset, active low |
+| TEST_EN | in | 1 hands CBANK, LOOPBACK and BYPASS to the sequencer |
+| STROBE | in | asynchronous, each pulse steps CBANK by one code |
+| DONE | out | 1 once the sweep has passed CBANK 15 |
+
+## Operating conditions
+
+The supply range is 1.71 to 1.89 V and the temperature range is -20 to 85 C. Each row is judged at the corners below unless it names fewer, and the mismatch rows run at tt.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical | typical |
+| ss_hot | ss | 1.71 | 85 | high | high |
+| ss_cold | ss | 1.71 | -20 | high | high |
+| ff_cold | ff | 1.89 | -20 | low | low |
+
+## Specification
+
+The figures come from the recorded sign-off run (signoff run signoff/glotch.toml on commit 0f117a6, recorded 2026-12-22 19:12 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS). The typical figure is the worst at tt, which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. Sign-off marks its rows "on the schematic", but every channel bench places the netlist extracted from the layout of the notch core and keeps the other cells as schematics.
+
+| Row | Parameter | Limit | Typical | Worst | Worst at | Status | Source |
+|---|---|---|---|---|---|---|---|
+| `gain_step` | Worst error of a step between adjacent gain codes at 1 MHz, untrimmed | ≤ 0.3 dB | 0.01345 dB | 0.02115 dB | ss_cold | met | transistors, notch core extracted |
+| `gain_step_mismatch` | Worst gain-step error at 1 MHz under mismatch | ≤ 0.3 dB | 0.02387 dB | 0.02387 dB | tt sample 18 | met | transistors, notch core extracted |
+| `notch_rejection` | 20 MHz tone, notch enabled against bypassed, at the best code | ≥ 15 dB | 24.83 dB | 24.8 dB | ss_hot | met | transistors, notch core extracted |
+| `notch_rejection_mismatch` | 20 MHz notch rejection at the best code under mismatch | ≥ 15 dB | 20.93 dB | 20.93 dB | tt sample 8 | met | transistors, notch core extracted |
+| `notch_rejection_stretch` | 20 MHz notch rejection, stretch goal | ≥ 25 dB (stretch) | 24.83 dB | 24.8 dB | ss_hot | missed (stretch) | transistors, notch core extracted |
+| `notch_tuning` | Worst distance from any frequency in 12 to 30 MHz to the nearest notch centre over all codes | ≤ 3 % | 0.9816 % | 1.068 % | ss_hot | met | transistors, notch core extracted |
+| `notch_ring` | Decay of the notch resonator's ring after a kick, enabled and bypassed | ≥ 20 dB | 21.04 dB | 21.04 dB | tt | met | transistors, notch core extracted |
+| `im3` | IM3 with two 200 mVpp output tones at 1.0 and 1.2 MHz | ≤ -50 dBc | -115.1 dBc | -107.5 dBc | ss_cold, GAIN 24 | met | transistors, notch core extracted |
+| `im3_stretch` | IM3 at 0 and 24 dB gain, stretch goal | ≤ -60 dBc (stretch) | -115.1 dBc | -107.5 dBc | ss_cold, GAIN 24 | met (stretch) | transistors, notch core extracted |
+| `noise` | Input-referred noise density at 1 MHz and maximum gain, from .noise | ≤ 40 nV/rtHz | 27.42 nV/rtHz | 32.48 nV/rtHz | ss_hot | met | transistors, notch core extracted |
+| `supply_current` | Supply current in the highest-current setting | ≤ 9 mA | 5.329 mA | 5.329 mA | tt | met | transistors, notch core extracted |
+| `loop_stability` | Worst phase margin of every differential and common-mode feedback loop, in circuit | ≥ 45 deg | 56.29 deg | 50.4 deg | ss_cold | met | transistors, notch core extracted |
+| `power_up` | Settling of every output and common-mode node after the supply ramp | ≤ 20 us | 9.795 us | 9.804 us | ff_cold | met | transistors, notch core extracted |
+| `channel_typical` | Whole channel: 20 MHz blocker against 1 MHz wanted, notch at its best code against bypassed | ≥ 15 dB | 24.47 dB | 24.47 dB | tt | met | transistors, notch core extracted |
+| `channel` | Whole channel at every corner: 20 MHz blocker against 1 MHz wanted, notch on against bypassed | ≥ 15 dB | 24.47 dB | 22.64 dB | ff_cold | met | transistors, notch core extracted |
+| `testmode_code` | Sequencer's C2 code of least output against the model's, with a 20 MHz looped tone | ≤ 1 codes | 0 codes | 0 codes | tt | met | transistors (extracted core) against the model |
+| `model_f0` | Model's notch frequency against the extracted notch core at three spread codes | ≤ 3 % | 0.09291 % | 0.1085 % | ss_hot | met | model against the extracted core |
+| `sequencer_bench` | Failed checks of the self-checking bench against the reference model | ≤ 0 | 0 | 0 | tt | met | RTL in Icarus |
+| `sequencer_reset` | Outputs still unknown after reset | ≤ 0 | 0 | 0 | tt | met | RTL in Icarus |
+| `sequencer_period` | Clock period that the flow closes | ≤ 20 ns | 20 ns | 20 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
+| `sequencer_derate` | On-chip variation derate, early and late | ≥ 5 % | 5 % | 5 % | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
+| `sequencer_setup_slack` | Worst setup slack of the routed sequencer at the slow and fast corners | ≥ 0 ns | 7.967 ns | 7.967 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
+| `sequencer_hold_slack` | Worst hold slack of the routed sequencer at the slow and fast corners | ≥ 0 ns | 0.2073 ns | 0.2073 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
+| `sequencer_route` | Detailed-route and antenna violations of the routed sequencer | ≤ 0 | 0 | 0 | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
+| `notch_passband_loss` | Loss at 10 MHz with the notch enabled at its 20 MHz code, against bypassed | ≤ 1.5 dB | 0.5761 dB | 1.16 dB | ss_hot | met | transistors, notch core extracted |
+| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed | 9.5 to 10.5 MHz | 9.964 MHz | 9.964 MHz | tt | met | transistors, notch core extracted |
+| `power_up_mismatch` | Settling after the supply ramp over mismatch samples, because a false state that only some parts reach is a yield loss | ≤ 20 us | 9.859 us | 9.859 us | tt sample 8 | met | transistors, notch core extracted |
+| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at its best small-signal code for each | ≥ 15 dB | 20.18 dB | 15.38 dB | ff_cold | met | transistors, notch core extracted |
+| `gain_droop` | Extra fall from 1 to 10 MHz at any gain code, against GAIN 0 | ≤ 1 dB | 0 dB | 0.2723 dB | ss_hot | met | transistors, notch core extracted |
+
+## Open rows
+
+| Row | Reason |
+|---|---|
+| `notch_rejection_stretch` | missed in the recorded run, worst 24.798 dB at ss_hot against ≥ 25 dB (stretch) |
+
+## Model
+
+The behavioural model takes its parameters from block runs of the transistors at each corner (the extracted notch core's admittances at every code, the Gm cells' large-signal transfer, the drawn passives and the op-amps' open-loop gain and noise). Its results below come from “Written by make model (glotch/record.py) from the model's block runs, not edited. run: make model on commit cc329e5 with local changes, 2026-12-22 18:31 UTC; signoff sim benches/extended.toml model_sweeps at tt, ss_hot, ss_cold, ff_cold and desense at tt”.
+
+![Gain against frequency at every GAIN code at tt, notch bypassed.](plots/gain_response.png)
+
+*Figure 1. Gain against frequency at every GAIN code at tt, notch bypassed. From `doc/model/gain_response.csv`.*
+
+![Response at the notch node for every CBANK code at NOTCH 16 and tt, enabled against bypassed.](plots/notch_response.png)
+
+*Figure 2. Response at the notch node for every CBANK code at NOTCH 16 and tt, enabled against bypassed. From `doc/model/notch_response.csv`.*
+
+![Notch centre of every code at tt, one line for each CBANK, with the 12 to 30 MHz band marked.](plots/notch_map.png)
+
+*Figure 3. Notch centre of every code at tt, one line for each CBANK, with the 12 to 30 MHz band marked. From `doc/model/notch_map.csv`.*
+
+The span of the notch centres over every code at each corner, from `doc/model/notch_map.csv`:
+
+| Corner | Codes | Lowest centre (MHz) | Highest centre (MHz) |
+|---|---|---|---|
+| tt | 512 | 5.27 | 41 |
+| ss_hot | 512 | 3.97 | 31 |
+| ss_cold | 512 | 5.91 | 48.3 |
+| ff_cold | 512 | 6.86 | 53.5 |
+
+![Input-referred noise density at GAIN 31 and tt, in total and from each block.](plots/noise.png)
+
+*Figure 4. Input-referred noise density at GAIN 31 and tt, in total and from each block. From `doc/model/noise.csv`.*
+
+Third-order product of the notch's Gm cells against each of two equal tones near 20 MHz, with the notch at its best code for 20 MHz, in dBc, against the level of each tone at the input (differential), from `doc/model/im3.csv`:
+
+| Level (mVpp) | tt, GAIN 24 | ss_hot, GAIN 24 | ss_cold, GAIN 24 | ff_cold, GAIN 24 |
+|---|---|---|---|---|
+| 20 | -108.7 | -126.9 | -115.3 | -94.4 |
+| 50 | -92.77 | -111 | -99.4 | -78.48 |
+| 100 | -80.73 | -98.95 | -87.36 | -66.44 |
+| 200 | -68.69 | -86.91 | -75.32 | -54.4 |
+| 400 | -56.64 | -74.86 | -63.28 | -42.36 |
+| 800 | -44.6 | -62.82 | -51.24 | -30.31 |
+
+The desense case: a 1 MHz wanted tone of 20 mVpp and a 20 MHz leakage tone 20 dB above it at the input, GAIN 24, the notch at its best code for 20 MHz, enabled (on) and bypassed (off). The levels are at the output, in dBV of the differential peak, and the margin is the wanted tone's over the leakage. The transistor rows are the channel with the extracted core. From `doc/model/desense.csv`:
+
+| Source | Corner | Notch | Wanted (dBV) | Leakage (dBV) | Margin (dB) |
+|---|---|---|---|---|---|
+| model | tt | on | -16.01 | -37.78 | 21.77 |
+| model | tt | off | -16.01 | -13.91 | -2.098 |
+| model | ss_hot | on | -16.03 | -45.57 | 29.54 |
+| model | ss_hot | off | -16.02 | -21.54 | 5.519 |
+| model | ss_cold | on | -16.02 | -48.85 | 32.83 |
+| model | ss_cold | off | -16.01 | -18.67 | 2.654 |
+| model | ff_cold | on | -16.01 | -31.36 | 15.35 |
+| model | ff_cold | off | -16.01 | -7.04 | -8.966 |
+| transistors | tt | on | -16.44 | -37.65 | 21.21 |
+| transistors | tt | off | -16.44 | -13.18 | -3.258 |
+
+## Layout
+
+![Notch core layout](notch_core_layout.png)
+
+*The notch core as drawn. Only the core is drawn, and the other cells are schematics.*
+
+## Sources
+
+This file and its plots are written by `make datasheet` from `doc/records/signoff/table.md`, `doc/records/signoff/values.csv`, `doc/records/signoff/run.txt`, `signoff/glotch.toml` with the limits it includes, `signoff/pending`, `cells/glotch.spice`, `rtl/glotch_seq.sv` and the model's results in `doc/model`.
