@@ -28,14 +28,14 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-testmode: deps
+testmode: deps layout
 	signoff sim signoff/glotch.toml testmode --corner tt
 
 # The whole channel at the four corners, and over ten mismatch samples at tt.
-corners: deps
+corners: deps layout
 	signoff sim signoff/glotch.toml channel --samples 0
 
-mc: deps
+mc: deps layout
 	signoff sim benches/extended.toml channel --corner tt --samples 10
 
 # Each block's shortest bench at the crossings of the ranges, and the input
@@ -44,7 +44,7 @@ CROSSINGS := ss_cold_typ,ff_hot,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := gain_steps tuning power_up stability im3
 # Both runs go on when a row is missed (channel_bandwidth, a tt row, moves with the RC corners),
 # and the target fails at the end if either run did.
-crossings: deps
+crossings: deps layout
 	@status=0; \
 	signoff sim benches/extended.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/corners || status=1; \
 	signoff sim benches/extended.toml gain_steps power_up im3 --corner ss_cold,ff_hot --samples 0 --at incm=0.8,1.0 --out build/crossings/incm || status=1; \
@@ -65,7 +65,7 @@ sequencer-flow:
 
 # The model's long sweeps at the four corners and the desense case on transistors at tt,
 # recorded in doc/model with what failed; the target fails at the end if any run did.
-model: deps
+model: deps layout
 	@mkdir -p build; status=0; \
 	signoff sim benches/extended.toml model_sweeps --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/model || status=1; \
 	signoff sim benches/extended.toml desense --corner tt --samples 0 --out build/desense || status=1; \
