@@ -193,4 +193,5 @@ The model (glotch/model.py) is a differential half circuit in numpy and scipy, a
 - **Gain stages.** Every kit resistor and MIM capacitor of the biquad, PGA A and PGA B is simulated as drawn (the kit device at its width and length, at the corner) and read from the cell files by name, so a wrongly drawn resistor moves the model. The op-amps run open loop at each cell's own settings (1 Gohm DC feedback, 1 F to the drive), loaded by the stage's feedback at GAIN 0, and give A0, GBW, a second pole from the phase margin and their input noise. The biquad is the multiple-feedback network solved with A(f); each PGA stage is Vout/Vin = -(Isc/Vin)/(yf + Ys/A), with the tee of PGA A's top code and the lead capacitors. PGA A's input is the drawn Ra, Rb and damping network with the trap at the notch node. The test mux's select switch and the gain switches are left out: their Ron/R is matched by design.
 - **Large signal and noise.** A DC sweep of Gm1's differential input, with a source across node A and a 0 V source across node B, gives the cubic term of each Gm code; gm compresses as g1 + 3/4 g3 X^2, which the desense case iterates. Noise sums 4kT Re(Y) of each passive network at its summing node, the op-amps' input noise and the core's noise current at the tap (the fixture's .noise less its own resistors), referred to the input through the model's gains.
 - **Agreement.** In the CI run of commit 0f117a6 the model's centre is within 0.11 % of the extracted core's at three codes near 12, 20 and 30 MHz at every corner (model_f0 0.093 % tt, 0.108 % ss_hot, 0.076 % ss_cold, 0.101 % ff_cold; limit 3 %), and its code of least output at 20 MHz equals the transistors' at every corner (codes 3, 1, 4 and 6; testmode_code 0, limit one code). The model bench also prints the model's worst gain step, 0.005 to 0.008 dB over the corners against 0.013 to 0.021 dB on transistors. With the planted PGA A fault the model's worst gain step moves from 0.005 to 0.81 dB at GAIN 7 to 8, beside 0.86 dB on transistors (`signoff sim ... model` and `... gain_steps` at tt on a copy with the patch applied). The desense case at tt gives a margin of 21.8 dB with the notch on and -2.1 dB off in the model, against 21.2 and -3.3 dB on transistors with the extracted core (make model on commit cc329e5). The model's worst coverage gap over all 512 codes is 1.07 % at ss_hot against 1.07 % from the tuning bench, and its input noise at 1 MHz and GAIN 31 is 26.2 nV/rtHz at tt and 31.2 at ss_hot, against 27.4 and 32.5 from the noise bench.
+- **On a fresh clone.** `make model` on a fresh clone of commit e4291cf with the Makefile of dddc178 (which draws the notch core first; without it the target stopped on the missing GDS) took 5 min 28 s and 13.6 CPU-minutes, and wrote every value of doc/model exactly as recorded; only the run lines differ. `make datasheet` on the same clone rewrote doc/datasheet.md, its plots and the README's table unchanged.
 - **Model sweep that failed.** The first `make model` stopped at ss_hot: the lowest code's centre (CBANK 15, NOTCH 0) fell at 3.97 MHz, below the 4 MHz floor of the centre search, and the search treats an edge minimum as no notch. The search now runs from 1 to 200 MHz, and the record of that run listed the three files missing at ss_hot.
