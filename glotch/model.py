@@ -6,7 +6,7 @@ corner (glotch.blocks), never from typed values.
 """
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy import optimize
@@ -56,22 +56,11 @@ class Transconductance:
         return self.gm * (1 - 1j * omega(f) * self.tau)
 
     def compressed(self, amplitude):
-        return Transconductance(self.gm + 0.75 * self.g3 * amplitude ** 2, self.tau, self.g3)
+        return replace(self, gm=self.gm + 0.75 * self.g3 * amplitude ** 2)
 
     def im3_dbc(self, amplitude):
         """Third-order product against each of two equal tones of the given amplitude."""
         return 20 * math.log10(0.75 * abs(self.g3) * amplitude ** 2 / self.gm)
-
-
-def fit_cubic(x, i, span):
-    """g1 and g3 of i = g1 x + g3 x^3 over |x| <= span, by least squares."""
-    x, i = np.asarray(x, dtype=float), np.asarray(i, dtype=float)
-    inside = np.abs(x) <= span
-    if inside.sum() < 5:
-        raise ValueError("too few points to fit a cubic")
-    basis = np.stack([x[inside], x[inside] ** 3], axis=1)
-    (g1, g3), *_ = np.linalg.lstsq(basis, i[inside], rcond=None)
-    return float(g1), float(g3)
 
 
 # FITS
@@ -98,6 +87,17 @@ def fit_transconductance(f, y):
     gm = float(np.mean(np.real(y)))
     tau = float(np.polyfit(w, -np.imag(y) / gm, 1)[0]) if len(w) > 1 else 0.0
     return Transconductance(gm, tau)
+
+
+def fit_cubic(x, i, span):
+    """g1 and g3 of i = g1 x + g3 x^3 over |x| <= span, by least squares."""
+    x, i = np.asarray(x, dtype=float), np.asarray(i, dtype=float)
+    inside = np.abs(x) <= span
+    if inside.sum() < 5:
+        raise ValueError("too few points to fit a cubic")
+    basis = np.stack([x[inside], x[inside] ** 3], axis=1)
+    (g1, g3), *_ = np.linalg.lstsq(basis, i[inside], rcond=None)
+    return float(g1), float(g3)
 
 
 # NOTCH CORE
@@ -148,9 +148,8 @@ class NotchCore:
         """The core with each Gm cell compressed by the sine at its input for a tone of the
         given amplitude at P (one fixed-point pass per call)."""
         a, b = self.node_swings(f)
-        return NotchCore(self.c3, self.node_p, self.node_a, self.node_b,
-                         self.gm1.compressed(abs(a[0]) * tap_amplitude),
-                         self.gm2.compressed(abs(b[0]) * tap_amplitude), self.bank)
+        return replace(self, gm1=self.gm1.compressed(abs(a[0]) * tap_amplitude),
+                       gm2=self.gm2.compressed(abs(b[0]) * tap_amplitude))
 
     def inductance(self):
         return (self.node_b.c + self.bank.c) / (self.gm1.gm * self.gm2.gm)
@@ -180,17 +179,15 @@ class TapNetwork:
 def notch_centre(core, network, low=1e6, high=200e6, points=600):
     """Frequency and depth (dB against no trap) of the deepest point of the tap's response."""
     def depth(log_f):
-        f = math.exp(log_f)
-        return 20 * math.log10(abs(network.gain(f, core.trap(f))[0] / network.gain(f)))
+        f = np.exp(np.atleast_1d(log_f))
+        return 20 * np.log10(np.abs(network.gain(f, core.trap(f)) / network.gain(f)))
 
     grid = np.linspace(math.log(low), math.log(high), points)
-    f = np.exp(grid)
-    values = 20 * np.log10(np.abs(network.gain(f, core.trap(f)) / network.gain(f)))
-    k = int(np.argmin(values))
+    k = int(np.argmin(depth(grid)))
     if k in (0, points - 1):
         raise ValueError("the model's notch lies outside the search range")
-    best = optimize.minimize_scalar(depth, bounds=(grid[k - 1], grid[k + 1]), method="bounded",
-                                    options={"xatol": 1e-6})
+    best = optimize.minimize_scalar(lambda x: float(depth(x)[0]), bounds=(grid[k - 1], grid[k + 1]),
+                                    method="bounded", options={"xatol": 1e-6})
     return math.exp(best.x), float(best.fun)
 
 
@@ -202,8 +199,7 @@ class CoreCodes:
     banks: dict           # cbank code -> SeriesRC added at node B (CBANK 0 adds none)
 
     def core(self, cbank, notch):
-        base = self.cores[notch]
-        return NotchCore(base.c3, base.node_p, base.node_a, base.node_b, base.gm1, base.gm2, self.banks[cbank])
+        return replace(self.cores[notch], bank=self.banks[cbank])
 
     def centres(self, network, codes):
         return {code: notch_centre(self.core(*code), network)[0] for code in codes}
@@ -347,7 +343,7 @@ class Feedback:
     def at_summing_node(self, f):
         """Its admittance at the summing node with the output held."""
         far = self.arm if not self.second_arm else self.arm * self.shunt / (self.arm + self.shunt)
-        return 1 / (self.second_arm + far if self.second_arm else self.arm) + 2j * np.pi * np.asarray(f) * self.cf
+        return 1 / (self.second_arm + far) + 2j * np.pi * np.asarray(f) * self.cf
 
 
 @dataclass
@@ -405,6 +401,11 @@ class Channel:
         return np.mean([biquad(f) * pga_a(f, code >> 3, trap) * pga_b(f, code & 7)
                         for biquad, pga_a, pga_b in self.sides], axis=0)
 
+    def tap_amplitude(self, f, peak, trap=0.0):
+        """Amplitude at the notch node (one side) for a tone of the given differential peak at the input."""
+        biquad, pga_a, _ = self.sides[0]
+        return 0.5 * peak * abs(biquad(f)[0] * pga_a.tap.gain(f, trap)[0])
+
     def gains_db(self, f, codes=range(32)):
         return np.array([20 * np.log10(abs(self.gain(f, code)[0])) for code in codes])
 
@@ -412,7 +413,7 @@ class Channel:
         """Input-referred differential noise density (V/rtHz) and each block's share of it.
 
         The two sides' sources are independent, so the differential output power is
-        twice a side's, referred to the input through the differential gain.
+        the sum of the sides' powers, referred to the input through the differential gain.
         """
         f = np.atleast_1d(np.asarray(f, dtype=float))
         kt4 = thermal(temperature_c)
@@ -420,12 +421,12 @@ class Channel:
         for biquad, pga_a, pga_b in self.sides:
             a, b = abs(pga_a(f, code >> 3, trap)) ** 2, abs(pga_b(f, code & 7)) ** 2
             shares["biquad"] = shares["biquad"] + biquad.noise_power(f, kt4) * a * b
-            shares["pga_a"] = shares["pga_a"] + pga_a.noise_power(f, code >> 3, kt4, trap) * b
+            own = pga_a.noise_power(f, code >> 3, kt4, trap)
             with_core = pga_a.noise_power(f, code >> 3, kt4, trap, core_noise)
-            shares["notch"] = shares["notch"] + (with_core - pga_a.noise_power(f, code >> 3, kt4, trap)) * b
+            shares["pga_a"] = shares["pga_a"] + own * b
+            shares["notch"] = shares["notch"] + (with_core - own) * b
             shares["pga_b"] = shares["pga_b"] + pga_b.noise_power(f, code & 7, kt4)
         gain = abs(self.gain(f, code, trap)) ** 2
-        # each side's power was summed over the two sides: the differential output power
         shares = {name: np.sqrt(power / gain) for name, power in shares.items()}
         total = np.sqrt(sum(value ** 2 for value in shares.values()))
         return total, shares
@@ -445,12 +446,10 @@ def desense(channel, core, gain_code, wanted, leakage, iterations=30):
     (frequency, differential peak at the input), with the notch on and off, and the wanted
     signal's margin over the leakage. With the notch on, the Gm cells compress under the
     leakage's swing at nodes A and B, found by fixed-point passes."""
-    biquad, pga_a, _ = channel.sides[0]
     frequency, peak = leakage
     swing = core
     for _ in range(iterations):
-        tap = 0.5 * peak * abs(biquad(frequency)[0] * pga_a.tap.gain(frequency, swing.trap(frequency))[0])
-        swing = core.with_swing(frequency, tap)
+        swing = core.with_swing(frequency, channel.tap_amplitude(frequency, peak, swing.trap(frequency)))
     levels = {}
     for state, trap_core in (("on", swing), ("off", None)):
         out = {}

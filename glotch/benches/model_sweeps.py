@@ -11,6 +11,7 @@ in the run folder.
 
 import csv
 import os
+from dataclasses import replace
 
 import numpy as np
 
@@ -84,21 +85,17 @@ def main():
         g1, g3 = model.fit_cubic(x, current, blocks.GM_FIT_SPAN / 2)
         base = codes.cores[notch]
         scale = g3 / g1     # the cubic relative to gm, applied to both cells' small-signal gm
-        codes.cores[notch] = model.NotchCore(base.c3, base.node_p, base.node_a, base.node_b,
-                                             model.Transconductance(base.gm1.gm, base.gm1.tau, scale * base.gm1.gm),
-                                             model.Transconductance(base.gm2.gm, base.gm2.tau, scale * base.gm2.gm),
-                                             base.bank)
+        codes.cores[notch] = replace(base, gm1=replace(base.gm1, g3=scale * base.gm1.gm),
+                                     gm2=replace(base.gm2, g3=scale * base.gm2.gm))
     emit("gm1_dc_over_ac", g1 / codes.cores[31].gm1.gm)
 
     # IM3 AND DESENSE AT THE LEAKAGE'S BEST CODE
     best = model.best_code(codes, network, LEAKAGE)
     core = codes.core(*best)
-    biquad, pga_a, _ = channel.sides[0]
     rows = []
+    swing_a, _ = core.node_swings(LEAKAGE)
     for level in LEVELS_MVPP:
-        peak = level / 2e3
-        tap = 0.5 * peak * abs(biquad(LEAKAGE)[0] * pga_a.tap.gain(LEAKAGE, core.trap(LEAKAGE))[0])
-        swing_a, _ = core.node_swings(LEAKAGE)
+        tap = channel.tap_amplitude(LEAKAGE, level / 2e3, core.trap(LEAKAGE))
         rows.append([corner, DESENSE_GAIN, level, f"{core.gm1.im3_dbc(abs(swing_a[0]) * tap):.4g}"])
     write(folder, "im3.csv", ["corner", "gain", "level_mvpp", "im3_dbc"], rows)
 
