@@ -5,9 +5,9 @@ CBANK ?= 5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout sequencer-flow model record datasheet
+.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout merge-check sequencer-flow model record datasheet
 
-typical: deps
+typical: deps layout
 	$(PYTHON) -m glotch.typical --gain '$(GAIN)' --notch '$(NOTCH)' --cbank '$(CBANK)'
 
 check: deps test layout
@@ -50,14 +50,21 @@ crossings: deps layout
 	signoff sim benches/extended.toml gain_steps power_up im3 --corner ss_cold,ff_hot --samples 0 --at incm=0.8,1.0 --out build/crossings/incm || status=1; \
 	exit $$status
 
-# The notch core's layout and its picture in doc/; notch-layout adds its own sign-off
-# (DRC, LVS, extraction and the core's rejection).
+# The notch core's layout, Magic's extraction of it and that extraction with its parallel
+# fingers merged, which the channel's benches simulate; notch-layout adds the picture in doc/
+# and the core's own sign-off (DRC, LVS, extraction and the core's rejection).
 layout:
 	$(PYTHON_EXE) layout/notch_core.py
+	signoff extract signoff/notch_core.toml notch_core
+	$(PYTHON) -m glotch.merge build/extracted/notch_core.spice build/layout/notch_core.merged.spice
 
 notch-layout: layout
 	$(PYTHON_EXE) layout/render.py
 	signoff run signoff/notch_core.toml
+
+# The merged extraction against Magic's finger-by-finger one: notch centre and depth at three codes.
+merge-check: deps layout
+	signoff sim benches/extended.toml merge_check --corner tt,ss_hot --samples 0 --out build/merge_check
 
 # The sequencer's stock ORFS flow in build/sequencer_flow, with the figures of its bench.
 sequencer-flow:

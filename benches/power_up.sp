@@ -12,7 +12,7 @@ set wr_vecnames
 set wr_singlescale
 * in bypass at GAIN 24, as the channel is normally started
 tran 10n 25u 0 10n uic
-wrdata power_up_0.dat v(vdd) v(outp) v(outn) v(xdut.bqp) v(xdut.bqn) v(xdut.pap) v(xdut.pan) v(xdut.tapp) v(xdut.tapn) v(xdut.vcm)
+wrdata power_up_0.dat v(vdd) v(outp) v(outn) v(xdut.bqp) v(xdut.bqn) v(xdut.pap) v(xdut.pan) v(xdut.tapp) v(xdut.tapn) v(xdut.xnc.ap) v(xdut.xnc.an) v(xdut.xnc.bp) v(xdut.xnc.bn) v(xdut.vcm)
 destroy all
 * at GAIN 0, where PGA A's inputs start lowest, with the notch enabled from the start,
 * so that the Gm cells start up too
@@ -20,6 +20,6 @@ alterparam gain=0
 alterparam bypass=0
 reset
 tran 10n 25u 0 10n uic
-wrdata power_up_1.dat v(vdd) v(outp) v(outn) v(xdut.bqp) v(xdut.bqn) v(xdut.pap) v(xdut.pan) v(xdut.tapp) v(xdut.tapn) v(xdut.vcm)
+wrdata power_up_1.dat v(vdd) v(outp) v(outn) v(xdut.bqp) v(xdut.bqn) v(xdut.pap) v(xdut.pan) v(xdut.tapp) v(xdut.tapn) v(xdut.xnc.ap) v(xdut.xnc.an) v(xdut.xnc.bp) v(xdut.xnc.bn) v(xdut.vcm)
 .endc
 .end

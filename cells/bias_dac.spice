@@ -42,7 +42,7 @@ xpdr vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=40 ad=23.2 as=23.2 pd=1
 
 * GM TAIL DAC
 * Each output is 12 fixed units plus the binary code, one unit being four 2 um fingers at l=4,
-* so every device stays in the widest model bin. Unselected bits, and both whole outputs while
+* the finger of every device in the array. Unselected bits, and both whole outputs while
 * bypassed, are steered to vss, so the array always conducts and a BYPASS edge moves only the
 * drains. A diode as the steering sink left its node floating at high codes and cost the
 * channel its DC operating point.

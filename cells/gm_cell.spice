@@ -1,8 +1,7 @@
 .subckt gm_cell inp inn outp outn ibias vcm vcn vdd vss
 
 * TAIL MIRRORS
-* Every nfet mirror uses 3 um fingers at l=1 and at least four fingers, so that all of them fall
-* in the kit's widest model bin; a two-finger device reads about 17% low against a wider one.
+* Every nfet mirror uses 3 um fingers at l=1, so that its ratios are finger counts.
 xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xt1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=48 ad=41.76 as=41.76 pd=288.58 ps=288.58   ; 6 ibias a side
 xt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=48 ad=41.76 as=41.76 pd=288.58 ps=288.58

@@ -196,17 +196,18 @@ def settle_time(t, v, target, tolerance):
     return float(t[last + 1])
 
 
-def start_up_time(t, nodes, mid, tolerance):
+def start_up_time(t, nodes, mid, tolerance, max_difference):
     """Worst settling time of a set of node waveforms after a supply ramp, and what never settles.
 
     nodes maps names to waveforms. A pair named by names ending in p and n (outp
     and outn, say) is judged as its common mode against mid and its difference
     against its own final value, so that an offset between the sides is not
-    taken for a false state. A node with no partner is judged against mid.
+    taken for a false state; a final difference beyond max_difference is a false
+    state all the same. A node with no partner is judged against mid.
     Returns (worst time, list of descriptions of what never settled).
     """
     names = set(nodes)
-    judged = []
+    judged, wrong = [], []
     for name in sorted(names):
         stem, side = _pair_stem(name)
         partner = stem.replace("\0", "n") if side == "p" else None
@@ -214,6 +215,9 @@ def start_up_time(t, nodes, mid, tolerance):
             p, n = np.asarray(nodes[name], dtype=float), np.asarray(nodes[partner], dtype=float)
             judged.append((f"common mode of {name}, {partner}", (p + n) / 2, mid))
             judged.append((f"difference of {name}, {partner}", p - n, float(p[-1] - n[-1])))
+            if abs(p[-1] - n[-1]) > max_difference:
+                wrong.append(f"difference of {name}, {partner} settles at {float(p[-1] - n[-1]):+.4f} V, "
+                             f"beyond {max_difference:g} V")
         elif side is not None and stem.replace("\0", "p" if side == "n" else "n") in names:
             continue
         else:
@@ -225,7 +229,7 @@ def start_up_time(t, nodes, mid, tolerance):
             unsettled.append(f"{label} ends {float(np.asarray(v)[-1]) - target:+.4f} V from {target:.3f} V")
         else:
             worst = max(worst, settled)
-    return worst, unsettled
+    return worst, unsettled + wrong
 
 
 def _pair_stem(name):

@@ -8,6 +8,8 @@ from glotch.measure import MeasurementError, im3_dbc, start_up_time
 from glotch.spice import SimulationError, check_log, read_table
 
 TOLERANCE = 0.02
+# Output offset at GAIN 24 is about 40 mV (1 sigma) under mismatch; a latched pair sits near a volt.
+MAX_DIFFERENCE = 0.25
 POWER_UP_CASES = 2
 
 
@@ -42,14 +44,15 @@ def power_up():
     """Time from the start of the ramp until every node has settled within 20 mV.
 
     Each pair's common mode is judged against VDD/2 and its difference against
-    its final value (an offset is no false state); vcm against VDD/2.
+    its final value (an offset is no false state, a final difference beyond
+    MAX_DIFFERENCE is); vcm against VDD/2.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
     worst, unsettled = 0.0, []
     for case in range(POWER_UP_CASES):
         table = read_table(folder() / f"power_up_{case}.dat")
         nodes = {name: v for name, v in table.items() if name not in ("time", "v(vdd)")}
-        settled, missed = start_up_time(table["time"], nodes, vdd / 2, TOLERANCE)
+        settled, missed = start_up_time(table["time"], nodes, vdd / 2, TOLERANCE, MAX_DIFFERENCE)
         worst = max(worst, settled)
         unsettled += [f"case {case} {item}" for item in missed]
         print(f"case_{case}_settle_us = {settled * 1e6:.6g}")

@@ -3,12 +3,15 @@
 import argparse
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from glotch import spice
 from glotch.benches.common import AC_SOURCES
 
 RANGES = {"gain": 31, "notch": 31, "cbank": 15}
+LAYOUT = spice.ROOT / "build" / "layout" / "notch_core.gds"
+MERGED = spice.ROOT / "build" / "layout" / "notch_core.merged.spice"
 
 
 def code(name, text):
@@ -21,15 +24,32 @@ def code(name, text):
     return value
 
 
-def kit_lines():
+def sign_off_settings():
+    """The leaf cells and the simulator options that the channel's sign-off uses."""
+    with open(spice.ROOT / "signoff" / "glotch.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    return config["library"]["cells"], config["spice"]["options"]
+
+
+def core_netlist():
+    """The notch core's merged extraction when the layout has been drawn, else its schematic."""
+    if MERGED.is_file():
+        return MERGED, f"extracted from {LAYOUT.relative_to(spice.ROOT)}, fingers merged ({MERGED.relative_to(spice.ROOT)})"
+    return spice.ROOT / "cells" / "notch_core.spice", "schematic (cells/notch_core.spice); run make layout for the drawn core"
+
+
+def kit_lines(core):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SystemExit("PDK_ROOT is unset")
     library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise SystemExit(f"{library} is missing")
-    cells = sorted((spice.ROOT / "cells").glob("*.spice"))
-    return [f".lib {library} tt", ".temp 27", ".param vdd=1.8"] + [f".include {cell}" for cell in cells]
+    # Leaf cells only: the fixture brings the levels above them, and the core's own file its children.
+    cells, options = sign_off_settings()
+    files = [core if cell == "notch_core" else spice.ROOT / "cells" / f"{cell}.spice" for cell in cells]
+    return ([f".lib {library} tt", f".option {options}", ".temp 27", ".param vdd=1.8"]
+            + [f".include {path}" for path in files])
 
 
 def main(argv=None):
@@ -42,7 +62,8 @@ def main(argv=None):
     folder = spice.ROOT / "build" / "typical"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "kit.sp"
-    header.write_text("\n".join(kit_lines()) + "\n")
+    core, described = core_netlist()
+    header.write_text("\n".join(kit_lines(core)) + "\n")
     body = "\n".join([
         spice.settings(gain=gain, notch=notch, cbank=cbank, bypass=0), AC_SOURCES,
         ".control", "set num_threads=1",
@@ -57,7 +78,8 @@ def main(argv=None):
         "let idd = -1000*iavg", 'echo "supply_ma = $&idd"', ".endc"])
     deck = spice.deck(f"typical GAIN={gain} NOTCH={notch} CBANK={cbank}", header, None, body)
     log = spice.run(deck, folder, "typical")
-    print(f"GAIN={gain} NOTCH={notch} CBANK={cbank} at tt (1.8 V, 27 C), schematic")
+    print(f"GAIN={gain} NOTCH={notch} CBANK={cbank} at tt (1.8 V, 27 C)")
+    print(f"notch core           {described}")
     print(f"gain at 1 MHz        {spice.echoed(log, 'gain_1mhz_db'):8.2f} dB")
     rejection = spice.echoed(log, "bypassed_20mhz_db") - spice.echoed(log, "enabled_20mhz_db")
     print(f"20 MHz rejection     {rejection:8.2f} dB (notch enabled against bypassed)")

@@ -290,7 +290,7 @@ def ramp_up(t, final, tau=1e-6, start=10e-6):
 def test_start_up_takes_an_offset_pair_by_its_common_mode():
     t = np.linspace(0, 25e-6, 2501)
     nodes = {"v(outp)": ramp_up(t, 0.93), "v(outn)": ramp_up(t, 0.87), "v(xdut.vcm)": ramp_up(t, 0.9)}
-    worst, missed = start_up_time(t, nodes, 0.9, 0.02)
+    worst, missed = start_up_time(t, nodes, 0.9, 0.02, 0.25)
     assert missed == []
     assert worst == pytest.approx(10e-6 + 1e-6 * math.log(0.9 / 0.02), rel=0.02)
 
@@ -299,7 +299,7 @@ def test_start_up_finds_a_latched_pair_in_either_order():
     t = np.linspace(0, 25e-6, 2501)
     for low, high in (("v(x.bqp)", "v(x.bqn)"), ("v(x.bqn)", "v(x.bqp)")):
         nodes = {low: ramp_up(t, 0.05), high: ramp_up(t, 0.06), "v(vcm)": ramp_up(t, 0.9)}
-        _, missed = start_up_time(t, nodes, 0.9, 0.02)
+        _, missed = start_up_time(t, nodes, 0.9, 0.02, 0.25)
         assert len(missed) == 1 and "common mode" in missed[0]
 
 
@@ -307,7 +307,18 @@ def test_start_up_waits_for_a_ringing_difference_and_a_lone_node():
     t = np.linspace(0, 25e-6, 2501)
     ring = np.where(t < 15e-6, 0.1 * np.sin(2 * np.pi * 2e6 * t), 0.0)
     nodes = {"v(outp)": 0.9 + ring / 2, "v(outn)": 0.9 - ring / 2}
-    worst, missed = start_up_time(t, nodes, 0.9, 0.02)
+    worst, missed = start_up_time(t, nodes, 0.9, 0.02, 0.25)
     assert missed == [] and worst >= 14e-6
-    worst, missed = start_up_time(t, {"v(vcm)": ramp_up(t, 0.8)}, 0.9, 0.02)
+    worst, missed = start_up_time(t, {"v(vcm)": ramp_up(t, 0.8)}, 0.9, 0.02, 0.25)
     assert len(missed) == 1
+
+
+def test_start_up_fails_a_pair_settled_at_a_wrong_difference_in_either_order():
+    t = np.linspace(0, 25e-6, 2501)
+    for high, low in (("v(x.ap)", "v(x.an)"), ("v(x.an)", "v(x.ap)")):
+        nodes = {high: ramp_up(t, 1.3), low: ramp_up(t, 0.5), "v(vcm)": ramp_up(t, 0.9)}
+        worst, missed = start_up_time(t, nodes, 0.9, 0.02, 0.25)
+        assert len(missed) == 1 and "settles at" in missed[0] and "0.8000" in missed[0]
+        assert worst == pytest.approx(10e-6 + 1e-6 * math.log(0.9 / 0.02), rel=0.02)
+    nodes = {"v(x.ap)": ramp_up(t, 1.0), "v(x.an)": ramp_up(t, 0.8)}
+    assert start_up_time(t, nodes, 0.9, 0.02, 0.25)[1] == []
