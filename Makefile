@@ -5,7 +5,7 @@ CBANK ?= 5
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout merge-check sequencer-flow model record datasheet
+.PHONY: typical check deps test signoff testmode corners mc crossings layout notch-layout merge-check extractions sequencer-flow model record datasheet
 
 typical: deps layout
 	$(PYTHON) -m glotch.typical --gain '$(GAIN)' --notch '$(NOTCH)' --cbank '$(CBANK)'
@@ -65,6 +65,20 @@ notch-layout: layout
 # The merged extraction against Magic's finger-by-finger one: notch centre and depth at three codes.
 merge-check: deps layout
 	signoff sim benches/extended.toml merge_check --corner tt,ss_hot --samples 0 --out build/merge_check
+
+# The core extracted with wire resistance and in the kit's high-capacitance style: notch,
+# channel and tuning at ss_hot and ff_cold on each. signoff extract writes its resistance
+# extraction where it writes the default one, which is therefore written again after it.
+extractions: deps layout
+	signoff extract benches/notch_core_rc.toml notch_core
+	mv build/extracted/notch_core.spice build/layout/notch_core.rc.spice
+	signoff extract signoff/notch_core.toml notch_core
+	$(PYTHON) -m glotch.extraction_style build/layout/notch_core.gds build/extracted/notch_core.spice 'ngspice(hrhc)' build/layout/notch_core.hrhc_fingers.spice
+	$(PYTHON) -m glotch.merge build/layout/notch_core.hrhc_fingers.spice build/layout/notch_core.hrhc.spice
+	@status=0; for extraction in hrhc rc; do \
+	  signoff sim benches/extended.toml notch channel tuning --corner ss_hot,ff_cold --samples 0 \
+	    -D extraction=$$extraction --out build/extractions/$$extraction || status=1; \
+	done; exit $$status
 
 # The sequencer's stock ORFS flow in build/sequencer_flow, with the figures of its bench.
 sequencer-flow:

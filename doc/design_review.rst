@@ -153,3 +153,137 @@ README.
      - blocks the drawn core
      - notch_core is the listed leaf block and brings in its Gm cells and C2 bank itself. The Gm cells' loops are probed by net name. Every run fails on a "redefinition" warning.
      - loop_stability; every notch row on the extracted core
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was run again from a clean clone, and its netlists,
+layout script, model, benches and logic were read by reviewers with no part in
+them (rows G1 to G18). Rows marked open are planned for the fourth-order and
+bandwidth work, which builds on the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - model_f0 compares the model with the block runs it was built from (gm at every NOTCH code, C2 at every CBANK code, two of the three compared codes inside those sweeps), so its 0.1 % is a fit residue.
+     - model row proves nothing
+     - Open. gm and its cubic term from the Gm cell's own DC runs, C2 from the bank, C3, CA, CB and the losses at one reference code, and the comparison at three codes outside every parameter run.
+     - open: model_f0 with the fourth-order mode
+   * - G2
+     - power_up saved no node of the gyrator, so the Gm cells' latch on enable (node A at 1.55 V, node B at 0.73 V) would pass, and so would a pair that settles steadily at a wrong difference.
+     - row blind to a known failure
+     - The bench saves nodes A and B of the core on both sides and judges their common mode like every other pair, and every pair's settled difference must stay within 0.25 V.
+     - power_up, power_up_mismatch; test of the measurement with a pair settled at a wrong difference, in either order
+   * - G3
+     - The circuit fault that must move a model figure was caught only by the transistor bench, and a unit test pinned the very length that the fault edits.
+     - model fault unchecked
+     - Open. A project row on the model's worst gain step and a second fault entry with the same patch.
+     - open: faults, with the fourth-order mode
+   * - G4
+     - The desense iteration never recomputed the node swings, and its compressed gm had no floor (negative at 100 mV on a cubic test core).
+     - wrong model answer
+     - Open. Swings from the current iterate, damped update, failure on gm at or below zero or on no convergence, a known-answer test.
+     - open: model tests, with the fourth-order mode
+   * - G5
+     - supply_current ran with the test followers off, though the row names the highest-current setting.
+     - figure under-reads
+     - The supply bench runs at ATSEL 3, NOTCH 31, notch enabled.
+     - supply_current
+   * - G6 to G9
+     - The sequencer's re-entry on a short TEST_EN drop, STROBE timing left unstated, testmode's bridges with an unknown band, settling after each C2 step assumed.
+     - tester reads a wrong code
+     - Open.
+     - open: sequencer_bench and testmode, with the fourth-order mode
+   * - G10
+     - C3's path was drawn at 17 to 20 ohm a side and the bank's wiring added 28 to 137 % to each bit's switch; the resistance was never extracted.
+     - depth at 12 MHz, yield
+     - The core is redrawn with wide multi-via paths on the trap and the bank; the layout script prints each path's resistance from its drawn geometry. One recorded RC extraction reruns notch, channel and tuning at ss_hot and ff_cold.
+     - design notes (path resistances, RC extraction run); notch rows
+   * - G11
+     - Wiring capacitance is extracted at nominal only, while about 1 pF of node B is metal.
+     - tuning margin at ss_hot
+     - One recorded run with the kit's high-capacitance extraction style (and the low one), notch, channel and tuning at ss_hot and ff_cold.
+     - design notes (extraction styles)
+   * - G12
+     - The layout script held a row generator and a left-edge channel router, which ran node A 1 um beside node B for 86 to 89 um in both cells.
+     - uncontrolled coupling
+     - The script is tables of rows and of line positions drawn by plain loops, with vss lines between every node-A and node-B line and between each cell's outputs and its sources.
+     - reading; LVS; core_rejection
+   * - G13
+     - it1 and it2 were labelled on stubs inside the core, so the DAC could not be wired without drawing inside it.
+     - blocks drawing the DAC
+     - Both reach the top edge in their own channels and are labelled there; every port is labelled at the edge.
+     - reading; LVS
+   * - G14
+     - At ss, 1.71 V, 85 C with low res and cap a 200 mVpp blocker at 12 MHz was rejected by 12.7 dB (16.6 dB small signal), and at tt, 85 C with low res and cap the 12 MHz small-signal depth was 14.7 dB.
+     - misses blocker_rejection at a crossing
+     - Kept as a row: signoff/crossings.toml runs the channel bench at both crossings, at least 15 dB. See the design notes for the attempts on the low end and their figures.
+     - blocker_rejection_crossings
+   * - G15
+     - The untrimmed channel corner spans 7.5 to 13.6 MHz over the corners.
+     - product spread
+     - Open. BW code and trim search.
+     - open: trimmed bandwidth row
+   * - G16
+     - CI took 148.8 of its 150 CPU-minutes, most of it in the extracted core's 1260 finger instances; a second core would not fit.
+     - blocks the next mode
+     - The channel benches simulate Magic's extraction with each transistor's parallel fingers merged into one instance (m and mult set to the finger count), which equals its fingers at every corner. make merge-check compares it with the finger-by-finger extraction at three codes at tt and ss_hot.
+     - make merge-check (recorded in the design notes); the CPU-time table; timed clean-clone runs on 8 and on 2 cores
+   * - G17
+     - ngspice bins a MOS model by total width unless wnflag=1, while the extraction writes single fingers.
+     - latent
+     - wnflag=1 in every run's options; the finger rules written for the bins are gone from the cells.
+     - every row
+   * - G18
+     - make typical GAIN=24 NOTCH=19 CBANK=5 stopped on a fresh clone with a redefinition of gm_cell.
+     - main command broken
+     - The deck includes the leaf cells of the sign-off, each once, with the core's merged extraction when the core is drawn, and prints which netlist of the core it used. .ci/run runs that README line after the tests.
+     - CI
+
+Review of the fourth-order and bandwidth plan
+---------------------------------------------
+
+The plan's fourth-order mode and BW code were reviewed by hand and with small
+numerical models (rows H1 to H5). They are open until those modes are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Tap 2's damping RC left in circuit with ORDER low costs about 0.6 dB at 10 MHz and 2 dB of section 1's depth.
+     - a row fails with ORDER low
+     - Open. A switch on its VCM-side plate turns it off with section 2.
+     - open: notch_passband_loss and notch_rejection with ORDER low
+   * - H2
+     - With ORDER high the 10 MHz loss is about 3 dB and section 2 adds about 20 dB.
+     - a row fails at ss_hot
+     - Open. Tap 2's network sized for tap 2, a 3 dB loss budget, the 40 dB row named at GAIN 24.
+     - open: fourth-order rows
+   * - H3
+     - A 4-bit BW code cannot give steps of 5 % or less over the 1.94:1 needed, and C1's units have no grounded plate.
+     - trimmed row fails at an extreme corner
+     - Open. BW[4:0] with a unit of 3 to 4.5 % of the fixed part, C1's units switched at a series midpoint.
+     - open: trimmed bandwidth row
+   * - H4
+     - A second extracted core in every channel bench takes CI to about 290 CPU-minutes.
+     - blocks landing
+     - The core's simulation cost is cut first (G16); the fourth-order mismatch run and the BW end codes go to recorded make targets.
+     - open: timed clean-clone runs with the fourth-order mode
+   * - H5
+     - A 30 dB fourth-order blocker row at 12 MHz fails at the hot low-RC crossings.
+     - row set beyond reach
+     - Open. The row asks 25 dB at 12 and 20 MHz.
+     - open: fourth-order blocker row
