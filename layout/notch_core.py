@@ -1,5 +1,5 @@
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -22,20 +22,20 @@ CUTS = {
     MET4: (VIA4, 0.8, 0.8, 0.31, 0.31),
 }
 
+# Typical sheet resistance (ohm/sq) and resistance of one cut (ohm), as in the kit's Magic tech file
+SHEET = {LI: 12.8, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
+CUT_OHMS = {MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38, CAPM: 4.5}   # CAPM: via3 on a MIM top plate
+
 # DEVICE SIZES
-# w, l and fingers of every instance of cells/notch_core.spice and cells/c2_bank.spice; the Gm cell's are in GM below
+# w, l and fingers of the instances of cells/notch_core.spice and cells/c2_bank.spice
 INVERTER_N = (1, 0.15, 1)          # xminv
 INVERTER_P = (2, 0.15, 1)          # xpinv
 BYPASS_N = (220, 0.15, 44)         # xmswp, xmswn
 BYPASS_P = (60, 0.35, 12)          # xpswp, xpswn
 CLAMP = (6, 0.15, 2)               # xmcl*
-C3_UNIT = 15.66                    # xc3p*, xc3n*, four a side
-C2_UNIT = 15.66                    # xcp*_*, xcn*_*
-C2_FIXED = 15.66                   # xcfp, xcfn
-FIXED_PLATES = 1                   # plates the fixed part of C2 is drawn in
-C2_SWITCHES = {0: (10, 0.15, 2), 1: (20, 0.15, 4), 2: (40, 0.15, 8), 3: (80, 0.15, 16)}   # xmp0 to xmp3, xmn0 to xmn3
-DIVIDER = ((0.35, 75.4, 5), (0.35, 140, 10))   # xrcn1, xrcn2: w, l and the segments they are drawn in
-DIVIDER_CAP = 15.66                # xccn
+UNIT = 15.66                       # every MIM unit: C3, C2 and xccn
+C2_SWITCHES = {0: (10, 0.15, 2), 1: (20, 0.15, 4), 2: (40, 0.15, 8), 3: (80, 0.15, 16)}   # xmp*, xmn*
+DIVIDER = ((0.35, 75.4, 5), (0.35, 140, 10))   # xrcn1, xrcn2: w, l and segments
 
 
 def nm(value):
@@ -53,21 +53,10 @@ class Rect:
     x1: float
     y1: float
 
-    @property
-    def w(self):
-        return self.x1 - self.x0
-
-    @property
-    def h(self):
-        return self.y1 - self.y0
-
-    @property
-    def cx(self):
-        return (self.x0 + self.x1) / 2
-
-    @property
-    def cy(self):
-        return (self.y0 + self.y1) / 2
+    w = property(lambda self: self.x1 - self.x0)
+    h = property(lambda self: self.y1 - self.y0)
+    cx = property(lambda self: (self.x0 + self.x1) / 2)
+    cy = property(lambda self: (self.y0 + self.y1) / 2)
 
     def grow(self, dx, dy=None):
         dy = dx if dy is None else dy
@@ -76,12 +65,14 @@ class Rect:
     def join(self, other):
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
 
 class Canvas:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
 
     def rect(self, layer, r):
         box = db.Box(nm(r.x0), nm(r.y0), nm(r.x1), nm(r.y1))
@@ -90,8 +81,8 @@ class Canvas:
         self.cell.shapes(self.layout.layer(*layer)).insert(box)
         return r
 
-    def cuts(self, layer, r, size, space, avoid=()):
-        """An array of square cuts centred in r, as many as fit, leaving out those that touch a box of avoid."""
+    def cuts(self, layer, r, size, space):
+        """As many square cuts as fit, centred in r; returns the array's extent and keeps its count."""
         count = [max(int((extent + space + 1e-6) // (size + space)), 0) for extent in (r.w, r.h)]
         if not all(count):
             raise ValueError(f"no {layer} cut fits in {r}")
@@ -102,21 +93,23 @@ class Canvas:
         for i in range(count[0]):
             for j in range(count[1]):
                 x, y = starts[0] + i * step, starts[1] + j * step
-                if not any(nm(a.x0) < x + size_nm and x < nm(a.x1) and nm(a.y0) < y + size_nm and y < nm(a.y1) for a in avoid):
-                    shapes.insert(db.Box(x, y, x + size_nm, y + size_nm))
+                shapes.insert(db.Box(x, y, x + size_nm, y + size_nm))
+        self.count = count[0] * count[1]
         return Rect(starts[0] / 1000, starts[1] / 1000, (starts[0] + (count[0] - 1) * step + size_nm) / 1000,
                     (starts[1] + (count[1] - 1) * step + size_nm) / 1000)
 
     def via(self, r, low, high, ex=None, ey=None):
-        """Metal on every level from low to high over r, with cuts between them."""
+        """Metal on every level from low to high over r with cuts between; returns the cut count of each level."""
         levels = METALS[METALS.index(low):METALS.index(high) + 1]
         for metal in levels:
             self.rect(metal, r)
+        found = []
         for metal in levels[:-1]:
             cut, size, space, mx, my = CUTS[metal]
             mx, my = (mx if ex is None else ex), (my if ey is None else ey)
             self.cuts(cut, Rect(r.x0 + mx, r.y0 + my, r.x1 - mx, r.y1 - my), size, space)
-        return r
+            found.append(self.count)
+        return found
 
     def label(self, metal, text, x, y):
         self.cell.shapes(self.layout.layer(metal[0], 5)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
@@ -124,7 +117,7 @@ class Canvas:
 
 # DEVICES
 
-SD = 0.29          # contacted diffusion between and beyond gates
+SD = 0.29           # contacted diffusion between and beyond gates
 BAR = (0.25, 0.58)  # gate bar from the diffusion edge
 ENDCAP = 0.13
 
@@ -133,43 +126,31 @@ ENDCAP = 0.13
 class Bar:
     net: str
     side: str
-    first: int         # fingers under the bar
+    first: int
     last: int
-    rect: Rect         # met1
+    rect: Rect          # met1
 
 
 @dataclass
 class Row:
     diff: Rect
-    strips: list       # (centre x, net)
+    strips: list        # (centre x, net)
     bars: list
-    buses: dict        # net: met2 bus
-    gates: list        # poly x ranges
+    buses: dict         # net: met2 bus
 
     def bar(self, net, side):
-        found = [bar.rect for bar in self.bars if (bar.net, bar.side) == (net, side)]
-        assert len(found) == 1
-        return found[0]
+        return next(bar.rect for bar in self.bars if (bar.net, bar.side) == (net, side))
 
-    @property
-    def x0(self):
-        return self.diff.x0
-
-    @property
-    def x1(self):
-        return self.diff.x1
+    x0 = property(lambda self: self.diff.x0)
+    x1 = property(lambda self: self.diff.x1)
 
 
-def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, slim=False):
-    """One diffusion island with its lower left corner at (x, y).
+def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_height=None):
+    """One diffusion island from (x, y): gates are (net, "t" or "b" for the bar's side), diffs the strips' nets.
 
-    gates holds (net, side) for each finger, side "t" or "b" for the gate bar above or
-    below; diffs holds the net of each diffusion strip. Every strip gets a met1 stripe,
-    and the nets in buses (default all, top first) get met2 buses over the diffusion;
-    slim buses are narrow and spread apart, for less capacitance where little current flows.
+    Buses are met2 over the diffusion, top first, each as high as the finger allows or bus_height.
     """
     nf = len(gates)
-    assert len(diffs) == nf + 1
     pitch = l + SD
     diff = cv.rect(DIFF, Rect(x, y, x + 2 * SD + nf * l + (nf - 1) * SD, y + w))
     pmos = kind.startswith("pfet")
@@ -182,17 +163,16 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, slim=Fal
     # GATES
     spans = [(x + SD + k * pitch, x + SD + k * pitch + l) for k in range(nf)]
     groups = []
-    for k, (net, side) in enumerate(gates):
-        if groups and groups[-1][0] == (net, side) and groups[-1][2] == k - 1:
+    for k, gate in enumerate(gates):
+        if groups and groups[-1][0] == gate:
             groups[-1][2] = k
         else:
-            groups.append([(net, side), k, k])
+            groups.append([gate, k, k])
     bars, npc = [], {}
     for (net, side), first, last in groups:
         left, right = spans[first][0], spans[last][1]
         if right - left < 0.33:
-            middle = (left + right) / 2
-            left, right = middle - 0.165, middle + 0.165
+            left, right = (left + right) / 2 - 0.165, (left + right) / 2 + 0.165
         low, high = (y + w + BAR[0], y + w + BAR[1]) if side == "t" else (y - BAR[1], y - BAR[0])
         bar = cv.rect(POLY, Rect(snap(left), low, snap(right), high))
         licon = cv.cuts(LICON, bar.grow(-0.08), 0.17, 0.17)
@@ -224,20 +204,19 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, slim=Fal
         height = (w - 0.2 - (len(order) - 1) * bus_space) / len(order)
         if height < 0.32:
             raise ValueError(f"{len(order)} buses do not fit over a {w} um finger")
-        if slim and len(order) > 1 and height > 0.36:
-            height, bus_space = 0.36, (w - 0.2 - 0.36 * len(order)) / (len(order) - 1)
+        if bus_height and len(order) > 1 and height > bus_height:
+            height, bus_space = bus_height, (w - 0.2 - bus_height * len(order)) / (len(order) - 1)
         for k, net in enumerate(order):
             top = y + w - 0.1 - k * (height + bus_space)
-            bus = cv.rect(MET2, Rect(diff.x0, snap(top - height), diff.x1, snap(top)))
-            found[net] = bus
+            bus = found[net] = cv.rect(MET2, Rect(diff.x0, snap(top - height), diff.x1, snap(top)))
             for centre, strip_net in strips:
                 if strip_net == net:
                     cv.via(Rect(centre - 0.13, bus.y0, centre + 0.13, bus.y1), MET1, MET2, ex=0.055, ey=0.085)
-    return Row(diff, strips, bars, found, spans)
+    return Row(diff, strips, bars, found)
 
 
 def tap(cv, r, kind):
-    """A substrate (p) or well (n) tap strip over r with its met1."""
+    """A substrate (p) or well (n) tap strip over r; returns its met1."""
     cv.rect(TAP, r)
     cv.rect(PSDM if kind == "p" else NSDM, r.grow(0.125))
     if kind == "n":
@@ -250,7 +229,7 @@ def tap(cv, r, kind):
 
 
 def resistor(cv, x, y, w, l):
-    """res_high_po, body along y from (x, y); returns the met1 of the lower and upper heads."""
+    """res_high_po with its body along y from (x, y); returns the met1 of the lower and upper heads."""
     head = 2.08
     poly = cv.rect(POLY, Rect(x, y, x + w, y + l + 2 * head))
     cv.rect(POLYRES, Rect(x, y + head, x + w, y + head + l))
@@ -270,346 +249,59 @@ def resistor(cv, x, y, w, l):
     return heads
 
 
+def serpentine(cv, x, y, w, length, parts, pitch):
+    """A poly resistor of parts equal segments in series; returns its two free heads."""
+    lengths = [snap(length / parts)] * (parts - 1)
+    lengths.append(snap(length - sum(lengths)))
+    heads = [resistor(cv, x + k * pitch, y, w, part) for k, part in enumerate(lengths)]
+    # One implant over all segments: separate ones would stand closer than their spacing.
+    cv.rect(RPM, Rect(x - 0.3, y - 0.2, x + (parts - 1) * pitch + w + 0.3, y + max(lengths) + 2 * 2.08 + 0.2))
+    for k in range(parts - 1):
+        cv.rect(MET1, heads[k][1 - k % 2].join(heads[k + 1][1 - k % 2]))
+    return heads[0][0], heads[-1][1 - (parts - 1) % 2]
+
+
 # WIRING
 
-WIDTH = {MET1: 0.26, MET2: 0.4, MET3: 0.6, MET4: 0.6, MET5: 1.6}
-
-
-def vline(cv, layer, x, y0, y1, width=None):
-    width = width or WIDTH[layer]
+def vline(cv, layer, x, y0, y1, width=0.6):
     return cv.rect(layer, Rect(snap(x - width / 2), min(y0, y1), snap(x + width / 2), max(y0, y1)))
 
 
-def hline(cv, layer, y, x0, x1, width=None):
-    width = width or WIDTH[layer]
+def hline(cv, layer, y, x0, x1, width):
     return cv.rect(layer, Rect(min(x0, x1), snap(y - width / 2), max(x0, x1), snap(y + width / 2)))
 
 
 def tie(cv, wire, layer, line, line_layer):
-    """Extend a horizontal wire to a vertical line and join them there."""
-    x0, x1 = min(wire.x0, line.x0), max(wire.x1, line.x1)
-    cv.rect(layer, Rect(x0, wire.y0, x1, wire.y1))
-    if line_layer != layer:
-        low, high = sorted((layer, line_layer), key=METALS.index)
-        height = max(wire.h, 1.6 if high == MET5 else 0.33)
-        width = max(line.w, 1.6 if high == MET5 else 0.5)
-        cv.via(Rect(snap(line.cx - width / 2), snap(wire.cy - height / 2), snap(line.cx + width / 2), snap(wire.cy + height / 2)),
-               low, high)
+    """Extend a horizontal wire to a vertical line and join them there; returns the cut counts.
+
+    A line not drawn yet grows to reach the wire.
+    """
+    line.y0, line.y1 = min(line.y0, wire.y0), max(line.y1, wire.y1)
+    cv.rect(layer, Rect(min(wire.x0, line.x0), wire.y0, max(wire.x1, line.x1), wire.y1))
+    if line_layer == layer:
+        return []
+    low, high = sorted((layer, line_layer), key=METALS.index)
+    height = max(wire.h, 1.6 if high == MET5 else 0.33)
+    width = max(line.w, 1.6 if high == MET5 else 0.5)
+    return cv.via(Rect(snap(line.cx - width / 2), snap(wire.cy - height / 2), snap(line.cx + width / 2),
+                       snap(wire.cy + height / 2)), low, high)
 
 
 def bar_tie(cv, bar, line, line_layer):
-    """A gate bar (met1) to a vertical line, by met2 from the bar's end nearest the line."""
-    if line.cx < bar.cx:
-        end = Rect(bar.x0, bar.y0, bar.x0 + 0.32, bar.y1)
-    else:
-        end = Rect(bar.x1 - 0.32, bar.y0, bar.x1, bar.y1)
+    """A gate bar to a vertical line, by met2 from the bar's end nearest the line."""
+    end = Rect(bar.x0, bar.y0, bar.x0 + 0.32, bar.y1) if line.cx < bar.cx else Rect(bar.x1 - 0.32, bar.y0, bar.x1, bar.y1)
     cv.via(end, MET1, MET2, ex=0.085, ey=0.055)
     tie(cv, end, MET2, line, line_layer)
 
 
-# CAPACITOR ARRAY
-
-# C3 columns first, then C2; top row first. Upper case is the p side.
-# E: C3, A to D: C2 bits 0 to 3, F: fixed part of C2, ".": dummy.
-ARRAY = [
-    "EDdDdDdDd",
-    "edCdCcDcD",
-    "eDcAbBaCd",
-    "EdCbFfBcD",
-    "EDcB..bCd",
-    "edCaBbAcD",
-    "eDcDcCdCd",
-    "EdDdDdDdD",
-]
-C3_COLUMNS = 1
-PLATE = 0.2         # met3 beyond capm
-TAB = 8.3           # below each capm for the row's bottom-plate tracks
-GAP = 1.2           # between bottom plates
-DUMMY = 6.0         # width of the dummy ring
-TRACK = (0.4, 0.9)  # width and pitch of the met2 tracks
-RAIL = 2.0          # met5 top-plate rails, one in each gap between rows, p and n sides in turn
-
-
-def unit(letter):
-    """(top plate net, bottom plate net, capm side) of a slot."""
-    side = "p" if letter.isupper() else "n"
-    kind = letter.upper()
-    if kind == "E":
-        return f"a{side}", f"s{side}", C3_UNIT
-    if kind == "F":
-        return f"b{side}", "vss", snap((C2_FIXED ** 2 / FIXED_PLATES) ** 0.5)
-    if kind in "ABCD":
-        return f"b{side}", f"bank_s{side}{'ABCD'.index(kind)}", C2_UNIT
-    return "vss", "vss", None
-
-
-def track_order(net):
-    """The p side's tracks first, then vss, then the n side's."""
-    if net == "vss":
-        return 1, net
-    side = net[-2] if net[-1].isdigit() else net[-1]
-    return (0 if side == "p" else 2), net
-
-
-@dataclass
-class Array:
-    box: Rect
-    tracks: list        # (side, net, met2 track)
-    rails: list         # (side, net, met5 rail)
-    boundary: float     # x between the C3 and the C2 columns
-
-
-def capacitor_array(cv, x, y):
-    columns = [DUMMY] + [C2_UNIT] * len(ARRAY[0]) + [DUMMY]
-    rows = [DUMMY] + [C2_UNIT] * len(ARRAY) + [DUMMY]
-    lefts, left = [], x + PLATE
-    for width in columns:
-        lefts.append(left)
-        left += width + 2 * PLATE + GAP
-    bottoms, bottom = [], y + TAB
-    for height in rows:
-        bottoms.append(bottom)
-        bottom += height + PLATE + GAP + TAB
-    boundary = lefts[1 + C3_COLUMNS] - PLATE - GAP / 2
-    right = lefts[-1] + DUMMY + PLATE
-    top = bottoms[-1] + DUMMY + PLATE
-    tracks, rails = [], []
-    # Gaps take the rails of the p and n sides in turn, outward from the middle gap, which takes both;
-    # so that both sides have as many rails, with as many next to the dummy ring.
-    centres = [(bottoms[k] + rows[k] + bottoms[k + 1]) / 2 for k in range(len(rows) - 1)]
-    middle = len(centres) // 2
-    gap_side = ["pn" if k == middle else "p" if (k % 2 == 0) == (k < middle) else "n" for k in range(len(centres))]
-    rail_y = {}
-    for k, sides in enumerate(gap_side):
-        if len(sides) == 1:
-            rail_y[k, sides] = centres[k]
-        else:
-            lower = "n" if "p" in gap_side[k - 1] else "p"
-            rail_y[k, lower] = centres[k] - 1.8
-            rail_y[k, "pn".replace(lower, "")] = centres[k] + 1.8
-    needed = {}
-
-    for row, (slot_bottom, slot_height) in enumerate(zip(bottoms, rows)):
-        letters = "." * len(columns) if row in (0, len(rows) - 1) else "." + ARRAY[len(rows) - 2 - row] + "."
-        units = []
-        for column, (slot_left, slot_width) in enumerate(zip(lefts, columns)):
-            top_net, bottom_net, size = unit(letters[column])
-            width = height = size
-            if size is None:
-                width, height = slot_width, slot_height
-            capm = Rect(snap(slot_left + (slot_width - width) / 2), slot_bottom, snap(slot_left + (slot_width + width) / 2),
-                        slot_bottom + height)
-            side = "left" if column <= C3_COLUMNS else "right"
-            units.append((side, capm, top_net, bottom_net, size is None))
-
-        # TRACKS
-        nets = {"left": [], "right": []}
-        for side, capm, top_net, bottom_net, dummy in units:
-            if bottom_net not in nets[side]:
-                nets[side].append(bottom_net)
-        track_of = {}
-        for side, names in nets.items():
-            for k, net in enumerate(sorted(names, key=track_order)):
-                # A track runs from its farthest unit to the array's edge only.
-                reach = [capm.cx for unit_side, capm, top_net, bottom_net, dummy in units if (unit_side, bottom_net) == (side, net)]
-                x0, x1 = (x - 0.5, max(reach) + 1.0) if side == "left" else (min(reach) - 1.0, right + 0.5)
-                low = slot_bottom - TAB + 0.3 + k * TRACK[1]
-                track_of[side, net] = cv.rect(MET2, Rect(x0, snap(low), x1, snap(low + TRACK[0])))
-                tracks.append((side, net, track_of[side, net]))
-            if names and low + TRACK[0] > slot_bottom - 0.3:
-                raise ValueError(f"row {row} has too many bottom-plate nets for its tab")
-
-        # UNITS
-        for side, capm, top_net, bottom_net, dummy in units:
-            cv.rect(CAPM, capm)
-            # The bottom plate reaches its track by a narrow finger, which keeps the switched nodes' parasitics low.
-            cv.rect(MET3, capm.grow(PLATE))
-            track = track_of[side, bottom_net]
-            finger_width, finger_end = (2.0, slot_bottom - TAB + 0.2) if dummy else (0.6, track.y0 - 0.1)
-            plate_finger = cv.rect(MET3, Rect(capm.cx - finger_width / 2, finger_end, capm.cx + finger_width / 2, capm.y0))
-            cv.via(Rect(plate_finger.x0, track.y0, plate_finger.x1, track.y1), MET2, MET3, ex=0.085, ey=0.1)
-            # The top plate is contacted along one met4 stripe only: met4 over the rest of the capm would add
-            # nothing but capacitance between the plates in the extraction.
-            stripe = cv.rect(MET4, Rect(capm.x0 + 0.2, capm.cy - 1.0, capm.x1 - 0.2, capm.cy + 1.0))
-            cv.cuts(VIA3, stripe.grow(-0.14), 0.2, 0.6)
-            if dummy:
-                short = Rect(plate_finger.x0, plate_finger.y0, plate_finger.x1, capm.y0 - 0.4)
-                cv.rect(MET4, Rect(short.x0, short.y0, short.x1, stripe.y1))
-                cv.cuts(VIA3, short.grow(-0.1), 0.2, 0.6)
-                continue
-            # A met4 neck, clear of the plate's finger, takes the stripe to its side's rail above or below.
-            single = [k for k in (row - 1, row) if gap_side[k] == top_net[1]]
-            gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in gap_side[k])
-            neck_x = capm.cx + 2.5
-            y_rail = rail_y[gap, top_net[1]]
-            reach_to = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
-            cv.rect(MET4, Rect(neck_x - 1.0, reach_to[0], neck_x + 1.0, reach_to[1]))
-            cv.via(Rect(neck_x - 1.0, y_rail - RAIL / 2, neck_x + 1.0, y_rail + RAIL / 2), MET4, MET5)
-            needed.setdefault((side, top_net), set()).add(gap)
-
-    # RAILS
-    for (side, net), found in sorted(needed.items()):
-        x0, x1 = (x - 0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, right + 0.5)
-        for gap in sorted(found):
-            y_rail = rail_y[gap, net[1]]
-            rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2))))
-    return Array(Rect(x, y, right, top), tracks, rails, boundary)
-
-
-# PERIPHERY
-
-# The p and n sides' switched nodes keep apart, with vss between them: coupling from one side's to the
-# other's acts across node B while the bits are off.
-RIGHT_LINES = ["bank_sp3", "bank_sp2", "bank_sp1", "bank_sp0", "vss", "bank_sn0", "bank_sn1", "bank_sn2", "bank_sn3"]
-LEFT_LINES = ["sp", "vss", "sn"]
-NODE_BUS = 3.2
-BOTTOM = ["vss", "vdd", "vcm", "bypass", "vcn"]   # horizontal met4 lines along the lower edge, top first
-
-
-@dataclass
-class Frame:
-    lines: dict      # net: vertical met3 line beside the array
-    nodes: dict      # net: (vertical bus, its layer)
-    bottom: dict     # net: horizontal met4 line
-    pin_x: float     # left edge
-
-
-def frame(cv, arr, y_low, y_nodes, y_high):
-    """Vertical lines beside the array from y_low, and node buses from y_nodes, up to y_high."""
-    lines = {}
-    for k, net in enumerate(RIGHT_LINES):
-        lines["right", net] = vline(cv, MET3, arr.box.x1 + 1.8 + 1.1 * k, y_low, arr.box.y1 if net != "vss" else y_high)
-    for k, net in enumerate(LEFT_LINES):
-        lines["left", net] = vline(cv, MET3, arr.box.x0 - 1.8 - 1.1 * k, y_low, arr.box.y1 if net != "vss" else y_high)
-    nodes = {
-        "bn": (vline(cv, MET4, arr.box.x1 + 13.6, y_nodes, y_high, NODE_BUS), MET4),
-        "bp": (vline(cv, MET5, arr.box.x1 + 20.4, y_nodes, y_high, NODE_BUS), MET5),
-        "an": (vline(cv, MET4, arr.box.x0 - 6.4, y_nodes, y_high, NODE_BUS), MET4),
-        "ap": (vline(cv, MET5, arr.box.x0 - 13.2, y_nodes, y_high, NODE_BUS), MET5),
-    }
-    for side, net, track in arr.tracks:
-        tie(cv, track, MET2, lines[side, net], MET3)
-    for side, net, rail in arr.rails:
-        bus, layer = nodes[net]
-        tie(cv, rail, MET5, bus, layer)
-    return Frame(lines, nodes, {}, arr.box.x0 - 25)
-
-
-def bottom_lines(cv, x0, x1, y):
-    found = {}
-    for k, net in enumerate(BOTTOM):
-        found[net] = hline(cv, MET4, y - 1.6 * k, x0, x1, 1.0)
-        cv.label(MET4, net, x0 + 0.5, found[net].cy)
-    return found
-
-
-def c2_switches(cv, fr, x, y_top):
-    """Both rows of C2 bank switches hanging from y_top, their buses joined to the bottom-plate lines."""
-    rows = {}
-    y = y_top
-    taps = [y]
-    for side in "pn":
-        gates, diffs, widths = [], ["vss"], set()
-        for bit, where in ((3, "t"), (2, "b"), (1, "t"), (0, "b")):
-            w, l, nf = C2_SWITCHES[bit]
-            widths.add(w / nf)
-            for k in range(nf):
-                gates.append((f"c{bit}", where))
-                diffs.append(f"bank_s{side}{bit}" if k % 2 == 0 else "vss")
-        if len(widths) > 1 or diffs[-1] != "vss":
-            raise ValueError("the C2 switches need one finger width and an even finger count a bit")
-        w = widths.pop()
-        y -= 0.34 + 1.0 + w
-        order = [f"bank_s{side}3", f"bank_s{side}2", "vss", f"bank_s{side}1", f"bank_s{side}0"]
-        rows[side] = mos(cv, x, y, "nfet_01v8", w, l, gates, diffs, order)
-        y -= 1.0
-        taps.append(y)
-        for net, bus in rows[side].buses.items():
-            tie(cv, bus, MET2, fr.lines["right", net], MET3)
-    for top in taps:
-        strip = tap(cv, Rect(x, top - 0.34, rows["p"].x1, top), "p")
-        tie(cv, strip, MET1, fr.lines["right", "vss"], MET3)
-    return rows, y - 0.34
-
-
-def switch_row(cv, fr, x, y, side, risers):
-    """The bypass switch pair of one side: nfet (enable) and pfet (bypass) on one set of buses."""
-    node, switched = f"n{side}", f"s{side}"
-    w, l, nf = BYPASS_N
-    diffs = [node if k % 2 == 0 else switched for k in range(nf + 1)]
-    nfet = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("enable", "t")] * nf, diffs, [node, switched])
-    w, l, nf = BYPASS_P
-    diffs = [node if k % 2 == 0 else switched for k in range(nf + 1)]
-    pfet = mos(cv, nfet.x1 + 3.5, y, "pfet_01v8_lvt", w / nf, l, [("bypass", "b")] * nf, diffs, [node, switched])
-    cv.rect(MET2, nfet.buses[node].join(pfet.buses[node]))
-    cv.rect(MET2, nfet.buses[switched].join(pfet.buses[switched]))
-    tie(cv, nfet.buses[switched], MET2, fr.lines["left", switched], MET3)
-    pin = hline(cv, MET2, nfet.buses[node].cy, fr.pin_x, nfet.x0, nfet.buses[node].h)
-    cv.label(MET2, node, pin.x0 + 0.5, pin.cy)
-    bar_tie(cv, nfet.bar("enable", "t"), risers["enable"], MET3)
-    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
-
-    # TAPS
-    for y_tap in (nfet.diff.y1 + 1.0, y - 1.34):
-        strip = tap(cv, Rect(nfet.x0, y_tap, nfet.x1, y_tap + 0.34), "p")
-        tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
-        strip = tap(cv, Rect(pfet.x0, y_tap, pfet.x1, y_tap + 0.34), "n")
-        tie(cv, strip, MET1, risers["vdd"], MET3)
-    cv.rect(NWELL, Rect(pfet.x0 - 0.4, pfet.diff.y0 - 1.9, pfet.x1 + 0.4, pfet.diff.y1 + 1.9))
-    return y - 1.34
-
-
-def notch_controls(cv, fr, x, y_top, risers_x):
-    """Clamps of nodes A and S, both bypass switch pairs and the control inverter, hanging from y_top."""
-    names = ["enable", "bypass", "vcm", "vdd"]
-    risers = {net: vline(cv, MET3, risers_x + 1.1 * k, fr.bottom["bypass"].y0 - 0.5, y_top) for k, net in enumerate(names)}
-    for net in ("bypass", "vcm", "vdd"):
-        cv.via(Rect(risers[net].x0, fr.bottom[net].y0, risers[net].x1, fr.bottom[net].y1), MET3, MET4)
-
-    # CLAMPS OF A AND S
-    w, l, nf = CLAMP
-    nodes = ["ap", "an", "sp", "sn"]
-    diffs = ["vcm"] + [net for node in nodes for net in (node, "vcm")]
-    y = y_top - 0.34
-    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p")
-    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
-    y -= 1.0 + w
-    clamps = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (nf * len(nodes)), diffs,
-                 ["ap", "vcm", "an", "sp", "sn"])
-    for node in ("ap", "an"):
-        bus, layer = fr.nodes[node]
-        tie(cv, clamps.buses[node], MET2, bus, layer)
-    for node in ("sp", "sn"):
-        tie(cv, clamps.buses[node], MET2, fr.lines["left", node], MET3)
-    tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
-
-    # BYPASS SWITCHES
-    y -= 1.0 + 0.34
-    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p")
-    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
-    for side in "pn":
-        y -= 1.0 + BYPASS_N[0] / BYPASS_N[2] + 1.34
-        y = switch_row(cv, fr, x, y, side, risers)
-
-    # INVERTER
-    y -= 1.0 + 0.34
-    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "n")
-    tie(cv, strip, MET1, risers["vdd"], MET3)
-    w, l, nf = INVERTER_P
-    pfet = mos(cv, x, y - 1.0 - w, "pfet_01v8", w, l, [("bypass", "b")], ["vdd", "enable"], ["enable", "vdd"])
-    cv.rect(NWELL, Rect(x - 0.4, pfet.diff.y0 - 0.2, x + 4.4, strip.y1 + 0.4))
-    w, l, nf = INVERTER_N
-    y = pfet.diff.y0 - 1.8 - w
-    nfet = mos(cv, x, y, "nfet_01v8", w, l, [("bypass", "t")], ["vss", "enable"], ["enable", "vss"], bus_space=0.14)
-    strip = tap(cv, Rect(x, y - 1.34, x + 4.0, y - 1.0), "p")
-    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
-    tie(cv, nfet.buses["vss"], MET2, fr.lines["left", "vss"], MET3)
-    for row, net in ((nfet, "enable"), (pfet, "enable"), (pfet, "vdd")):
-        tie(cv, row.buses[net], MET2, risers[net], MET3)
-    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"], MET3)
-    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
-    return y - 1.34
+def riser(cv, x, y0, y1, low, high, width=0.6):
+    """A met3 line from a horizontal line at y0 to one at y1, with a via stack at each end."""
+    line = vline(cv, MET3, x, y0.cy, y1.cy, width)
+    for end, layer in ((y0, low), (y1, high)):
+        if layer != MET3:
+            pad = max(width, 1.6) if layer == MET5 else width
+            cv.via(Rect(snap(x - pad / 2), end.y0, snap(x + pad / 2), end.y1), *sorted((MET3, layer), key=METALS.index))
+    return line
 
 
 # GM CELL
@@ -695,8 +387,16 @@ SINGLES = {
     "d": [("xr1", "t"), ("xr2", "t")], "m": [("xmt", "b")],
     "e": [("xm5", "b"), ("xm6", "t"), ("xm6", "t"), ("xm5", "b"), ("xm7", "b"), ("xm8", "t"), ("xm8", "t"), ("xm7", "b")],
 }
-# Nets whose channel line is on the left of the rows; all others are on the right.
-LEFT_NETS = {"inp", "inn", "outp", "vcn", "vss", "vdd", "vbp", "vg", "ln", "dn", "s1"}
+GM_BUS = 0.36       # buses in the Gm rows: little current flows, and capacitance on outputs and sources costs depth
+
+# CHANNELS
+# Vertical met3 lines beside the rows, at x from the rows' edge outward. Node A's and node B's lines keep a vss
+# line between them, and so do the outputs and the pair sources.
+LEFT = [("ln", 1.4), ("vdd", 3.0), ("vbp", 4.6), ("vg", 6.2), ("vcn", 7.8), ("dn", 9.4), ("s1", 11.0),
+        ("vss", 12.6), ("outp", 14.2), ("vss", 15.8), ("inp", 17.4), ("inn", 19.0)]
+RIGHT = [("lp", 1.4), ("py", 3.0), ("cmc", 4.6), ("vbc", 6.2), ("cmd", 7.8), ("ca", 9.4), ("cb", 11.0), ("sr", 12.6),
+         ("dr", 14.2), ("dp", 15.8), ("gt", 17.4), ("sm", 19.0), ("vcm", 20.6), ("s2", 22.2), ("vss", 23.8),
+         ("outn", 25.4), ("vss", 27.0), ("ibias", 28.6)]
 
 
 def chain(fingers):
@@ -713,24 +413,6 @@ def chain(fingers):
         else:
             return diffs
     raise ValueError(f"no diffusion can be shared along {fingers}")
-
-
-class Counter:
-    """Fingers drawn for each gm_cell device, held against the size table."""
-
-    def __init__(self):
-        self.fingers = {}
-
-    def add(self, name, w, l):
-        total, length, count = GM[name]
-        if abs(total / count - w) > 1e-6 or abs(length - l) > 1e-6:
-            raise ValueError(f"{name} is drawn with {w} by {l} um fingers, and its schematic has {total / count} by {length}")
-        self.fingers[name] = self.fingers.get(name, 0) + 1
-
-    def check(self):
-        for name, (_, _, count) in GM.items():
-            if self.fingers.get(name, 0) != count:
-                raise ValueError(f"{name} has {self.fingers.get(name, 0)} fingers drawn and {count} in its schematic")
 
 
 def finger(name):
@@ -757,10 +439,10 @@ def dummy_bars(cv, row, tap_strip):
     for bar in row.bars:
         if bar.net not in ("vss", "vdd"):
             continue
-        if bar.first == 0 and bar.last == len(row.gates) - 1:
+        if bar.first == 0 and bar.last == len(row.strips) - 2:
             strips = range(len(row.strips))    # a dummy island of its own, which no bus reaches
         else:
-            strips = [bar.first + 1 if bar.last > bar.first or bar.last == len(row.gates) - 1 else bar.first]
+            strips = [bar.first + 1 if bar.last > bar.first or bar.last == len(row.strips) - 2 else bar.first]
         centres = [row.strips[strip][0] for strip in strips]
         cv.rect(MET1, Rect(min(centres) - 0.13, row.diff.y1 - 0.3, max(centres) + 0.13, tap_strip.y1))
         cv.rect(MET1, bar.rect.join(Rect(min(centres) - 0.13, bar.rect.y0, max(centres) + 0.13, bar.rect.y1)))
@@ -787,7 +469,7 @@ def rail_down(cv, rows, tap_strip):
                 cv.rect(MET1, Rect(centre - 0.13, tap_strip.y0, centre + 0.13, row.diff.y0 + 0.3))
 
 
-def island_row(cv, x, y, kind, islands, buses, count, tap_strip, gap=0.6):
+def island_row(cv, x, y, kind, islands, buses, tap_strip, gap=0.6):
     """A row of islands from x. Every device of the row has the row's finger width; lengths may differ by island."""
     rail = "vdd" if kind.startswith("pfet") else "vss"
     width, default = finger(next(name for group in islands for name, _ in group if name != "dummy"))
@@ -805,12 +487,11 @@ def island_row(cv, x, y, kind, islands, buses, count, tap_strip, gap=0.6):
             if kind != ("pfet_01v8_lvt" if name in PFETS else "nfet_01v8_lvt" if name in LVT_NFETS else "nfet_01v8"):
                 raise ValueError(f"{name} is not a {kind}")
             length = fl
-            count.add(name, fw, fl)
             drain, gate, source = GM_NETS[name]
             nets.append((drain, source))
             gates.append((gate, side))
         length = default if length is None else length
-        row = mos(cv, cursor, y, kind, width, length, gates, chain(nets), buses, slim=True)
+        row = mos(cv, cursor, y, kind, width, length, gates, chain(nets), buses, bus_height=GM_BUS)
         dummy_bars(cv, row, tap_strip)
         diode_jogs(cv, row, buses)
         placed.append(row)
@@ -824,87 +505,55 @@ def island_row(cv, x, y, kind, islands, buses, count, tap_strip, gap=0.6):
     return placed
 
 
-def serpentine(cv, x, y, w, lengths, pitch):
-    """A poly resistor as segments in series, joined at alternate ends; returns the first and last free heads."""
-    heads = [resistor(cv, x + k * pitch, y, w, length) for k, length in enumerate(lengths)]
-    # One resistor implant over all segments, since separate ones would stand closer than their spacing.
-    cv.rect(RPM, Rect(x - 0.3, y - 0.2, x + (len(lengths) - 1) * pitch + w + 0.3, y + max(lengths) + 2 * 2.08 + 0.2))
-    for k in range(len(heads) - 1):
-        end = 1 - k % 2
-        cv.rect(MET1, heads[k][end].join(heads[k + 1][end]))
-    return heads[0][0], heads[-1][1 - (len(heads) - 1) % 2]
 
 
-def channel(spans, x0, step):
-    """Pack nets into vertical lines: {net: x}, sharing a line where the spans keep clear of each other."""
-    slots, found = [], {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for k, last in enumerate(slots):
-            if last < low - 1.5:
-                slots[k] = high
-                found[net] = x0 + k * step
-                break
-        else:
-            slots.append(high)
-            found[net] = x0 + (len(slots) - 1) * step
-    return found
+@dataclass
+class GmCell:
+    cell: db.Cell
+    lines: list         # (net, met3 line)
+    box: Rect           # rows and channels
+
+    def line(self, net, dx, dy):
+        return next(line for name, line in self.lines if name == net).moved(dx, dy)
 
 
-def split(length, parts):
-    """Segment lengths on the 5 nm grid that add up to length exactly."""
-    lengths = [snap(length / parts) for _ in range(parts - 1)]
-    return lengths + [snap(length - sum(lengths))]
-
-
-def gm_cell(cv, x, y_top, names, reach):
-    """One Gm cell hanging from y_top, its rows starting at x and its channels on either side.
-
-    names maps the gm_cell ports to the core's nets, and reach gives the height to which
-    a port's channel line runs beyond the cell. Returns the channel lines and the cell's lower edge.
-    """
-    count = Counter()
-    rows, taps, y = [], [], y_top
-    x_rows = x
-    nwell = None
-    pending = []
+def gm_cell(layout):
+    """One Gm cell as a cell of its own: rows from x = 0 hanging from y = 0, channels beside them."""
+    cv = Canvas(layout, "gm_cell")
+    rows, taps, pending, nwell, y = [], [], [], None, 0.0
     for kind, units, pattern, buses in ROWS:
-        w = finger(next(name for group in expand(units, pattern) for name, _ in group if name != "dummy"))[0]
+        islands = expand(units, pattern)
+        w = finger(next(name for group in islands for name, _ in group if name != "dummy"))[0]
         well = "n" if kind.startswith("pfet") else "p"
         if well == "p" and nwell is None:
             nwell = y
             y -= 1.0
-        # Taps are drawn once the rows' width is known; until then only their height counts.
+        # Taps are drawn once the rows' width is known.
         y -= 0.34
-        strip = Rect(x_rows, y, x_rows + 1.0, y + 0.34)
+        strip = Rect(0, y, 1.0, y + 0.34)
         taps.append((well, strip))
         rail_down(cv, pending, strip)
         y -= 0.6 + BAR[1] + w
-        placed = island_row(cv, x_rows, y, kind, expand(units, pattern), buses, count, strip)
+        placed = island_row(cv, 0, y, kind, islands, buses, strip)
         rows += placed
         pending = [] if ("vdd" if well == "n" else "vss") in buses else placed
         y -= BAR[1] + 0.6
-    if pending:
-        y -= 0.34
-        strip = Rect(x_rows, y, x_rows + 1.0, y + 0.34)
-        taps.append(("p", strip))
-        rail_down(cv, pending, strip)
-        y -= 0.6
-    right_edge = max(row.x1 for row in rows)
-    taps = [(well, tap(cv, Rect(x_rows, strip.y0, right_edge, strip.y1), well)) for well, strip in taps]
-    cv.rect(NWELL, Rect(x_rows - 0.6, nwell + 0.3, right_edge + 0.6, y_top + 0.4))
+    y -= 0.34
+    taps.append(("p", Rect(0, y, 1.0, y + 0.34)))
+    rail_down(cv, pending, taps[-1][1])
+    y -= 0.6
+    right = max(row.x1 for row in rows)
+    taps = [(well, tap(cv, Rect(0, strip.y0, right, strip.y1), well)) for well, strip in taps]
+    cv.rect(NWELL, Rect(-0.6, nwell + 0.3, right + 0.6, 0.4))
 
     # DEGENERATION RESISTOR
-    res_w, res_l = GM_RESISTOR
-    lengths = split(res_l, 4)
-    y -= 1.0 + max(lengths) + 2 * 2.08
-    first, last = serpentine(cv, x_rows + 4.0, y, res_w, lengths, 1.8)
+    width, length = GM_RESISTOR
+    y -= 1.0 + length / 4 + 2 * 2.08
+    first, last = serpentine(cv, 4.0, y, width, length, 4, 1.8)
     heads = {"vg": first, "gt": last}
-    y -= 1.0
-    count.check()
-    y_bottom = y
+    bottom = y - 1.0
 
-    # CHANNELS
-    # A net gets a line where it shows in more than one place: buses, gate bars, resistor heads, taps, or outside.
+    # LINES
     places = {}
     for row in rows:
         for net, bus in row.buses.items():
@@ -916,39 +565,395 @@ def gm_cell(cv, x, y_top, names, reach):
         places.setdefault(net, []).append(head.cy)
     for well, strip in taps:
         places.setdefault("vss" if well == "p" else "vdd", []).append(strip.cy)
-    for net, at in reach.items():
-        places.setdefault(net, []).extend([at, at])
-    spans = {net: (min(found), max(found)) for net, found in places.items() if len(found) > 1}
-    left = channel({net: span for net, span in spans.items() if net in LEFT_NETS}, 0, 1.6)
-    right = channel({net: span for net, span in spans.items() if net not in LEFT_NETS}, 0, 1.6)
-    lines = {}
-    for net, offset in left.items():
-        lines[net] = vline(cv, MET3, x_rows - 1.4 - offset, spans[net][0] - 0.6, spans[net][1] + 0.6)
-    for net, offset in right.items():
-        lines[net] = vline(cv, MET3, right_edge + 1.4 + offset, spans[net][0] - 0.6, spans[net][1] + 0.6)
+    lines, main = [], {}
+    for table, edge, sign in ((LEFT, 0.0, -1), (RIGHT, right, 1)):
+        for net, offset in table:
+            low, high = (bottom, 0.0) if net == "vss" else (min(places[net]) - 0.6, max(places[net]) + 0.6)
+            line = vline(cv, MET3, edge + sign * offset, low, high)
+            lines.append((net, line))
+            main.setdefault(net, line)
+    missing = {net for net, found in places.items() if len(found) > 1} - set(main)
+    if missing:
+        raise ValueError(f"no channel line for {sorted(missing)}")
 
     # TIES
     for row in rows:
         for net, bus in row.buses.items():
-            if net in lines:
-                tie(cv, bus, MET2, lines[net], MET3)
+            if net in main:
+                tie(cv, bus, MET2, main[net], MET3)
         for bar in row.bars:
-            if bar.net in lines and bar.net not in ("vss", "vdd"):
-                bar_tie(cv, bar.rect, lines[bar.net], MET3)
+            if bar.net in main and bar.net not in ("vss", "vdd"):
+                bar_tie(cv, bar.rect, main[bar.net], MET3)
     for net, head in heads.items():
         end = Rect(head.x0, head.cy - 0.3, head.x1, head.cy + 0.3) if head.w < 1.0 else Rect(head.x1 - 0.6, head.cy - 0.3, head.x1, head.cy + 0.3)
         cv.via(end, MET1, MET2, ex=0.055)
-        tie(cv, end, MET2, lines[net], MET3)
+        tie(cv, end, MET2, main[net], MET3)
     for well, strip in taps:
-        tie(cv, strip, MET1, lines["vss" if well == "p" else "vdd"], MET3)
-    cv.label(MET3, names["ibias"], lines["ibias"].cx, lines["ibias"].cy)
-    return lines, y_bottom
+        tie(cv, strip, MET1, main["vss" if well == "p" else "vdd"], MET3)
+    box = Rect(min(line.x0 for _, line in lines), bottom, max(line.x1 for _, line in lines), 0.4)
+    return GmCell(cv.cell, lines, box)
+
+
+# CAPACITOR ARRAY
+
+# Top row first; upper case is the p side. E: C3, A to D: C2 bits 0 to 3, F: fixed part of C2, ".": dummy.
+# The first column is C3's and the ring of dummies is added around the whole.
+ARRAY = [
+    "EDdDdDdDd",
+    "edCdCcDcD",
+    "eDcAbBaCd",
+    "EdCbFfBcD",
+    "EDcB..bCd",
+    "edCaBbAcD",
+    "eDcDcCdCd",
+    "EdDdDdDdD",
+]
+PLATE = 0.2         # met3 beyond capm
+TAB = 10.8          # below each capm for the row's bottom-plate tracks
+GAP = 1.2           # between bottom plates
+DUMMY = 6.0         # width of the dummy ring
+RAIL = 3.2          # met5 top-plate rails, one in each gap between rows, p and n sides in turn
+TRACK_SPACE = 0.35
+
+# Bottom-plate track widths: each bit's follows its switch, so that the narrow bits add little capacitance.
+TRACKS = {"s": 2.0, "3": 1.5, "2": 0.8, "1": 0.5, "0": 0.5, "vss": 0.4}
+FINGERS = {"s": 2.0, "vss": 2.0}   # plate fingers down to the track; 1.0 otherwise
+NECKS = {"s": 3.2}                 # met4 from the top plate to the rail; 2.0 otherwise
+
+
+def unit(letter):
+    """(top plate net, bottom plate net) of a slot."""
+    side = "p" if letter.isupper() else "n"
+    kind = letter.upper()
+    if kind == "E":
+        return f"a{side}", f"s{side}"
+    if kind == "F":
+        return f"b{side}", "vss"
+    if kind in "ABCD":
+        return f"b{side}", f"bank_s{side}{'ABCD'.index(kind)}"
+    return "vss", "vss"
+
+
+def kind(net):
+    return "vss" if net == "vss" else net[-1] if net.startswith("bank") else "s"
+
+
+def track_order(net):
+    """The p side's tracks first, then vss, then the n side's."""
+    return (1, net) if net == "vss" else (0 if net.split("_")[-1][1] == "p" else 2, net)
+
+
+@dataclass
+class Unit:
+    top: str
+    bottom: str
+    capm: Rect
+    finger: Rect
+    finger_cuts: int
+    stripe_cuts: int = 0
+    neck: Rect = None
+    neck_cuts: int = 0
+    rail: tuple = None
+
+
+@dataclass
+class Array:
+    box: Rect
+    units: list
+    tracks: list = field(default_factory=list)    # (side, net, met2 track)
+    rails: list = field(default_factory=list)     # (side, net, met5 rail, gap)
+
+
+def capacitor_array(cv, x, y):
+    columns = [DUMMY] + [UNIT] * len(ARRAY[0]) + [DUMMY]
+    rows = [DUMMY] + [UNIT] * len(ARRAY) + [DUMMY]
+    lefts = [x + PLATE + sum(width + 2 * PLATE + GAP for width in columns[:k]) for k in range(len(columns))]
+    bottoms = [y + TAB + sum(height + PLATE + GAP + TAB for height in rows[:k]) for k in range(len(rows))]
+    boundary = lefts[2] - PLATE - GAP / 2
+    arr = Array(Rect(x, y, lefts[-1] + DUMMY + PLATE, bottoms[-1] + DUMMY + PLATE), [])
+
+    # RAILS
+    # Gaps take the p and n sides' rails in turn outward from the middle gap, which takes both, so that both
+    # sides have as many rails and as many of them next to the dummy ring.
+    centres = [(bottoms[k] + rows[k] + bottoms[k + 1]) / 2 for k in range(len(rows) - 1)]
+    middle = len(centres) // 2
+    gap_side = ["pn" if k == middle else "p" if (k % 2 == 0) == (k < middle) else "n" for k in range(len(centres))]
+    rail_y = {(k, sides): centres[k] for k, sides in enumerate(gap_side) if len(sides) == 1}
+    lower = "n" if "p" in gap_side[middle - 1] else "p"
+    rail_y[middle, lower] = centres[middle] - 2.4
+    rail_y[middle, "pn".replace(lower, "")] = centres[middle] + 2.4
+    needed = {}
+
+    for row, (slot_bottom, slot_height) in enumerate(zip(bottoms, rows)):
+        letters = "." * len(columns) if row in (0, len(rows) - 1) else "." + ARRAY[len(rows) - 2 - row] + "."
+        slots = []
+        for column, (slot_left, slot_width) in enumerate(zip(lefts, columns)):
+            top_net, bottom_net = unit(letters[column])
+            dummy = letters[column] == "."
+            width, height = (slot_width, slot_height) if dummy else (UNIT, UNIT)
+            capm = Rect(snap(slot_left + (slot_width - width) / 2), slot_bottom, snap(slot_left + (slot_width + width) / 2),
+                        slot_bottom + height)
+            slots.append(("left" if column <= 1 else "right", capm, top_net, bottom_net, dummy))
+
+        # TRACKS
+        # A track runs from its farthest unit to the array's edge only.
+        track_of = {}
+        for side in ("left", "right"):
+            names = sorted({bottom for where, _, _, bottom, _ in slots if where == side}, key=track_order)
+            low = slot_bottom - TAB + 0.3
+            for net in names:
+                reach = [capm.cx for where, capm, _, bottom, _ in slots if (where, bottom) == (side, net)]
+                x0, x1 = (x - 0.5, max(reach) + 1.0) if side == "left" else (min(reach) - 1.0, arr.box.x1 + 0.5)
+                track_of[side, net] = cv.rect(MET2, Rect(x0, snap(low), x1, snap(low + TRACKS[kind(net)])))
+                arr.tracks.append((side, net, track_of[side, net]))
+                low += TRACKS[kind(net)] + TRACK_SPACE
+            if low - TRACK_SPACE > slot_bottom - 0.3:
+                raise ValueError(f"row {row} has too many bottom-plate tracks for its tab")
+
+        # UNITS
+        for side, capm, top_net, bottom_net, dummy in slots:
+            cv.rect(CAPM, capm)
+            cv.rect(MET3, capm.grow(PLATE))
+            track = track_of[side, bottom_net]
+            finger_width = FINGERS.get("vss" if dummy else kind(bottom_net), 1.0)
+            plate_finger = cv.rect(MET3, Rect(capm.cx - finger_width / 2, track.y0 - 0.1, capm.cx + finger_width / 2, capm.y0))
+            cuts = cv.via(Rect(plate_finger.x0, track.y0, plate_finger.x1, track.y1), MET2, MET3, ex=0.085, ey=0.1)[0]
+            # The top plate is contacted along one met4 stripe only: met4 over the rest of the capm would add
+            # nothing but capacitance between the plates in the extraction.
+            stripe = cv.rect(MET4, Rect(capm.x0 + 0.2, capm.cy - 1.0, capm.x1 - 0.2, capm.cy + 1.0))
+            cv.cuts(VIA3, stripe.grow(-0.14), 0.2, 0.6)
+            if dummy:
+                short = Rect(plate_finger.x0, plate_finger.y0, plate_finger.x1, capm.y0 - 0.4)
+                cv.rect(MET4, Rect(short.x0, short.y0, short.x1, stripe.y1))
+                cv.cuts(VIA3, short.grow(-0.1), 0.2, 0.6)
+                continue
+            found = Unit(top_net, bottom_net, capm, plate_finger, cuts, cv.count)
+            # A met4 neck, clear of the plate's finger, takes the stripe to its side's rail above or below.
+            single = [k for k in (row - 1, row) if gap_side[k] == top_net[1]]
+            gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in gap_side[k])
+            neck_width = NECKS.get(kind(bottom_net), 2.0)
+            neck_x = capm.cx + 1.6 + neck_width / 2
+            y_rail = rail_y[gap, top_net[1]]
+            reach = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
+            found.neck = cv.rect(MET4, Rect(neck_x - neck_width / 2, reach[0], neck_x + neck_width / 2, reach[1]))
+            found.neck_cuts = cv.via(Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x1, y_rail + RAIL / 2), MET4, MET5)[0]
+            found.rail = (side, top_net, gap)
+            needed.setdefault((side, top_net), set()).add(gap)
+            arr.units.append(found)
+
+    for (side, net), gaps in sorted(needed.items()):
+        x0, x1 = (x - 0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, arr.box.x1 + 0.5)
+        for gap in sorted(gaps):
+            y_rail = rail_y[gap, net[1]]
+            arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2)), gap))
+    return arr
+
+
+# PERIPHERY
+
+# Vertical lines beside the array: (net, x from the array's edge, width). The p and n sides' switched nodes
+# keep apart with vss between them, since coupling between them acts across node B while the bits are off.
+LEFT_LINES = [("sp", -3.0, 3.0), ("vss", -5.5, 1.0), ("sn", -8.0, 3.0)]
+RIGHT_LINES = [("bank_sp3", 3.2, 3.0), ("bank_sp2", 6.3, 2.0), ("bank_sp1", 8.9, 2.0), ("bank_sp0", 11.25, 1.5),
+               ("vss", 13.1, 1.0), ("bank_sn0", 14.95, 1.5), ("bank_sn1", 17.3, 2.0), ("bank_sn2", 19.9, 2.0),
+               ("bank_sn3", 23.0, 3.0)]
+# Node buses in met5 (net, x from the array's edge, width); the outer bus's rails pass under the inner one in met4
+NODE_BUSES = {"left": [("an", -13.0, 5.0), ("ap", -20.0, 5.0)], "right": [("bn", 33.0, 3.2), ("bp", 38.2, 3.2)]}
+# Node lines in met5 between the array and the Gm cells (net, y from the array's top, width)
+BAND = [("an", 15.5, 5.0), ("ap", 22.5, 5.0), ("vss", 28.0, 2.0), ("bn", 32.6, 3.2), ("bp", 37.8, 3.2)]
+SERVICE = [("vss", 10.0), ("vdd", 8.0), ("vcm", 6.0), ("vcn", 4.0)]   # met2 lines above the array, y from its top
+BOTTOM = ["vss", "vdd", "vcm", "bypass", "vcn"]   # met4 lines along the lower edge, top first
+LEFT_GATES = {"p": ("c3", "c2"), "n": ("c0", "c1")}   # bank gate ties that leave their row to the left
+GM_PORTS = {"it1": {"inp": "ap", "inn": "an", "outp": "bp", "outn": "bn"},
+            "it2": {"inp": "bn", "inn": "bp", "outp": "ap", "outn": "an"}}
+
+
+def pending(x, width):
+    """A vertical line whose ends are set by the wires tied to it; drawn once they are all known."""
+    return Rect(snap(x - width / 2), 1e9, snap(x + width / 2), -1e9)
+
+
+@dataclass
+class Frame:
+    lines: dict         # (side, net): vertical met3 line beside the array
+    nodes: dict         # net: vertical met5 bus
+    bottom: dict        # net: horizontal met4 line
+    pin_x: float        # left edge
+    ties: dict = field(default_factory=dict)     # (side, net) or net: cut counts of the ties on the paths
+
+
+def rail_tie(cv, rail, bus, inner):
+    """A met5 rail to its node bus, under the inner bus in met4 if it is in the way; returns the jumper."""
+    if inner is None or not (min(rail.cx, bus.cx) < inner.cx < max(rail.cx, bus.cx)):
+        tie(cv, rail, MET5, bus, MET5)
+        return None
+    before = Rect(inner.x0 - 4.8, rail.y0, inner.x0 - 1.6, rail.y1)
+    after = Rect(inner.x1 + 1.6, rail.y0, inner.x1 + 4.8, rail.y1)
+    pads = [before, after] if bus.cx > rail.cx else [after, before]
+    cv.rect(MET5, Rect(min(rail.x0, pads[0].x0), rail.y0, max(rail.x1, pads[0].x1), rail.y1))
+    jumper = cv.rect(MET4, pads[0].join(pads[1]))
+    cuts = [cv.via(pad, MET4, MET5)[0] for pad in pads]
+    tie(cv, pads[1], MET5, bus, MET5)
+    return jumper, cuts
+
+
+def frame(cv, arr):
+    box = arr.box
+    lines = {("left", net): pending(box.x0 + x, width) for net, x, width in LEFT_LINES}
+    lines |= {("right", net): pending(box.x1 + x, width) for net, x, width in RIGHT_LINES}
+    nodes = {net: pending((box.x0 if side == "left" else box.x1) + x, width)
+             for side, buses in NODE_BUSES.items() for net, x, width in buses}
+    fr = Frame(lines, nodes, {}, box.x0 + NODE_BUSES["left"][-1][1] - 8.5)
+    for side, net, track in arr.tracks:
+        fr.ties[side, net, track.cy] = tie(cv, track, MET2, lines[side, net], MET3)
+    for side, buses in NODE_BUSES.items():
+        inner = nodes[buses[0][0]]
+        for rail_side, net, rail, gap in arr.rails:
+            if net in [name for name, _, _ in buses]:
+                fr.ties[net, rail.cy] = rail_tie(cv, rail, nodes[net], None if nodes[net] is inner else inner)
+    return fr
+
+
+def c2_switches(cv, fr, x, y_top, y_pin):
+    """The bank switches with each side's row under its own bottom-plate lines, and the clamps of node B.
+
+    Bit 3 sits at the end of its row under its own line, and the n row mirrors the p row. Each gate net
+    has a line on either side of the rows, so that no two gate ties cross.
+    """
+    rows, y = {}, y_top - 0.34 - 1.0
+    finger = C2_SWITCHES[0][0] / C2_SWITCHES[0][2]
+    for side, order in (("p", ((3, "t"), (2, "b"), (1, "t"), (0, "b"))), ("n", ((0, "b"), (1, "t"), (2, "b"), (3, "t")))):
+        gates, diffs = [], ["vss"]
+        for bit, where in order:
+            w, l, nf = C2_SWITCHES[bit]
+            gates += [(f"c{bit}", where)] * nf
+            diffs += [f"bank_s{side}{bit}", "vss"] * (nf // 2)
+        y -= finger
+        buses = [f"bank_s{side}{bit}" for bit, _ in order]
+        rows[side] = row = mos(cv, x[side], y, "nfet_01v8", finger, 0.15, gates, diffs, buses[:2] + ["vss"] + buses[2:])
+        for net, bus in row.buses.items():
+            fr.ties["right", net, "switch"] = tie(cv, bus, MET2, fr.lines["right", net], MET3)
+        y -= 1.0 + 0.34 + 1.0
+    for low, row in ((rows["p"].diff.y1 + 1.0, rows["p"]), (rows["n"].diff.y1 + 1.0, rows["p"].diff.join(rows["n"].diff)),
+                     (rows["n"].diff.y0 - 1.34, rows["n"])):
+        tie(cv, tap(cv, Rect(row.x0, low, row.x1, low + 0.34), "p"), MET1, fr.lines["right", "vss"], MET3)
+
+    # CLAMPS OF B
+    w, l, nf = CLAMP
+    y = rows["n"].diff.y0 - 1.34 - 1.0 - w / nf
+    clamps = mos(cv, x["n"], y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (2 * nf), ["vcm", "bp", "vcm", "bn", "vcm"],
+                 ["bp", "vcm", "bn"])
+    tie(cv, tap(cv, Rect(clamps.x0, y - 1.34, clamps.x1, y - 1.0), "p"), MET1, fr.lines["right", "vss"], MET3)
+    for node in ("bp", "bn"):
+        tie(cv, clamps.buses[node], MET2, fr.nodes[node], MET5)
+    risers = {net: pending(x["n"] - 2.0 - 1.1 * k, 0.6) for k, net in enumerate(("vcm", "bypass"))}
+    tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
+    for net, line in risers.items():
+        line.y0 = fr.bottom[net].y0
+        cv.rect(MET3, line)
+        cv.via(Rect(line.x0, fr.bottom[net].y0, line.x1, fr.bottom[net].y1), MET3, MET4)
+
+    # GATE LINES
+    y_join = y - 2.5
+    left = {f"c{bit}": pending(x["p"] - 1.0 - 1.1 * bit, 0.6) for bit in range(4)}
+    right = {f"c{bit}": pending(rows["n"].x1 + 1.2 + 1.1 * bit, 0.6) for bit in range(4)}
+    for side, row in rows.items():
+        for bar in row.bars:
+            bar_tie(cv, bar.rect, (left if bar.net in LEFT_GATES[side] else right)[bar.net], MET3)
+    for bit in range(4):
+        net = f"c{bit}"
+        join = hline(cv, MET2, y_join - 1.0 * bit, left[net].x0, right[net].x1, 0.5)
+        for line in (left[net], right[net]):
+            tie(cv, join, MET2, line, MET3)
+        left[net].y0 = y_pin
+        cv.rect(MET3, left[net])
+        cv.rect(MET3, right[net])
+        cv.label(MET3, net, left[net].cx, y_pin + 0.2)
+
+
+def switch_row(cv, fr, x, y, side, risers):
+    """The bypass switch pair of one side: nfet (enable) and pfet (bypass) on one set of buses."""
+    node, switched = f"n{side}", f"s{side}"
+    w, l, nf = BYPASS_N
+    diffs = [node if k % 2 == 0 else switched for k in range(nf + 1)]
+    nfet = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("enable", "t")] * nf, diffs, [node, switched])
+    w, l, nf = BYPASS_P
+    diffs = [node if k % 2 == 0 else switched for k in range(nf + 1)]
+    pfet = mos(cv, nfet.x1 + 3.5, y, "pfet_01v8_lvt", w / nf, l, [("bypass", "b")] * nf, diffs, [node, switched])
+    cv.rect(MET2, nfet.buses[node].join(pfet.buses[node]))
+    cv.rect(MET2, nfet.buses[switched].join(pfet.buses[switched]))
+    fr.ties[switched] = (nfet.buses[switched], tie(cv, nfet.buses[switched], MET2, fr.lines["left", switched], MET3))
+    pin = hline(cv, MET2, nfet.buses[node].cy, fr.pin_x, nfet.x0, nfet.buses[node].h)
+    cv.label(MET2, node, pin.x0 + 0.2, pin.cy)
+    bar_tie(cv, nfet.bar("enable", "t"), risers["enable"], MET3)
+    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
+
+    # TAPS
+    for y_tap in (nfet.diff.y1 + 1.0, y - 1.34):
+        strip = tap(cv, Rect(nfet.x0, y_tap, nfet.x1, y_tap + 0.34), "p")
+        tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
+        strip = tap(cv, Rect(pfet.x0, y_tap, pfet.x1, y_tap + 0.34), "n")
+        tie(cv, strip, MET1, risers["vdd"], MET3)
+    cv.rect(NWELL, Rect(pfet.x0 - 0.4, pfet.diff.y0 - 1.9, pfet.x1 + 0.4, pfet.diff.y1 + 1.9))
+    return y - 1.34
+
+
+def notch_controls(cv, fr, x, y_top, risers_x):
+    """Clamps of nodes A and S, both bypass switch pairs and the control inverter, hanging from y_top."""
+    names = ["enable", "bypass", "vcm", "vdd"]
+    risers = {net: vline(cv, MET3, risers_x + 1.1 * k, fr.bottom["bypass"].y0 - 0.5, y_top) for k, net in enumerate(names)}
+    for net in ("bypass", "vcm", "vdd"):
+        cv.via(Rect(risers[net].x0, fr.bottom[net].y0, risers[net].x1, fr.bottom[net].y1), MET3, MET4)
+
+    # CLAMPS OF A AND S
+    w, l, nf = CLAMP
+    nodes = ["ap", "an", "sp", "sn"]
+    diffs = ["vcm"] + [net for node in nodes for net in (node, "vcm")]
+    y = y_top - 0.34
+    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p")
+    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
+    y -= 1.0 + w
+    clamps = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (nf * len(nodes)), diffs,
+                 ["ap", "vcm", "an", "sp", "sn"])
+    for node in ("ap", "an"):
+        tie(cv, clamps.buses[node], MET2, fr.nodes[node], MET5)
+    for node in ("sp", "sn"):
+        tie(cv, clamps.buses[node], MET2, fr.lines["left", node], MET3)
+    tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
+
+    # BYPASS SWITCHES
+    y -= 1.0 + 0.34
+    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p")
+    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
+    for side in "pn":
+        y -= 1.0 + BYPASS_N[0] / BYPASS_N[2] + 1.34
+        y = switch_row(cv, fr, x, y, side, risers)
+
+    # INVERTER
+    y -= 1.0 + 0.34
+    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "n")
+    tie(cv, strip, MET1, risers["vdd"], MET3)
+    w, l, nf = INVERTER_P
+    pfet = mos(cv, x, y - 1.0 - w, "pfet_01v8", w, l, [("bypass", "b")], ["vdd", "enable"], ["enable", "vdd"])
+    cv.rect(NWELL, Rect(x - 0.4, pfet.diff.y0 - 0.2, x + 4.4, strip.y1 + 0.4))
+    w, l, nf = INVERTER_N
+    y = pfet.diff.y0 - 1.8 - w
+    nfet = mos(cv, x, y, "nfet_01v8", w, l, [("bypass", "t")], ["vss", "enable"], ["enable", "vss"], bus_space=0.14)
+    strip = tap(cv, Rect(x, y - 1.34, x + 4.0, y - 1.0), "p")
+    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
+    tie(cv, nfet.buses["vss"], MET2, fr.lines["left", "vss"], MET3)
+    for row, net in ((nfet, "enable"), (pfet, "enable"), (pfet, "vdd")):
+        tie(cv, row.buses[net], MET2, risers[net], MET3)
+    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"], MET3)
+    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
+    return y - 1.34
 
 
 def drop(cv, head, line):
     """A resistor head or a pad down to a horizontal met4 line, by a met3 riser."""
-    pad = Rect(head.cx - 0.3, head.cy - 0.3, head.cx + 0.3, head.cy + 0.3)
-    cv.via(pad, MET1, MET3)
+    cv.via(Rect(head.cx - 0.3, head.cy - 0.3, head.cx + 0.3, head.cy + 0.3), MET1, MET3)
     riser = vline(cv, MET3, head.cx, line.cy, head.cy)
     cv.via(Rect(riser.x0, line.y0, riser.x1, line.y1), MET3, MET4)
 
@@ -956,18 +961,17 @@ def drop(cv, head, line):
 def cascode_bias(cv, fr, x, y_top):
     """The cascode bias divider (vdd to vcn to vss) and its MIM, hanging from y_top."""
     (w1, l1, n1), (w2, l2, n2) = DIVIDER
-    upper, lower = split(l1, n1), split(l2, n2)
-    y = y_top - max(upper + lower) - 2 * 2.08
-    ends = serpentine(cv, x, y, w1, upper, 1.0)
+    y = y_top - snap(max(l1 / n1, l2 / n2)) - 2 * 2.08
+    ends = serpentine(cv, x, y, w1, l1, n1, 1.0)
     drop(cv, ends[0], fr.bottom["vdd"])
     drop(cv, ends[1], fr.bottom["vcn"])
-    ends = serpentine(cv, x + n1 * 1.0 + 2.0, y, w2, lower, 1.0)
+    ends = serpentine(cv, x + n1 * 1.0 + 2.0, y, w2, l2, n2, 1.0)
     drop(cv, ends[0], fr.bottom["vcn"])
     drop(cv, ends[1], fr.bottom["vss"])
 
     # MIM
     left = x + (n1 + n2) * 1.0 + 6.0
-    capm = cv.rect(CAPM, Rect(left, y_top - DIVIDER_CAP, left + DIVIDER_CAP, y_top))
+    capm = cv.rect(CAPM, Rect(left, y_top - UNIT, left + UNIT, y_top))
     cv.rect(MET3, capm.grow(PLATE))
     cv.rect(MET4, capm.grow(-0.2))
     cv.cuts(VIA3, capm.grow(-0.34), 0.2, 0.6)
@@ -982,100 +986,83 @@ def cascode_bias(cv, fr, x, y_top):
 
 
 def main():
-    cv = Canvas("notch_core")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cv = Canvas(layout, "notch_core")
+    gm = gm_cell(layout)
     arr = capacitor_array(cv, 0, 0)
-    fr = frame(cv, arr, -62, -40, arr.box.y1 + 11.0)
-    fr.bottom = bottom = bottom_lines(cv, arr.box.x0 - 25, arr.box.x1 + 25, -50)
-    for side in ("left", "right"):
-        line = fr.lines[side, "vss"]
-        cv.via(Rect(line.x0, bottom["vss"].y0, line.x1, bottom["vss"].y1), MET3, MET4)
+    box = arr.box
+    fr = frame(cv, arr)
+    x_right = box.x1 + NODE_BUSES["right"][-1][1] + 5.0
+    y_pin = -57.5
+    for k, net in enumerate(BOTTOM):
+        fr.bottom[net] = hline(cv, MET4, -50 - 1.6 * k, fr.pin_x, x_right, 1.0)
+        cv.label(MET4, net, fr.pin_x + 0.2, fr.bottom[net].cy)
 
-    # GM CELLS
-    # A first drawing on a scratch canvas gives the cell's size.
-    trial, bottom_edge = gm_cell(Canvas("scratch"), 0, 0, {"ibias": "it1"}, {"outn": 0})
-    gm_width = max(line.x1 for line in trial.values()) - min(line.x0 for line in trial.values())
-    offset = -min(line.x0 for line in trial.values())
-    y_service = arr.box.y1 + 10.0
-    y_gm = y_service + 4.0 - bottom_edge
-    nodes = {"an": (y_gm + 3.0, MET4, 1.6), "bn": (y_gm + 5.6, MET4, 1.6), "ap": (y_gm + 9.0, MET5, 2.0), "bp": (y_gm + 12.6, MET5, 2.0)}
-    service = {net: y_service - 2.0 * k for k, net in enumerate(("vss", "vdd", "vcm", "vcn"))}
-    cells = {
-        "it1": (offset, {"inp": "ap", "inn": "an", "outp": "bp", "outn": "bn", "ibias": "it1"}),
-        "it2": (offset + gm_width + 6.0, {"inp": "bn", "inn": "bp", "outp": "ap", "outn": "an", "ibias": "it2"}),
-    }
-    spans = {net: [] for net in nodes}
-    for x_cell, names in cells.values():
-        reach = {port: nodes[names[port]][0] for port in ("inp", "inn", "outp", "outn")} | service
-        lines, _ = gm_cell(cv, x_cell, y_gm, names, reach)
-        for port in ("inp", "inn", "outp", "outn"):
-            y, layer, width = nodes[names[port]]
-            line = lines[port]
-            # The met3 part stays as narrow as the channel line, since the lines are closer than a met5 pad.
-            cv.via(Rect(line.x0, y - 0.3, line.x1, y + 0.3), MET3, MET4)
-            if layer == MET5:
-                cv.via(Rect(line.cx - 0.8, y - 0.8, line.cx + 0.8, y + 0.8), MET4, MET5)
-            spans[names[port]].append(line.cx)
-        for net, y in service.items():
-            cv.via(Rect(lines[net].x0, y - 0.6, lines[net].x1, y + 0.6), MET2, MET3)
-
-    # NODE LINES
-    for net, (y, layer, width) in nodes.items():
-        bus, bus_layer = fr.nodes[net]
-        far = max(spans[net]) + 1.0 if bus.cx < 0 else min(spans[net]) - 1.0
-        line = hline(cv, layer, y, bus.cx, far, width)
-        if bus_layer != layer:
-            raise ValueError(f"{net} changes layer between its bus and its line")
-        cv.rect(layer, Rect(bus.x0, bus.y0, bus.x1, line.y1))
+    # BELOW THE ARRAY
+    notch_controls(cv, fr, 4.0, -2.0, 40.0)
+    cascode_bias(cv, fr, 60.0, -4.0)
+    c2_switches(cv, fr, {"p": box.x1 + 0.2, "n": box.x1 + 11.7}, -2.0, y_pin)
 
     # SERVICE LINES
-    x_service = arr.box.x0 - 19.0
-    for net, y in service.items():
-        hline(cv, MET2, y, x_service - 0.6, fr.lines["right", "vss"].x1, 1.2)
-    for line in (fr.lines["left", "vss"], fr.lines["right", "vss"]):
-        cv.via(Rect(line.x0, service["vss"] - 0.6, line.x1, service["vss"] + 0.6), MET2, MET3)
-    for k, net in enumerate(("vdd", "vcm", "vcn")):
-        riser = vline(cv, MET3, x_service + 1.1 * k, fr.bottom[net].cy, service[net])
-        cv.via(Rect(riser.x0, service[net] - 0.6, riser.x1, service[net] + 0.6), MET2, MET3)
-        cv.via(Rect(riser.x0, fr.bottom[net].y0, riser.x1, fr.bottom[net].y1), MET3, MET4)
+    # Every port line of node A stays right of the A buses, which cross the lower node lines.
+    gm_x = [fr.nodes["an"].x1 + 2.0 - gm.box.x0]
+    gm_x.append(gm_x[0] + gm.box.w + 3.0)
+    if gm_x[1] + gm.box.x1 > fr.nodes["bn"].x0 - 3.0:
+        raise ValueError("the Gm cells reach the node B buses")
+    gm_y = box.y1 + BAND[-1][1] + BAND[-1][2] / 2 + 3.0 - gm.box.y0
+    y_top = gm_y + gm.box.y1 + 1.0
+    service = {}
+    for k, (net, y) in enumerate(SERVICE):
+        service[net] = hline(cv, MET2, box.y1 + y, fr.pin_x + 0.5, x_right - 3.0, 1.2)
+        if net != "vss":
+            riser(cv, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net], service[net], MET4, MET2)
+    # The left vss line stops below the service lines, where a Gm cell's own vss line comes down.
+    tie(cv, service["vss"], MET2, fr.lines["right", "vss"], MET3)
+    for side in ("left", "right"):
+        line = fr.lines[side, "vss"]
+        line.y0 = fr.bottom["vss"].y0
+        cv.via(Rect(line.x0, fr.bottom["vss"].y0, line.x1, fr.bottom["vss"].y1), MET3, MET4)
 
-    # NOTCH CONTROLS
-    notch_controls(cv, fr, 4.0, -2.0, 40.0)
+    # NODE LINES
+    band = {net: hline(cv, MET5, box.y1 + y, fr.pin_x + 1.0, fr.nodes["bn"].x0 - 1.6, width) for net, y, width in BAND if net == "vss"}
+    ports = {}
+    for x_cell, (bias, names) in zip(gm_x, GM_PORTS.items()):
+        cv.cell.insert(db.CellInstArray(gm.cell.cell_index(), db.Trans(db.Point(nm(x_cell), nm(gm_y)))))
+        for port, node in names.items():
+            ports.setdefault(node, []).append(gm.line(port, x_cell, gm_y))
+        for net, line in gm.lines:
+            line = line.moved(x_cell, gm_y)
+            if net in service:
+                vline(cv, MET3, line.cx, service[net].cy, line.y0 + 0.1)
+                cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
+            if net == "vss":
+                separator = band["vss"]
+                cv.via(Rect(line.x0, separator.y0, line.x1, separator.y1), MET3, MET4)
+                cv.via(Rect(line.cx - 0.8, separator.y0, line.cx + 0.8, separator.y1), MET4, MET5)
+        line = gm.line("ibias", x_cell, gm_y)
+        vline(cv, MET3, line.cx, line.y1 - 0.1, y_top)
+        cv.label(MET3, bias, line.cx, y_top - 0.2)
+    for net, y, width in BAND:
+        if net == "vss":
+            continue
+        bus = fr.nodes[net]
+        xs = [line.cx for line in ports[net]]
+        band[net] = node = hline(cv, MET5, box.y1 + y, min(bus.cx, min(xs) - 1.0), max(bus.cx, max(xs) + 1.0), width)
+        tie(cv, node, MET5, bus, MET5)
+        for line in ports[net]:
+            vline(cv, MET3, line.cx, node.cy, line.y0 + 0.1)
+            cv.via(Rect(line.x0, node.y0, line.x1, node.y1), MET3, MET4)
+            cv.via(Rect(line.cx - 0.8, node.y0, line.cx + 0.8, node.y1), MET4, MET5)
 
-    # CASCODE BIAS
-    cascode_bias(cv, fr, 60.0, -4.0)
-
-    # C2 SWITCHES
-    x_switch = arr.box.x1 - 26
-    rows, y_end = c2_switches(cv, fr, x_switch, -2.0)
-    # Bits 3 and 2 leave their rows to the left, bits 1 and 0 to the right, so that no two gate ties cross.
-    row_end = rows["p"].x1
-    places = {"c3": x_switch - 2.6, "c2": x_switch - 1.5, "c1": row_end + 1.2, "c0": row_end + 2.3}
-    gate_lines = {net: vline(cv, MET3, x, bottom["bypass"].y0 - 2.0, -2.5) for net, x in places.items()}
-    for row in rows.values():
-        for bar in row.bars:
-            bar_tie(cv, bar.rect, gate_lines[bar.net], MET3)
-    for bit in range(4):
-        line = gate_lines[f"c{bit}"]
-        cv.label(MET3, f"c{bit}", line.cx, line.y0 + 0.3)
-
-    # CLAMPS OF B
-    w, l, nf = CLAMP
-    y = y_end - 1.0 - w
-    clamps = mos(cv, x_switch, y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (2 * nf), ["vcm", "bp", "vcm", "bn", "vcm"],
-                 ["bp", "vcm", "bn"])
-    strip = tap(cv, Rect(x_switch, y - 1.34, clamps.x1, y - 1.0), "p")
-    tie(cv, strip, MET1, fr.lines["right", "vss"], MET3)
-    for node in ("bp", "bn"):
-        bus, layer = fr.nodes[node]
-        tie(cv, clamps.buses[node], MET2, bus, layer)
-    risers = {net: vline(cv, MET3, x_switch - 3.7 - 1.1 * k, bottom[net].cy, y_end) for k, net in enumerate(("vcm", "bypass"))}
-    for net, line in risers.items():
-        cv.via(Rect(line.x0, bottom[net].y0, line.x1, bottom[net].y1), MET3, MET4)
-    tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
+    # LINES BESIDE THE ARRAY
+    for line in fr.lines.values():
+        cv.rect(MET3, line)
+    for bus in fr.nodes.values():
+        cv.rect(MET5, bus)
 
     os.makedirs(os.path.dirname(TARGET), exist_ok=True)
-    cv.layout.write(TARGET)
+    layout.write(TARGET)
 
 
 if __name__ == "__main__":
