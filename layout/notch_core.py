@@ -565,13 +565,15 @@ def gm_cell(layout):
         places.setdefault(net, []).append(head.cy)
     for well, strip in taps:
         places.setdefault("vss" if well == "p" else "vdd", []).append(strip.cy)
-    lines, main = [], {}
+    lines = []
     for table, edge, sign in ((LEFT, 0.0, -1), (RIGHT, right, 1)):
         for net, offset in table:
             low, high = (bottom, 0.0) if net == "vss" else (min(places[net]) - 0.6, max(places[net]) + 0.6)
             line = vline(cv, MET3, edge + sign * offset, low, high)
             lines.append((net, line))
-            main.setdefault(net, line)
+    main = {}
+    for net, line in lines:
+        main.setdefault(net, line)
     missing = {net for net, found in places.items() if len(found) > 1} - set(main)
     if missing:
         raise ValueError(f"no channel line for {sorted(missing)}")
@@ -612,11 +614,12 @@ PLATE = 0.2         # met3 beyond capm
 TAB = 10.8          # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
-RAIL = 3.2          # met5 top-plate rails, one in each gap between rows, p and n sides in turn
+RAILS = {"left": 3.2, "right": 2.0}   # met5 top-plate rails of C3 and C2, in the gaps between rows
 TRACK_SPACE = 0.35
 
-# Bottom-plate track widths: each bit's follows its switch, so that the narrow bits add little capacitance.
-TRACKS = {"s": 2.0, "3": 1.5, "2": 0.8, "1": 0.5, "0": 0.5, "vss": 0.4}
+# A bottom-plate track is as wide as the units it feeds need (0.4 um each, 0.5 to 1.6 um), so that
+# the small bits and the rows with few units add little capacitance.
+TRACK = (0.4, 0.5, 1.6)             # C3's short tracks are 2 um
 FINGERS = {"s": 2.0, "vss": 2.0}   # plate fingers down to the track; 1.0 otherwise
 NECKS = {"s": 3.2}                 # met4 from the top plate to the rail; 2.0 otherwise
 
@@ -702,11 +705,13 @@ def capacitor_array(cv, x, y):
             names = sorted({bottom for where, _, _, bottom, _ in slots if where == side}, key=track_order)
             low = slot_bottom - TAB + 0.3
             for net in names:
-                reach = [capm.cx for where, capm, _, bottom, _ in slots if (where, bottom) == (side, net)]
+                reach = [capm.cx for where, capm, _, bottom, dummy in slots if (where, bottom) == (side, net) and not dummy]
+                width = 0.4 if net == "vss" else 2.0 if kind(net) == "s" else min(max(TRACK[0] * len(reach), TRACK[1]), TRACK[2])
+                reach = reach or [capm.cx for where, capm, _, bottom, _ in slots if (where, bottom) == (side, net)]
                 x0, x1 = (x - 0.5, max(reach) + 1.0) if side == "left" else (min(reach) - 1.0, arr.box.x1 + 0.5)
-                track_of[side, net] = cv.rect(MET2, Rect(x0, snap(low), x1, snap(low + TRACKS[kind(net)])))
+                track_of[side, net] = cv.rect(MET2, Rect(x0, snap(low), x1, snap(low + width)))
                 arr.tracks.append((side, net, track_of[side, net]))
-                low += TRACKS[kind(net)] + TRACK_SPACE
+                low += width + TRACK_SPACE
             if low - TRACK_SPACE > slot_bottom - 0.3:
                 raise ValueError(f"row {row} has too many bottom-plate tracks for its tab")
 
@@ -734,9 +739,10 @@ def capacitor_array(cv, x, y):
             neck_width = NECKS.get(kind(bottom_net), 2.0)
             neck_x = capm.cx + 1.6 + neck_width / 2
             y_rail = rail_y[gap, top_net[1]]
-            reach = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
+            rail = RAILS[side]
+            reach = (stripe.y0, y_rail + rail / 2) if gap == row else (y_rail - rail / 2, stripe.y1)
             found.neck = cv.rect(MET4, Rect(neck_x - neck_width / 2, reach[0], neck_x + neck_width / 2, reach[1]))
-            found.neck_cuts = cv.via(Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x1, y_rail + RAIL / 2), MET4, MET5)[0]
+            found.neck_cuts = cv.via(Rect(found.neck.x0, y_rail - rail / 2, found.neck.x1, y_rail + rail / 2), MET4, MET5)[0]
             found.rail = (side, top_net, gap)
             needed.setdefault((side, top_net), set()).add(gap)
             arr.units.append(found)
@@ -745,7 +751,7 @@ def capacitor_array(cv, x, y):
         x0, x1 = (x - 0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, arr.box.x1 + 0.5)
         for gap in sorted(gaps):
             y_rail = rail_y[gap, net[1]]
-            arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2)), gap))
+            arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAILS[side] / 2, x1, y_rail + RAILS[side] / 2)), gap))
     return arr
 
 
@@ -753,14 +759,14 @@ def capacitor_array(cv, x, y):
 
 # Vertical lines beside the array: (net, x from the array's edge, width). The p and n sides' switched nodes
 # keep apart with vss between them, since coupling between them acts across node B while the bits are off.
-LEFT_LINES = [("sp", -3.0, 3.0), ("vss", -5.5, 1.0), ("sn", -8.0, 3.0)]
-RIGHT_LINES = [("bank_sp3", 3.2, 3.0), ("bank_sp2", 6.3, 2.0), ("bank_sp1", 8.9, 2.0), ("bank_sp0", 11.25, 1.5),
-               ("vss", 13.1, 1.0), ("bank_sn0", 14.95, 1.5), ("bank_sn1", 17.3, 2.0), ("bank_sn2", 19.9, 2.0),
-               ("bank_sn3", 23.0, 3.0)]
+LEFT_LINES = [("sp", -3.75, 4.5), ("vss", -7.1, 1.0), ("sn", -10.45, 4.5)]
+RIGHT_LINES = [("bank_sp3", 3.75, 4.5), ("bank_sp2", 8.1, 3.0), ("bank_sp1", 11.2, 2.0), ("bank_sp0", 13.55, 1.5),
+               ("vss", 15.4, 1.0), ("bank_sn0", 17.25, 1.5), ("bank_sn1", 19.6, 2.0), ("bank_sn2", 22.7, 3.0),
+               ("bank_sn3", 27.05, 4.5)]
 # Node buses in met5 (net, x from the array's edge, width); the outer bus's rails pass under the inner one in met4
-NODE_BUSES = {"left": [("an", -13.0, 5.0), ("ap", -20.0, 5.0)], "right": [("bn", 33.0, 3.2), ("bp", 38.2, 3.2)]}
+NODE_BUSES = {"left": [("an", -16.7, 4.0), ("ap", -24.7, 4.0)], "right": [("bn", 37.0, 3.2), ("bp", 44.0, 3.2)]}
 # Node lines in met5 between the array and the Gm cells (net, y from the array's top, width)
-BAND = [("an", 15.5, 5.0), ("ap", 22.5, 5.0), ("vss", 28.0, 2.0), ("bn", 32.6, 3.2), ("bp", 37.8, 3.2)]
+BAND = [("an", 15.0, 4.0), ("ap", 22.0, 4.0), ("vss", 28.0, 2.0), ("bn", 33.0, 2.4), ("bp", 39.0, 2.4)]
 SERVICE = [("vss", 10.0), ("vdd", 8.0), ("vcm", 6.0), ("vcn", 4.0)]   # met2 lines above the array, y from its top
 BOTTOM = ["vss", "vdd", "vcm", "bypass", "vcn"]   # met4 lines along the lower edge, top first
 LEFT_GATES = {"p": ("c3", "c2"), "n": ("c0", "c1")}   # bank gate ties that leave their row to the left
@@ -832,7 +838,7 @@ def c2_switches(cv, fr, x, y_top, y_pin):
         buses = [f"bank_s{side}{bit}" for bit, _ in order]
         rows[side] = row = mos(cv, x[side], y, "nfet_01v8", finger, 0.15, gates, diffs, buses[:2] + ["vss"] + buses[2:])
         for net, bus in row.buses.items():
-            fr.ties["right", net, "switch"] = tie(cv, bus, MET2, fr.lines["right", net], MET3)
+            fr.ties[net] = (bus, tie(cv, bus, MET2, fr.lines["right", net], MET3))
         y -= 1.0 + 0.34 + 1.0
     for low, row in ((rows["p"].diff.y1 + 1.0, rows["p"]), (rows["n"].diff.y1 + 1.0, rows["p"].diff.join(rows["n"].diff)),
                      (rows["n"].diff.y0 - 1.34, rows["n"])):
@@ -985,6 +991,99 @@ def cascode_bias(cv, fr, x, y_top):
     cv.via(Rect(riser.x0, fr.bottom["vcn"].y0, riser.x1, fr.bottom["vcn"].y1), MET3, MET4)
 
 
+
+# PATH RESISTANCE
+# Each path is a list of pieces (ohms, share of the path's current). A piece carrying a share f of the
+# current counts as f^2 of its resistance, which gives the resistance in series with the whole capacitance.
+
+def metal(layer, length, width):
+    return SHEET[layer] * abs(length) / width
+
+
+def rungs(arr, side, net):
+    """The tracks of a bottom-plate line, lowest first, with the units each one feeds."""
+    tracks = sorted((track.cy, track) for where, name, track in arr.tracks if (where, name) == (side, net))
+    units = [unit for unit in arr.units if unit.bottom == net]
+    return [(track, [unit for unit in units if track.y0 <= unit.finger.y0 + 0.1 <= track.y1]) for _, track in tracks]
+
+
+def tapered(line, share):
+    """A bottom-plate line narrows with the share of the current it carries, for less capacitance."""
+    return max(1.0, snap(line.w * share))
+
+
+def draw_tapered(cv, arr, fr, side, net):
+    line, start = fr.lines[side, net], fr.ties[net][0].cy
+    steps = rungs(arr, side, net)
+    total = sum(len(units) for _, units in steps)
+    ends = [line.y0, start] + [track.cy for track, _ in steps] + [line.y1]
+    for low, high in zip(ends, ends[1:]):
+        if high > low:
+            share = sum(len(units) for track, units in steps if track.cy > low) / total if low >= start else 0
+            # Each width holds on 1 um past the next tie, clear of the tie's via pad, as Magic's met3.3c asks.
+            width = tapered(line, share)
+            cv.rect(MET3, Rect(snap(line.cx - width / 2), low, snap(line.cx + width / 2), min(high + 1.0, line.y1)))
+
+
+def bottom_path(arr, fr, side, net):
+    """From the switch's diffusion bus up the bottom-plate line and along the tracks to every unit's plate."""
+    line = fr.lines[side, net]
+    bus, cuts = fr.ties[net]
+    steps = rungs(arr, side, net)
+    units = [unit for _, here in steps for unit in here]
+    pieces = [(metal(MET2, bus.x0 - line.cx if bus.x0 > line.cx else 0, bus.h), 1), (CUT_OHMS[VIA2] / cuts[0], 1)]
+    y, left = bus.cy, len(units)
+    for track, here in steps:
+        here = sorted(here, key=lambda unit: abs(unit.capm.cx - line.cx))
+        pieces.append((metal(MET3, track.cy - y, tapered(line, left / len(units))), left / len(units)))
+        pieces.append((CUT_OHMS[VIA2] / fr.ties[side, net, track.cy][0], len(here) / len(units)))
+        x = line.cx
+        for k, unit in enumerate(here):
+            pieces.append((metal(MET2, unit.capm.cx - x, track.h), (len(here) - k) / len(units)))
+            pieces.append((metal(MET3, unit.capm.y0 - track.cy, unit.finger.w) + CUT_OHMS[VIA2] / unit.finger_cuts,
+                           1 / len(units)))
+            x = unit.capm.cx
+        y, left = track.cy, left - len(here)
+    return pieces
+
+
+def top_path(arr, fr, net, node, ports):
+    """From every C3 unit's top plate along its rail and up the node bus to the farthest Gm port on the node line."""
+    bus = fr.nodes[net]
+    units = [unit for unit in arr.units if unit.top == net]
+    pieces = []
+    for unit in units:
+        pieces.append((CUT_OHMS[CAPM] / unit.stripe_cuts + metal(MET4, unit.neck.cx - unit.capm.cx, 2.0)
+                       + metal(MET4, unit.capm.cy - unit.neck.cy, unit.neck.w) + CUT_OHMS[VIA4] / unit.neck_cuts, 1 / len(units)))
+    rails = sorted((rail.cy, rail, gap) for side, name, rail, gap in arr.rails if name == net)
+    y, below = None, 0
+    for y_rail, rail, gap in rails:
+        share = sum(unit.rail[2] == gap for unit in units) / len(units)
+        pieces.append((metal(MET5, units[0].neck.cx - bus.cx, rail.h), share))
+        jumper = fr.ties[net, y_rail]
+        if jumper:
+            pieces.append((metal(MET4, jumper[0].w, rail.h) + sum(CUT_OHMS[VIA4] / cuts for cuts in jumper[1]), share))
+        if y is not None:
+            pieces.append((metal(MET5, y_rail - y, bus.w), below))
+        y, below = y_rail, below + share
+    pieces.append((metal(MET5, node.cy - y, bus.w), 1))
+    pieces.append((metal(MET5, max(abs(line.cx - bus.cx) for line in ports), node.h), 1))
+    return pieces
+
+
+def path_table(arr, fr, band, ports):
+    rows = [("C3 " + side, sum(r * f * f for r, f in bottom_path(arr, fr, "left", f"s{side}")),
+             sum(r * f * f for r, f in top_path(arr, fr, f"a{side}", band[f"a{side}"], ports[f"a{side}"])), 5.0)
+            for side in "pn"]
+    for side in "pn":
+        for bit, (w, l, nf) in C2_SWITCHES.items():
+            rows.append((f"C2 bit {bit} {side}", sum(r * f * f for r, f in bottom_path(arr, fr, "right", f"bank_s{side}{bit}")),
+                         0.0, 1000 / w / 4))
+    print("path            bottom   top    total  limit (ohm)")
+    for name, bottom, top, limit in rows:
+        print(f"{name:14s} {bottom:7.2f} {top:6.2f} {bottom + top:7.2f} {limit:6.1f}")
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -1002,7 +1101,7 @@ def main():
     # BELOW THE ARRAY
     notch_controls(cv, fr, 4.0, -2.0, 40.0)
     cascode_bias(cv, fr, 60.0, -4.0)
-    c2_switches(cv, fr, {"p": box.x1 + 0.2, "n": box.x1 + 11.7}, -2.0, y_pin)
+    c2_switches(cv, fr, {"p": box.x1 + 1.6, "n": box.x1 + 15.5}, -2.0, y_pin)
 
     # SERVICE LINES
     # Every port line of node A stays right of the A buses, which cross the lower node lines.
@@ -1055,9 +1154,14 @@ def main():
             cv.via(Rect(line.x0, node.y0, line.x1, node.y1), MET3, MET4)
             cv.via(Rect(line.cx - 0.8, node.y0, line.cx + 0.8, node.y1), MET4, MET5)
 
+    path_table(arr, fr, band, ports)
+
     # LINES BESIDE THE ARRAY
-    for line in fr.lines.values():
-        cv.rect(MET3, line)
+    for (side, net), line in fr.lines.items():
+        if net == "vss":
+            cv.rect(MET3, line)
+        else:
+            draw_tapered(cv, arr, fr, side, net)
     for bus in fr.nodes.values():
         cv.rect(MET5, bus)
 
