@@ -513,8 +513,11 @@ class GmCell:
     lines: list         # (net, met3 line)
     box: Rect           # rows and channels
 
-    def line(self, net, dx, dy):
-        return next(line for name, line in self.lines if name == net).moved(dx, dy)
+    def placed(self, line, x, y, mirror):
+        return Rect(x - line.x1, line.y0 + y, x - line.x0, line.y1 + y) if mirror else line.moved(x, y)
+
+    def line(self, net, x, y, mirror):
+        return self.placed(next(line for name, line in self.lines if name == net), x, y, mirror)
 
 
 def gm_cell(layout):
@@ -611,7 +614,7 @@ ARRAY = [
     "EdDdDdDdD",
 ]
 PLATE = 0.2         # met3 beyond capm
-TAB = 10.8          # below each capm for the row's bottom-plate tracks
+TAB = 8.0           # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
 RAILS = {"left": 3.2, "right": 2.0}   # met5 top-plate rails of C3 and C2, in the gaps between rows
@@ -770,8 +773,9 @@ BAND = [("an", 15.0, 4.0), ("ap", 22.0, 4.0), ("vss", 28.0, 2.0), ("bn", 33.0, 2
 SERVICE = [("vss", 10.0), ("vdd", 8.0), ("vcm", 6.0), ("vcn", 4.0)]   # met2 lines above the array, y from its top
 BOTTOM = ["vss", "vdd", "vcm", "bypass", "vcn"]   # met4 lines along the lower edge, top first
 LEFT_GATES = {"p": ("c3", "c2"), "n": ("c0", "c1")}   # bank gate ties that leave their row to the left
-GM_PORTS = {"it1": {"inp": "ap", "inn": "an", "outp": "bp", "outn": "bn"},
-            "it2": {"inp": "bn", "inn": "bp", "outp": "ap", "outn": "an"}}
+# Gm cells from the left: xgm2 mirrored, so that its output lines and xgm1's input lines meet in the middle
+GM_PORTS = {"it2": (True, {"inp": "bn", "inn": "bp", "outp": "ap", "outn": "an"}),
+            "it1": (False, {"inp": "ap", "inn": "an", "outp": "bp", "outn": "bn"})}
 
 
 def pending(x, width):
@@ -1105,8 +1109,8 @@ def main():
 
     # SERVICE LINES
     # Every port line of node A stays right of the A buses, which cross the lower node lines.
-    gm_x = [fr.nodes["an"].x1 + 2.0 - gm.box.x0]
-    gm_x.append(gm_x[0] + gm.box.w + 3.0)
+    gm_x = [fr.nodes["an"].x1 + 2.0 + gm.box.x1]
+    gm_x.append(gm_x[0] - gm.box.x0 + 3.0 - gm.box.x0)
     if gm_x[1] + gm.box.x1 > fr.nodes["bn"].x0 - 3.0:
         raise ValueError("the Gm cells reach the node B buses")
     gm_y = box.y1 + BAND[-1][1] + BAND[-1][2] / 2 + 3.0 - gm.box.y0
@@ -1126,12 +1130,13 @@ def main():
     # NODE LINES
     band = {net: hline(cv, MET5, box.y1 + y, fr.pin_x + 1.0, fr.nodes["bn"].x0 - 1.6, width) for net, y, width in BAND if net == "vss"}
     ports = {}
-    for x_cell, (bias, names) in zip(gm_x, GM_PORTS.items()):
-        cv.cell.insert(db.CellInstArray(gm.cell.cell_index(), db.Trans(db.Point(nm(x_cell), nm(gm_y)))))
+    for x_cell, (bias, (mirror, names)) in zip(gm_x, GM_PORTS.items()):
+        place = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, db.Vector(nm(x_cell), nm(gm_y)))
+        cv.cell.insert(db.CellInstArray(gm.cell.cell_index(), place))
         for port, node in names.items():
-            ports.setdefault(node, []).append(gm.line(port, x_cell, gm_y))
+            ports.setdefault(node, []).append(gm.line(port, x_cell, gm_y, mirror))
         for net, line in gm.lines:
-            line = line.moved(x_cell, gm_y)
+            line = gm.placed(line, x_cell, gm_y, mirror)
             if net in service:
                 vline(cv, MET3, line.cx, service[net].cy, line.y0 + 0.1)
                 cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
@@ -1139,7 +1144,7 @@ def main():
                 separator = band["vss"]
                 cv.via(Rect(line.x0, separator.y0, line.x1, separator.y1), MET3, MET4)
                 cv.via(Rect(line.cx - 0.8, separator.y0, line.cx + 0.8, separator.y1), MET4, MET5)
-        line = gm.line("ibias", x_cell, gm_y)
+        line = gm.line("ibias", x_cell, gm_y, mirror)
         vline(cv, MET3, line.cx, line.y1 - 0.1, y_top)
         cv.label(MET3, bias, line.cx, y_top - 0.2)
     for net, y, width in BAND:
