@@ -514,7 +514,8 @@ class GmCell:
     box: Rect           # rows and channels
 
     def placed(self, line, x, y, mirror):
-        return Rect(x - line.x1, line.y0 + y, x - line.x0, line.y1 + y) if mirror else line.moved(x, y)
+        """A line of an instance placed upside down at (x, y), and mirrored in x if asked."""
+        return Rect(x - line.x1 if mirror else x + line.x0, y - line.y1, x - line.x0 if mirror else x + line.x1, y - line.y0)
 
     def line(self, net, x, y, mirror):
         return self.placed(next(line for name, line in self.lines if name == net), x, y, mirror)
@@ -767,13 +768,14 @@ RIGHT_LINES = [("bank_sp3", 3.75, 4.5), ("bank_sp2", 8.1, 3.0), ("bank_sp1", 11.
                ("vss", 15.4, 1.0), ("bank_sn0", 17.25, 1.5), ("bank_sn1", 19.6, 2.0), ("bank_sn2", 22.7, 3.0),
                ("bank_sn3", 27.05, 4.5)]
 # Node buses in met5 (net, x from the array's edge, width); the outer bus's rails pass under the inner one in met4
-NODE_BUSES = {"left": [("an", -16.7, 4.0), ("ap", -24.7, 4.0)], "right": [("bn", 37.0, 3.2), ("bp", 44.0, 3.2)]}
+NODE_BUSES = {"left": [("an", -16.3, 3.2), ("ap", -25.5, 3.2)], "right": [("bn", 37.0, 3.2), ("bp", 44.0, 3.2)]}
 # Node lines in met5 between the array and the Gm cells (net, y from the array's top, width)
-BAND = [("an", 15.0, 4.0), ("ap", 22.0, 4.0), ("vss", 28.0, 2.0), ("bn", 33.0, 2.4), ("bp", 39.0, 2.4)]
+BAND = [("an", 15.0, 3.2), ("ap", 22.0, 3.2), ("vss", 28.0, 2.0), ("bn", 33.0, 2.4), ("bp", 39.0, 2.4)]
 SERVICE = [("vss", 10.0), ("vdd", 8.0), ("vcm", 6.0), ("vcn", 4.0)]   # met2 lines above the array, y from its top
 BOTTOM = ["vss", "vdd", "vcm", "bypass", "vcn"]   # met4 lines along the lower edge, top first
 LEFT_GATES = {"p": ("c3", "c2"), "n": ("c0", "c1")}   # bank gate ties that leave their row to the left
-# Gm cells from the left: xgm2 mirrored, so that its output lines and xgm1's input lines meet in the middle
+# Gm cells from the left, upside down so that the outputs are next to the node lines; xgm2 is mirrored,
+# so that its output lines and xgm1's input lines meet in the middle
 GM_PORTS = {"it2": (True, {"inp": "bn", "inn": "bp", "outp": "ap", "outn": "an"}),
             "it1": (False, {"inp": "ap", "inn": "an", "outp": "bp", "outn": "bn"})}
 
@@ -797,10 +799,12 @@ def rail_tie(cv, rail, bus, inner):
     if inner is None or not (min(rail.cx, bus.cx) < inner.cx < max(rail.cx, bus.cx)):
         tie(cv, rail, MET5, bus, MET5)
         return None
-    before = Rect(inner.x0 - 4.8, rail.y0, inner.x0 - 1.6, rail.y1)
-    after = Rect(inner.x1 + 1.6, rail.y0, inner.x1 + 4.8, rail.y1)
+    # The jumper is narrower than the rail to keep its overlap with the inner bus small.
+    low, high = rail.cy - 0.8, rail.cy + 0.8
+    before = Rect(inner.x0 - 4.8, low, inner.x0 - 1.6, high)
+    after = Rect(inner.x1 + 1.6, low, inner.x1 + 4.8, high)
     pads = [before, after] if bus.cx > rail.cx else [after, before]
-    cv.rect(MET5, Rect(min(rail.x0, pads[0].x0), rail.y0, max(rail.x1, pads[0].x1), rail.y1))
+    cv.rect(MET5, Rect(min(rail.x0, pads[0].x0), low, max(rail.x1, pads[0].x1), high))
     jumper = cv.rect(MET4, pads[0].join(pads[1]))
     cuts = [cv.via(pad, MET4, MET5)[0] for pad in pads]
     tie(cv, pads[1], MET5, bus, MET5)
@@ -1066,7 +1070,7 @@ def top_path(arr, fr, net, node, ports):
         pieces.append((metal(MET5, units[0].neck.cx - bus.cx, rail.h), share))
         jumper = fr.ties[net, y_rail]
         if jumper:
-            pieces.append((metal(MET4, jumper[0].w, rail.h) + sum(CUT_OHMS[VIA4] / cuts for cuts in jumper[1]), share))
+            pieces.append((metal(MET4, jumper[0].w, jumper[0].h) + sum(CUT_OHMS[VIA4] / cuts for cuts in jumper[1]), share))
         if y is not None:
             pieces.append((metal(MET5, y_rail - y, bus.w), below))
         y, below = y_rail, below + share
@@ -1113,8 +1117,8 @@ def main():
     gm_x.append(gm_x[0] - gm.box.x0 + 3.0 - gm.box.x0)
     if gm_x[1] + gm.box.x1 > fr.nodes["bn"].x0 - 3.0:
         raise ValueError("the Gm cells reach the node B buses")
-    gm_y = box.y1 + BAND[-1][1] + BAND[-1][2] / 2 + 3.0 - gm.box.y0
-    y_top = gm_y + gm.box.y1 + 1.0
+    gm_y = box.y1 + BAND[-1][1] + BAND[-1][2] / 2 + 3.0 + gm.box.y1
+    y_top = gm_y - gm.box.y0 + 1.0
     service = {}
     for k, (net, y) in enumerate(SERVICE):
         service[net] = hline(cv, MET2, box.y1 + y, fr.pin_x + 0.5, x_right - 3.0, 1.2)
@@ -1131,7 +1135,7 @@ def main():
     band = {net: hline(cv, MET5, box.y1 + y, fr.pin_x + 1.0, fr.nodes["bn"].x0 - 1.6, width) for net, y, width in BAND if net == "vss"}
     ports = {}
     for x_cell, (bias, (mirror, names)) in zip(gm_x, GM_PORTS.items()):
-        place = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, db.Vector(nm(x_cell), nm(gm_y)))
+        place = db.Trans(db.Trans.R180 if mirror else db.Trans.M0, db.Vector(nm(x_cell), nm(gm_y)))
         cv.cell.insert(db.CellInstArray(gm.cell.cell_index(), place))
         for port, node in names.items():
             ports.setdefault(node, []).append(gm.line(port, x_cell, gm_y, mirror))
