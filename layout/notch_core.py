@@ -391,12 +391,13 @@ GM_BUS = 0.36       # buses in the Gm rows: little current flows, and capacitanc
 
 # CHANNELS
 # Vertical met3 lines beside the rows, at x from the rows' edge outward. Node A's and node B's lines keep a vss
-# line between them, and so do the outputs and the pair sources.
+# line between them, and so do the outputs and the pair sources. The port lines keep 1.8 um from their
+# neighbours for less capacitance on the nodes.
 LEFT = [("ln", 1.4), ("vdd", 3.0), ("vbp", 4.6), ("vg", 6.2), ("vcn", 7.8), ("dn", 9.4), ("s1", 11.0),
-        ("vss", 12.6), ("outp", 14.2), ("vss", 15.8), ("inp", 17.4), ("inn", 19.0)]
+        ("vss", 12.6), ("outp", 15.0), ("vss", 17.4), ("inp", 19.8), ("inn", 22.2)]
 RIGHT = [("lp", 1.4), ("py", 3.0), ("cmc", 4.6), ("vbc", 6.2), ("cmd", 7.8), ("ca", 9.4), ("cb", 11.0), ("sr", 12.6),
          ("dr", 14.2), ("dp", 15.8), ("gt", 17.4), ("sm", 19.0), ("vcm", 20.6), ("s2", 22.2), ("vss", 23.8),
-         ("outn", 25.4), ("vss", 27.0), ("ibias", 28.6)]
+         ("outn", 26.2), ("vss", 28.6), ("ibias", 30.2)]
 
 
 def chain(fingers):
@@ -618,7 +619,7 @@ PLATE = 0.2         # met3 beyond capm
 TAB = 8.0           # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
-RAILS = {"left": 3.2, "right": 2.0}   # met5 top-plate rails of C3 and C2, in the gaps between rows
+RAILS = {"left": 2.0, "right": 2.0}   # met5 top-plate rails of C3 and C2, in the gaps between rows
 TRACK_SPACE = 0.35
 
 # A bottom-plate track is as wide as the units it feeds need (0.4 um each, 0.5 to 1.6 um), so that
@@ -770,7 +771,7 @@ RIGHT_LINES = [("bank_sp3", 3.75, 4.5), ("bank_sp2", 8.1, 3.0), ("bank_sp1", 11.
 # Node buses in met5 (net, x from the array's edge, width); the outer bus's rails pass under the inner one in met4
 NODE_BUSES = {"left": [("an", -16.3, 3.2), ("ap", -25.5, 3.2)], "right": [("bn", 37.0, 3.2), ("bp", 44.0, 3.2)]}
 # Node lines in met5 between the array and the Gm cells (net, y from the array's top, width)
-BAND = [("an", 15.0, 3.2), ("ap", 22.0, 3.2), ("vss", 28.0, 2.0), ("bn", 33.0, 2.4), ("bp", 39.0, 2.4)]
+BAND = [("an", 15.0, 3.2), ("ap", 22.0, 3.2), ("vss", 29.0, 1.6), ("bn", 35.0, 2.4), ("bp", 41.0, 2.4)]
 SERVICE = [("vss", 10.0), ("vdd", 8.0), ("vcm", 6.0), ("vcn", 4.0)]   # met2 lines above the array, y from its top
 BOTTOM = ["vss", "vdd", "vcm", "bypass", "vcn"]   # met4 lines along the lower edge, top first
 LEFT_GATES = {"p": ("c3", "c2"), "n": ("c0", "c1")}   # bank gate ties that leave their row to the left
