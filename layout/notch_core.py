@@ -626,7 +626,6 @@ TRACK_SPACE = 0.35
 # the small bits and the rows with few units add little capacitance.
 TRACK = (0.4, 0.5, 1.6)             # C3's short tracks are 2 um
 FINGERS = {"s": 2.0, "vss": 2.0}   # plate fingers down to the track; 1.0 otherwise
-NECKS = {"s": 3.2}                 # met4 from the top plate to the rail; 2.0 otherwise
 
 
 def unit(letter):
@@ -741,7 +740,7 @@ def capacitor_array(cv, x, y):
             # A met4 neck, clear of the plate's finger, takes the stripe to its side's rail above or below.
             single = [k for k in (row - 1, row) if gap_side[k] == top_net[1]]
             gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in gap_side[k])
-            neck_width = NECKS.get(kind(bottom_net), 2.0)
+            neck_width = 2.0
             neck_x = capm.cx + 1.6 + neck_width / 2
             y_rail = rail_y[gap, top_net[1]]
             rail = RAILS[side]
@@ -769,7 +768,7 @@ RIGHT_LINES = [("bank_sp3", 3.75, 4.5), ("bank_sp2", 8.1, 3.0), ("bank_sp1", 11.
                ("vss", 15.4, 1.0), ("bank_sn0", 17.25, 1.5), ("bank_sn1", 19.6, 2.0), ("bank_sn2", 22.7, 3.0),
                ("bank_sn3", 27.05, 4.5)]
 # Node buses in met5 (net, x from the array's edge, width); the outer bus's rails pass under the inner one in met4
-NODE_BUSES = {"left": [("an", -16.3, 3.2), ("ap", -25.5, 3.2)], "right": [("bn", 37.0, 3.2), ("bp", 44.0, 3.2)]}
+NODE_BUSES = {"left": [("an", -16.3, 3.2), ("ap", -25.5, 3.2)], "right": [("bn", 37.0, 3.2), ("bp", 46.0, 3.2)]}
 # Node lines in met5 between the array and the Gm cells (net, y from the array's top, width)
 BAND = [("an", 15.0, 3.2), ("ap", 22.0, 3.2), ("vss", 29.0, 1.6), ("bn", 35.0, 2.4), ("bp", 41.0, 2.4)]
 SERVICE = [("vss", 10.0), ("vdd", 8.0), ("vcm", 6.0), ("vcn", 4.0)]   # met2 lines above the array, y from its top
@@ -1108,7 +1107,7 @@ def main():
         cv.label(MET4, net, fr.pin_x + 0.2, fr.bottom[net].cy)
 
     # BELOW THE ARRAY
-    notch_controls(cv, fr, 4.0, -2.0, 40.0)
+    notch_controls(cv, fr, 0.5, -2.0, 40.0)
     cascode_bias(cv, fr, 60.0, -4.0)
     c2_switches(cv, fr, {"p": box.x1 + 1.6, "n": box.x1 + 15.5}, -2.0, y_pin)
 
