@@ -764,11 +764,11 @@ def capacitor_array(cv, x, y):
 # Vertical lines beside the array: (net, x from the array's edge, width). The p and n sides' switched nodes
 # keep apart with vss between them, since coupling between them acts across node B while the bits are off.
 LEFT_LINES = [("sp", -3.75, 4.5), ("vss", -7.1, 1.0), ("sn", -10.45, 4.5)]
-RIGHT_LINES = [("bank_sp3", 3.75, 4.5), ("bank_sp2", 8.1, 3.0), ("bank_sp1", 11.2, 2.0), ("bank_sp0", 13.55, 1.5),
-               ("vss", 15.4, 1.0), ("bank_sn0", 17.25, 1.5), ("bank_sn1", 19.6, 2.0), ("bank_sn2", 22.7, 3.0),
-               ("bank_sn3", 27.05, 4.5)]
+RIGHT_LINES = [("bank_sp3", 4.25, 5.5), ("bank_sp2", 9.1, 3.0), ("bank_sp1", 12.2, 2.0), ("bank_sp0", 14.55, 1.5),
+               ("vss", 16.4, 1.0), ("bank_sn0", 18.25, 1.5), ("bank_sn1", 20.6, 2.0), ("bank_sn2", 23.7, 3.0),
+               ("bank_sn3", 28.55, 5.5)]
 # Node buses in met5 (net, x from the array's edge, width); the outer bus's rails pass under the inner one in met4
-NODE_BUSES = {"left": [("an", -16.3, 3.2), ("ap", -25.5, 3.2)], "right": [("bn", 37.0, 3.2), ("bp", 46.0, 3.2)]}
+NODE_BUSES = {"left": [("an", -16.3, 3.2), ("ap", -25.5, 3.2)], "right": [("bn", 39.0, 3.2), ("bp", 48.0, 3.2)]}
 # Node lines in met5 between the array and the Gm cells (net, y from the array's top, width)
 BAND = [("an", 15.0, 3.2), ("ap", 22.0, 3.2), ("vss", 29.0, 1.6), ("bn", 35.0, 2.4), ("bp", 41.0, 2.4)]
 SERVICE = [("vss", 10.0), ("vdd", 8.0), ("vcm", 6.0), ("vcn", 4.0)]   # met2 lines above the array, y from its top
@@ -860,7 +860,7 @@ def c2_switches(cv, fr, x, y_top, y_pin):
     tie(cv, tap(cv, Rect(clamps.x0, y - 1.34, clamps.x1, y - 1.0), "p"), MET1, fr.lines["right", "vss"], MET3)
     for node in ("bp", "bn"):
         tie(cv, clamps.buses[node], MET2, fr.nodes[node], MET5)
-    risers = {net: pending(x["n"] - 2.0 - 1.1 * k, 0.6) for k, net in enumerate(("vcm", "bypass"))}
+    risers = {net: pending(x["n"] - 2.5 - 1.1 * k, 0.6) for k, net in enumerate(("vcm", "bypass"))}
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
     bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
     for net, line in risers.items():
@@ -1109,7 +1109,7 @@ def main():
     # BELOW THE ARRAY
     notch_controls(cv, fr, 0.5, -2.0, 40.0)
     cascode_bias(cv, fr, 60.0, -4.0)
-    c2_switches(cv, fr, {"p": box.x1 + 1.6, "n": box.x1 + 15.5}, -2.0, y_pin)
+    c2_switches(cv, fr, {"p": box.x1 + 1.6, "n": box.x1 + 17.5}, -2.0, y_pin)
 
     # SERVICE LINES
     # Every port line of node A stays right of the A buses, which cross the lower node lines.
