@@ -26,16 +26,37 @@ CUTS = {
 SHEET = {LI: 12.8, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
 CUT_OHMS = {MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38, CAPM: 4.5}   # CAPM: via3 on a MIM top plate
 
-# DEVICE SIZES
-# w, l and fingers of the instances of cells/notch_core.spice and cells/c2_bank.spice
-INVERTER_N = (1, 0.15, 1)          # xminv
-INVERTER_P = (2, 0.15, 1)          # xpinv
-BYPASS_N = (220, 0.15, 44)         # xmswp, xmswn
-BYPASS_P = (60, 0.35, 12)          # xpswp, xpswn
-CLAMP = (6, 0.15, 2)               # xmcl*
-UNIT = 15.66                       # every MIM unit: C3, C2 and xccn
-C2_SWITCHES = {0: (10, 0.15, 2), 1: (20, 0.15, 4), 2: (40, 0.15, 8), 3: (80, 0.15, 16)}   # xmp*, xmn*
-DIVIDER = ((0.35, 75.4, 5), (0.35, 140, 10))   # xrcn1, xrcn2: w, l and segments
+# DEVICES
+# Sizes, nets and models come from the schematic, which the layout must match.
+
+def instances(cell):
+    """Device instances of cells/CELL.spice: name: (nets, model, parameters)."""
+    found = {}
+    for line in open(os.path.join(ROOT, "cells", f"{cell}.spice")):
+        words = line.split(";")[0].split()
+        model = next((k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+        if words and words[0].startswith("x") and model:
+            found[words[0]] = (words[1:model], words[model][len("sky130_fd_pr__"):],
+                               {key: float(value) for key, value in (word.split("=") for word in words[model + 1:])})
+    return found
+
+
+GM = instances("gm_cell")
+CORE = instances("notch_core") | instances("c2_bank")
+
+
+def size(name, devices=CORE):
+    """w, l and fingers of an instance."""
+    parameters = devices[name][2]
+    return parameters["w"], parameters["l"], int(parameters.get("nf", 1))
+
+
+INVERTER_N, INVERTER_P = size("xminv"), size("xpinv")
+BYPASS_N, BYPASS_P = size("xmswp"), size("xpswp")
+CLAMP = size("xmclap")
+UNIT = size("xc3p0")[0]                                   # every MIM unit: C3, C2 and xccn
+C2_SWITCHES = {bit: size(f"xmp{bit}") for bit in range(4)}
+DIVIDER = (size("xrcn1")[:2] + (5,), size("xrcn2")[:2] + (10,))   # w, l and the segments drawn
 
 
 def nm(value):
@@ -306,36 +327,6 @@ def riser(cv, x, y0, y1, low, high, width=0.6):
 
 # GM CELL
 
-GM = {  # w, l, fingers of every gm_cell instance
-    "xmd": (24, 1, 8), "xt1": (144, 1, 48), "xt2": (144, 1, 48), "xtr": (18, 1, 6), "xtk": (12, 1, 4),
-    "xtc": (12, 1, 4), "xta": (18, 1, 6), "xtb": (18, 1, 6),
-    "xm1": (80, 1, 16), "xm2": (80, 1, 16), "xn1": (40, 0.15, 8), "xn2": (40, 0.15, 8),
-    "xr1": (8, 2, 1), "xr2": (8, 2, 1), "xmt": (8, 2, 1), "xpr": (8, 1, 4),
-    "xmrp": (10, 1, 2), "xnrp": (5, 0.15, 1), "xpb": (12, 1, 6), "xpbc": (12, 1, 6), "xpc": (2, 2, 1),
-    "xf1": (72, 1, 36), "xf2": (72, 1, 36), "xl1": (24, 1, 12), "xl2": (24, 1, 12), "xc1": (96, 1, 48), "xc2": (96, 1, 48),
-    "xpy": (12, 1, 6), "xpyc": (12, 1, 6), "xpd": (12, 1, 6), "xpdc": (12, 1, 6),
-    "xm5": (8, 1, 2), "xm6": (8, 1, 2), "xm7": (8, 1, 2), "xm8": (8, 1, 2),
-    "xph1": (1, 8, 1), "xph2": (1, 8, 1), "xph3": (1, 8, 1),
-}
-GM_RESISTOR = (0.69, 53.05)         # xrg, drawn as four segments in series
-
-# device: (drain, gate, source) in the gm_cell schematic
-GM_NETS = {
-    "xmd": ("ibias", "ibias", "vss"), "xt1": ("s1", "ibias", "vss"), "xt2": ("s2", "ibias", "vss"),
-    "xtr": ("sr", "ibias", "vss"), "xtk": ("sm", "ibias", "vss"), "xtc": ("vbc", "ibias", "vss"),
-    "xta": ("ca", "ibias", "vss"), "xtb": ("cb", "ibias", "vss"),
-    "xm1": ("dn", "inp", "s1"), "xm2": ("dp", "inn", "s2"), "xn1": ("outn", "vcn", "dn"), "xn2": ("outp", "vcn", "dp"),
-    "xr1": ("s1", "vg", "sm"), "xr2": ("s2", "vg", "sm"), "xmt": ("gt", "gt", "sm"), "xpr": ("vg", "vbp", "vdd"),
-    "xmrp": ("dr", "vcm", "sr"), "xnrp": ("vbp", "vcn", "dr"), "xpb": ("pb", "vbp", "vdd"), "xpbc": ("vbp", "vbc", "pb"),
-    "xpc": ("vbc", "vbc", "vdd"), "xf1": ("ln", "vbp", "vdd"), "xf2": ("lp", "vbp", "vdd"), "xl1": ("ln", "cmc", "vdd"),
-    "xl2": ("lp", "cmc", "vdd"), "xc1": ("outn", "vbc", "ln"), "xc2": ("outp", "vbc", "lp"),
-    "xpy": ("py", "cmc", "vdd"), "xpyc": ("cmc", "vbc", "py"), "xpd": ("pd", "cmd", "vdd"), "xpdc": ("cmd", "vbc", "pd"),
-    "xm5": ("cmd", "outp", "ca"), "xm6": ("cmc", "vcm", "ca"), "xm7": ("cmd", "outn", "cb"), "xm8": ("cmc", "vcm", "cb"),
-    "xph1": ("vbp", "vbp", "vdd"), "xph2": ("cmc", "cmc", "vdd"), "xph3": ("cmd", "cmd", "vdd"),
-}
-LVT_NFETS = {"xm1", "xm2", "xn1", "xn2", "xr1", "xr2", "xmt", "xmrp", "xnrp", "xm5", "xm6", "xm7", "xm8"}
-PFETS = {"xpr", "xpb", "xpbc", "xpc", "xf1", "xf2", "xl1", "xl2", "xc1", "xc2", "xpy", "xpyc", "xpd", "xpdc", "xph1", "xph2", "xph3"}
-
 # UNITS
 # A unit is a few fingers in a row that share diffusion; side t or b puts the finger's gate bar above or below.
 UNITS = {
@@ -417,7 +408,7 @@ def chain(fingers):
 
 
 def finger(name):
-    w, l, nf = GM[name]
+    w, l, nf = size(name, GM)
     return w / nf, l
 
 
@@ -485,10 +476,10 @@ def island_row(cv, x, y, kind, islands, buses, tap_strip, gap=0.6):
             fw, fl = finger(name)
             if abs(fw - width) > 1e-6 or length is not None and abs(fl - length) > 1e-6:
                 raise ValueError(f"{name} does not share the finger size of its island")
-            if kind != ("pfet_01v8_lvt" if name in PFETS else "nfet_01v8_lvt" if name in LVT_NFETS else "nfet_01v8"):
+            if kind != GM[name][1]:
                 raise ValueError(f"{name} is not a {kind}")
             length = fl
-            drain, gate, source = GM_NETS[name]
+            drain, gate, source = GM[name][0][:3]
             nets.append((drain, source))
             gates.append((gate, side))
         length = default if length is None else length
@@ -552,7 +543,7 @@ def gm_cell(layout):
     cv.rect(NWELL, Rect(-0.6, nwell + 0.3, right + 0.6, 0.4))
 
     # DEGENERATION RESISTOR
-    width, length = GM_RESISTOR
+    width, length = size("xrg", GM)[:2]
     y -= 1.0 + length / 4 + 2 * 2.08
     first, last = serpentine(cv, 4.0, y, width, length, 4, 1.8)
     heads = {"vg": first, "gt": last}
@@ -1059,38 +1050,43 @@ def top_path(arr, fr, net, node, ports):
     """From every C3 unit's top plate along its rail and up the node bus to the farthest Gm port on the node line."""
     bus = fr.nodes[net]
     units = [unit for unit in arr.units if unit.top == net]
-    pieces = []
-    for unit in units:
-        pieces.append((CUT_OHMS[CAPM] / unit.stripe_cuts + metal(MET4, unit.neck.cx - unit.capm.cx, 2.0)
-                       + metal(MET4, unit.capm.cy - unit.neck.cy, unit.neck.w) + CUT_OHMS[VIA4] / unit.neck_cuts, 1 / len(units)))
-    rails = sorted((rail.cy, rail, gap) for side, name, rail, gap in arr.rails if name == net)
+    pieces = [(CUT_OHMS[CAPM] / unit.stripe_cuts + metal(MET4, unit.neck.cx - unit.capm.cx, 2.0)
+               + metal(MET4, unit.capm.cy - unit.neck.cy, unit.neck.w) + CUT_OHMS[VIA4] / unit.neck_cuts, 1 / len(units))
+              for unit in units]
     y, below = None, 0
-    for y_rail, rail, gap in rails:
+    for _, rail, gap in sorted((rail.cy, rail, gap) for _, name, rail, gap in arr.rails if name == net):
         share = sum(unit.rail[2] == gap for unit in units) / len(units)
-        pieces.append((metal(MET5, units[0].neck.cx - bus.cx, rail.h), share))
-        jumper = fr.ties[net, y_rail]
+        jumper = fr.ties[net, rail.cy]
         if jumper:
-            pieces.append((metal(MET4, jumper[0].w, jumper[0].h) + sum(CUT_OHMS[VIA4] / cuts for cuts in jumper[1]), share))
+            met4, cuts = jumper
+            pieces.append((metal(MET5, units[0].neck.cx - rail.x0, rail.h) + metal(MET5, rail.x0 - met4.x1, met4.h)
+                           + metal(MET4, met4.w, met4.h) + sum(CUT_OHMS[VIA4] / count for count in cuts)
+                           + metal(MET5, met4.x0 - bus.cx, met4.h), share))
+        else:
+            pieces.append((metal(MET5, units[0].neck.cx - bus.cx, rail.h), share))
         if y is not None:
-            pieces.append((metal(MET5, y_rail - y, bus.w), below))
-        y, below = y_rail, below + share
+            pieces.append((metal(MET5, rail.cy - y, bus.w), below))
+        y, below = rail.cy, below + share
     pieces.append((metal(MET5, node.cy - y, bus.w), 1))
     pieces.append((metal(MET5, max(abs(line.cx - bus.cx) for line in ports), node.h), 1))
     return pieces
 
 
 def path_table(arr, fr, band, ports):
-    rows = [("C3 " + side, sum(r * f * f for r, f in bottom_path(arr, fr, "left", f"s{side}")),
-             sum(r * f * f for r, f in top_path(arr, fr, f"a{side}", band[f"a{side}"], ports[f"a{side}"])), 5.0)
-            for side in "pn"]
+    def total(pieces):
+        return sum(ohms * share ** 2 for ohms, share in pieces)
+
+    rows = []
+    for side in "pn":
+        top = total(top_path(arr, fr, f"a{side}", band[f"a{side}"], ports[f"a{side}"]))
+        rows.append((f"C3 {side}", total(bottom_path(arr, fr, "left", f"s{side}")), top, 5.0))
     for side in "pn":
         for bit, (w, l, nf) in C2_SWITCHES.items():
-            rows.append((f"C2 bit {bit} {side}", sum(r * f * f for r, f in bottom_path(arr, fr, "right", f"bank_s{side}{bit}")),
-                         0.0, 1000 / w / 4))
-    print("path            bottom   top    total  limit (ohm)")
+            # The limit is a quarter of the switch's Ron at ss_cold, about 1000 ohm um / w.
+            rows.append((f"C2 bit {bit} {side}", total(bottom_path(arr, fr, "right", f"bank_s{side}{bit}")), 0.0, 1000 / w / 4))
+    print(f"{'path':12s} {'switch to plates':>17s} {'plates to node A':>17s} {'total':>7s} {'limit':>7s}  (ohm)")
     for name, bottom, top, limit in rows:
-        print(f"{name:14s} {bottom:7.2f} {top:6.2f} {bottom + top:7.2f} {limit:6.1f}")
-
+        print(f"{name:12s} {bottom:17.2f} {f'{top:.2f}' if top else '':>17s} {bottom + top:7.2f} {limit:7.1f}")
 
 def main():
     layout = db.Layout()
