@@ -315,16 +315,6 @@ def bar_tie(cv, bar, line, line_layer):
     tie(cv, end, MET2, line, line_layer)
 
 
-def riser(cv, x, y0, y1, low, high, width=0.6):
-    """A met3 line from a horizontal line at y0 to one at y1, with a via stack at each end."""
-    line = vline(cv, MET3, x, y0.cy, y1.cy, width)
-    for end, layer in ((y0, low), (y1, high)):
-        if layer != MET3:
-            pad = max(width, 1.6) if layer == MET5 else width
-            cv.via(Rect(snap(x - pad / 2), end.y0, snap(x + pad / 2), end.y1), *sorted((MET3, layer), key=METALS.index))
-    return line
-
-
 # GM CELL
 
 # UNITS
@@ -567,12 +557,7 @@ def gm_cell(layout):
             low, high = (bottom, 0.0) if net == "vss" else (min(places[net]) - 0.6, max(places[net]) + 0.6)
             line = vline(cv, MET3, edge + sign * offset, low, high)
             lines.append((net, line))
-    main = {}
-    for net, line in lines:
-        main.setdefault(net, line)
-    missing = {net for net, found in places.items() if len(found) > 1} - set(main)
-    if missing:
-        raise ValueError(f"no channel line for {sorted(missing)}")
+    main = dict(reversed(lines))     # the first line of each net takes its ties
 
     # TIES
     for row in rows:
@@ -610,7 +595,7 @@ PLATE = 0.2         # met3 beyond capm
 TAB = 8.0           # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
-RAILS = {"left": 2.0, "right": 2.0}   # met5 top-plate rails of C3 and C2, in the gaps between rows
+RAIL = 2.0          # met5 top-plate rails, one in each gap between rows, p and n sides in turn
 TRACK_SPACE = 0.35
 
 # A bottom-plate track is as wide as the units it feeds need (0.4 um each, 0.5 to 1.6 um), so that
@@ -734,10 +719,9 @@ def capacitor_array(cv, x, y):
             neck_width = 2.0
             neck_x = capm.cx + 1.6 + neck_width / 2
             y_rail = rail_y[gap, top_net[1]]
-            rail = RAILS[side]
-            reach = (stripe.y0, y_rail + rail / 2) if gap == row else (y_rail - rail / 2, stripe.y1)
+            reach = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
             found.neck = cv.rect(MET4, Rect(neck_x - neck_width / 2, reach[0], neck_x + neck_width / 2, reach[1]))
-            found.neck_cuts = cv.via(Rect(found.neck.x0, y_rail - rail / 2, found.neck.x1, y_rail + rail / 2), MET4, MET5)[0]
+            found.neck_cuts = cv.via(Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x1, y_rail + RAIL / 2), MET4, MET5)[0]
             found.rail = (side, top_net, gap)
             needed.setdefault((side, top_net), set()).add(gap)
             arr.units.append(found)
@@ -746,7 +730,7 @@ def capacitor_array(cv, x, y):
         x0, x1 = (x - 0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, arr.box.x1 + 0.5)
         for gap in sorted(gaps):
             y_rail = rail_y[gap, net[1]]
-            arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAILS[side] / 2, x1, y_rail + RAILS[side] / 2)), gap))
+            arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2)), gap))
     return arr
 
 
@@ -896,10 +880,8 @@ def switch_row(cv, fr, x, y, side, risers):
 
     # TAPS
     for y_tap in (nfet.diff.y1 + 1.0, y - 1.34):
-        strip = tap(cv, Rect(nfet.x0, y_tap, nfet.x1, y_tap + 0.34), "p")
-        tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
-        strip = tap(cv, Rect(pfet.x0, y_tap, pfet.x1, y_tap + 0.34), "n")
-        tie(cv, strip, MET1, risers["vdd"], MET3)
+        tie(cv, tap(cv, Rect(nfet.x0, y_tap, nfet.x1, y_tap + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
+        tie(cv, tap(cv, Rect(pfet.x0, y_tap, pfet.x1, y_tap + 0.34), "n"), MET1, risers["vdd"], MET3)
     cv.rect(NWELL, Rect(pfet.x0 - 0.4, pfet.diff.y0 - 1.9, pfet.x1 + 0.4, pfet.diff.y1 + 1.9))
     return y - 1.34
 
@@ -916,8 +898,7 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     nodes = ["ap", "an", "sp", "sn"]
     diffs = ["vcm"] + [net for node in nodes for net in (node, "vcm")]
     y = y_top - 0.34
-    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p")
-    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
+    tie(cv, tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
     y -= 1.0 + w
     clamps = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (nf * len(nodes)), diffs,
                  ["ap", "vcm", "an", "sp", "sn"])
@@ -930,8 +911,7 @@ def notch_controls(cv, fr, x, y_top, risers_x):
 
     # BYPASS SWITCHES
     y -= 1.0 + 0.34
-    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p")
-    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
+    tie(cv, tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
     for side in "pn":
         y -= 1.0 + BYPASS_N[0] / BYPASS_N[2] + 1.34
         y = switch_row(cv, fr, x, y, side, risers)
@@ -946,8 +926,7 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     w, l, nf = INVERTER_N
     y = pfet.diff.y0 - 1.8 - w
     nfet = mos(cv, x, y, "nfet_01v8", w, l, [("bypass", "t")], ["vss", "enable"], ["enable", "vss"], bus_space=0.14)
-    strip = tap(cv, Rect(x, y - 1.34, x + 4.0, y - 1.0), "p")
-    tie(cv, strip, MET1, fr.lines["left", "vss"], MET3)
+    tie(cv, tap(cv, Rect(x, y - 1.34, x + 4.0, y - 1.0), "p"), MET1, fr.lines["left", "vss"], MET3)
     tie(cv, nfet.buses["vss"], MET2, fr.lines["left", "vss"], MET3)
     for row, net in ((nfet, "enable"), (pfet, "enable"), (pfet, "vdd")):
         tie(cv, row.buses[net], MET2, risers[net], MET3)
@@ -1119,7 +1098,9 @@ def main():
     for k, (net, y) in enumerate(SERVICE):
         service[net] = hline(cv, MET2, box.y1 + y, fr.pin_x + 0.5, x_right - 3.0, 1.2)
         if net != "vss":
-            riser(cv, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net], service[net], MET4, MET2)
+            line = vline(cv, MET3, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net].cy, service[net].cy)
+            cv.via(Rect(line.x0, fr.bottom[net].y0, line.x1, fr.bottom[net].y1), MET3, MET4)
+            cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
     # The left vss line stops below the service lines, where a Gm cell's own vss line comes down.
     tie(cv, service["vss"], MET2, fr.lines["right", "vss"], MET3)
     for side in ("left", "right"):
