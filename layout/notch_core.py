@@ -372,13 +372,13 @@ GM_BUS = 0.36       # buses in the Gm rows: little current flows, and capacitanc
 
 # CHANNELS
 # Vertical met3 lines beside the rows, at x from the rows' edge outward. Node A's and node B's lines keep a vss
-# line between them, and so do the outputs and the pair sources. The port lines keep 1.8 um from their
+# line between them, and so do the outputs and the pair sources. The port lines keep 2.6 um from their
 # neighbours for less capacitance on the nodes.
 LEFT = [("ln", 1.4), ("vdd", 3.0), ("vbp", 4.6), ("vg", 6.2), ("vcn", 7.8), ("dn", 9.4), ("s1", 11.0),
-        ("vss", 12.6), ("outp", 15.0), ("vss", 17.4), ("inp", 19.8), ("inn", 22.2)]
+        ("vss", 12.6), ("outp", 15.8), ("vss", 19.0), ("inp", 22.2), ("inn", 25.4)]
 RIGHT = [("lp", 1.4), ("py", 3.0), ("cmc", 4.6), ("vbc", 6.2), ("cmd", 7.8), ("ca", 9.4), ("cb", 11.0), ("sr", 12.6),
          ("dr", 14.2), ("dp", 15.8), ("gt", 17.4), ("sm", 19.0), ("vcm", 20.6), ("s2", 22.2), ("vss", 23.8),
-         ("outn", 26.2), ("vss", 28.6), ("ibias", 30.2)]
+         ("outn", 27.0), ("vss", 30.2), ("ibias", 31.8)]
 
 
 def chain(fingers):
