@@ -1097,12 +1097,10 @@ def main():
     service = {}
     for k, (net, y) in enumerate(SERVICE):
         service[net] = hline(cv, MET2, box.y1 + y, fr.pin_x + 0.5, x_right - 3.0, 1.2)
-        if net != "vss":
-            line = vline(cv, MET3, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net].cy, service[net].cy)
-            cv.via(Rect(line.x0, fr.bottom[net].y0, line.x1, fr.bottom[net].y1), MET3, MET4)
-            cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
-    # The left vss line stops below the service lines, where a Gm cell's own vss line comes down.
-    tie(cv, service["vss"], MET2, fr.lines["right", "vss"], MET3)
+        line = vline(cv, MET3, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net].cy, service[net].cy)
+        cv.via(Rect(line.x0, fr.bottom[net].y0, line.x1, fr.bottom[net].y1), MET3, MET4)
+        cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
+    # The vss lines beside the array stop below the service lines, where the Gm cells' own lines come down.
     for side in ("left", "right"):
         line = fr.lines[side, "vss"]
         line.y0 = fr.bottom["vss"].y0
