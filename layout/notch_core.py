@@ -1067,6 +1067,7 @@ def path_table(arr, fr, band, ports):
     for name, bottom, top, limit in rows:
         print(f"{name:12s} {bottom:17.2f} {f'{top:.2f}' if top else '':>17s} {bottom + top:7.2f} {limit:7.1f}")
 
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -1086,7 +1087,7 @@ def main():
     cascode_bias(cv, fr, 60.0, -4.0)
     c2_switches(cv, fr, {"p": box.x1 + 1.6, "n": box.x1 + 17.5}, -2.0, y_pin)
 
-    # SERVICE LINES
+    # GM CELL PLACES
     # Every port line of node A stays right of the A buses, which cross the lower node lines.
     gm_x = [fr.nodes["an"].x1 + 2.0 + gm.box.x1]
     gm_x.append(gm_x[0] - gm.box.x0 + 3.0 - gm.box.x0)
@@ -1094,6 +1095,8 @@ def main():
         raise ValueError("the Gm cells reach the node B buses")
     gm_y = box.y1 + BAND[-1][1] + BAND[-1][2] / 2 + 3.0 + gm.box.y1
     y_top = gm_y - gm.box.y0 + 1.0
+
+    # SERVICE LINES
     service = {}
     for k, (net, y) in enumerate(SERVICE):
         service[net] = hline(cv, MET2, box.y1 + y, fr.pin_x + 0.5, x_right - 3.0, 1.2)
@@ -1106,7 +1109,7 @@ def main():
         line.y0 = fr.bottom["vss"].y0
         cv.via(Rect(line.x0, fr.bottom["vss"].y0, line.x1, fr.bottom["vss"].y1), MET3, MET4)
 
-    # NODE LINES
+    # GM CELLS AND NODE LINES
     band = {net: hline(cv, MET5, box.y1 + y, fr.pin_x + 1.0, fr.nodes["bn"].x0 - 1.6, width) for net, y, width in BAND if net == "vss"}
     ports = {}
     for x_cell, (bias, (mirror, names)) in zip(gm_x, GM_PORTS.items()):
