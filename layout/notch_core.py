@@ -721,7 +721,11 @@ def capacitor_array(cv, x, y):
             y_rail = rail_y[gap, top_net[1]]
             reach = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
             found.neck = cv.rect(MET4, Rect(neck_x - neck_width / 2, reach[0], neck_x + neck_width / 2, reach[1]))
-            found.neck_cuts = cv.via(Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x1, y_rail + RAIL / 2), MET4, MET5)[0]
+            # C3's necks widen to 3.2 um where they meet the rail, which takes two via4 cuts. They widen away
+            # from the plate's finger, which a dummy above or below shorts to its top plate in met4.
+            junction = Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x0 + (3.2 if kind(bottom_net) == "s" else 2.0),
+                            y_rail + RAIL / 2)
+            found.neck_cuts = cv.via(junction, MET4, MET5)[0]
             found.rail = (side, top_net, gap)
             needed.setdefault((side, top_net), set()).add(gap)
             arr.units.append(found)
