@@ -636,7 +636,7 @@ class Unit:
     stripe_cuts: int = 0
     neck: Rect = None
     neck_cuts: int = 0
-    rail: tuple = None
+    rail: tuple = None          # (side, net, gap, y)
 
 
 @dataclass
@@ -726,7 +726,7 @@ def capacitor_array(cv, x, y):
             junction = Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x0 + (3.2 if kind(bottom_net) == "s" else 2.0),
                             y_rail + RAIL / 2)
             found.neck_cuts = cv.via(junction, MET4, MET5)[0]
-            found.rail = (side, top_net, gap)
+            found.rail = (side, top_net, gap, y_rail)
             needed.setdefault((side, top_net), set()).add(gap)
             arr.units.append(found)
 
@@ -1034,7 +1034,7 @@ def top_path(arr, fr, net, node, ports):
     bus = fr.nodes[net]
     units = [unit for unit in arr.units if unit.top == net]
     pieces = [(CUT_OHMS[CAPM] / unit.stripe_cuts + metal(MET4, unit.neck.cx - unit.capm.cx, 2.0)
-               + metal(MET4, unit.capm.cy - unit.neck.cy, unit.neck.w) + CUT_OHMS[VIA4] / unit.neck_cuts, 1 / len(units))
+               + metal(MET4, unit.capm.cy - unit.rail[3], unit.neck.w) + CUT_OHMS[VIA4] / unit.neck_cuts, 1 / len(units))
               for unit in units]
     y, below = None, 0
     for _, rail, gap in sorted((rail.cy, rail, gap) for _, name, rail, gap in arr.rails if name == net):
