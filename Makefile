@@ -73,7 +73,8 @@ extractions: deps layout
 	signoff extract benches/notch_core_rc.toml notch_core
 	mv build/extracted/notch_core.spice build/layout/notch_core.rc.spice
 	signoff extract signoff/notch_core.toml notch_core
-	$(PYTHON) -m glotch.extraction_style build/layout/notch_core.gds build/extracted/notch_core.spice 'ngspice(hrhc)' build/layout/notch_core.hrhc_fingers.spice
+	$(PYTHON) -m glotch.extraction_style build/signoff/notch_core.extract.notch_core/cells/notch_core/flat.gds \
+	  build/extracted/notch_core.spice 'ngspice(hrhc)' build/layout/notch_core.hrhc_fingers.spice
 	$(PYTHON) -m glotch.merge build/layout/notch_core.hrhc_fingers.spice build/layout/notch_core.hrhc.spice
 	@status=0; for extraction in hrhc rc; do \
 	  signoff sim benches/extended.toml notch channel tuning --corner ss_hot,ff_cold --samples 0 \

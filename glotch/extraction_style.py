@@ -1,9 +1,10 @@
 """The notch core extracted by Magic in another of the kit's extraction styles, named as signoff names the default one.
 
-signoff extracts with the kit's default style only. Magic is run here on the same GDS with
-the style given (ngspice(hrhc) or ngspice(lrlc), the high and low capacitance corners),
-and each net takes the name that signoff's extraction of the default style gives the same
-device terminal: Magic writes the devices of one GDS in one order in every style.
+signoff extracts with the kit's default style only. Magic is run here on the flattened GDS that
+signoff extract left, with the style given (ngspice(hrhc) or ngspice(lrlc), the high and low
+capacitance corners), and each net takes the name that signoff's extraction of the default
+style gives the same device terminal: Magic writes the devices of one GDS in one order in
+every style.
 """
 
 import argparse
@@ -18,7 +19,7 @@ SCRIPT = """crashbackups stop
 if {{[catch {{
 drc off
 gds read "{gds}"
-load "{cell}"
+load "{top}"
 select top cell
 expand
 extract style {style}
@@ -30,7 +31,7 @@ ext2spice cthresh 0
 extract no resistance
 extract do aliases
 extract all
-ext2spice -o {cell}.spice
+ext2spice -o style.spice
 }} problem]}} {{ puts "Error: $problem" }} else {{ puts "SCRIPT FINISHED" }}
 quit -noprompt
 """
@@ -87,6 +88,7 @@ def rename(raw, named):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", type=Path)
+    parser.add_argument("--top", default="flat", help="the GDS's top cell (signoff's flattened GDS names it flat)")
     parser.add_argument("default", type=Path, help="signoff's extraction of the default style")
     parser.add_argument("style")
     parser.add_argument("target", type=Path)
@@ -99,15 +101,13 @@ def main(argv=None):
     cell = next(line.split()[1] for line in named if line.lower().startswith(".subckt"))
     with tempfile.TemporaryDirectory() as folder:
         script = Path(folder) / "extract.tcl"
-        script.write_text(SCRIPT.format(gds=args.gds.resolve(), cell=cell, style=args.style))
+        script.write_text(SCRIPT.format(gds=args.gds.resolve(), top=args.top, style=args.style))
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                                 cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
-        output = Path(folder) / f"{cell}.spice"
+        output = Path(folder) / "style.spice"
         if "SCRIPT FINISHED" not in log or not output.is_file():
             sys.exit(f"extraction_style: Magic failed:\n{log[-2000:]}")
-        if f"{args.style}" not in log and "style" in log.lower() and "not found" in log.lower():
-            sys.exit(f"extraction_style: Magic has no style {args.style}")
         raw = output.read_text().splitlines()
     try:
         lines = rename(raw, named)
