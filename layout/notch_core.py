@@ -1,5 +1,6 @@
 import os
 from dataclasses import dataclass, field
+from itertools import groupby
 
 import klayout.db as db
 
@@ -85,9 +86,6 @@ class Rect:
 
     def join(self, other):
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
-
-    def moved(self, dx, dy):
-        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
 
 class Canvas:
@@ -183,15 +181,10 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_heig
 
     # GATES
     spans = [(x + SD + k * pitch, x + SD + k * pitch + l) for k in range(nf)]
-    groups = []
-    for k, gate in enumerate(gates):
-        if groups and groups[-1][0] == gate:
-            groups[-1][2] = k
-        else:
-            groups.append([gate, k, k])
     bars, npc = [], {}
-    for (net, side), first, last in groups:
-        left, right = spans[first][0], spans[last][1]
+    for (net, side), group in groupby(range(nf), gates.__getitem__):
+        fingers = list(group)
+        left, right = spans[fingers[0]][0], spans[fingers[-1]][1]
         if right - left < 0.33:
             left, right = (left + right) / 2 - 0.165, (left + right) / 2 + 0.165
         low, high = (y + w + BAR[0], y + w + BAR[1]) if side == "t" else (y - BAR[1], y - BAR[0])
@@ -199,7 +192,7 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_heig
         licon = cv.cuts(LICON, bar.grow(-0.08), 0.17, 0.17)
         li = cv.rect(LI, Rect(bar.x0, licon.y0, bar.x1, licon.y1))
         mcon = cv.cuts(MCON, li, 0.17, 0.19)
-        bars.append(Bar(net, side, first, last, cv.rect(MET1, mcon.grow(0.06, 0.045))))
+        bars.append(Bar(net, side, fingers[0], fingers[-1], cv.rect(MET1, mcon.grow(0.06, 0.045))))
         npc[side] = npc[side].join(bar.grow(0.1, 0.02)) if side in npc else bar.grow(0.1, 0.02)
     for k, (net, side) in enumerate(gates):
         low = y - BAR[0] if side == "b" else y - ENDCAP
@@ -363,7 +356,7 @@ ROWS = [
 
 # SINGLE ISLANDS
 SINGLES = {
-    "c": [("xpc", "t")], "n": [("xnrp", "t")], "r": [("xmrp", "t")] * 2,
+    "x": [("dummy", "t")], "c": [("xpc", "t")], "n": [("xnrp", "t")], "r": [("xmrp", "t")] * 2,
     "k": [("xph1", "t")], "h": [("xph2", "b")], "j": [("xph3", "t")],
     "d": [("xr1", "t"), ("xr2", "t")], "m": [("xmt", "b")],
     "e": [("xm5", "b"), ("xm6", "t"), ("xm6", "t"), ("xm5", "b"), ("xm7", "b"), ("xm8", "t"), ("xm8", "t"), ("xm7", "b")],
@@ -402,45 +395,24 @@ def finger(name):
     return w / nf, l
 
 
-def expand(kind, pattern):
-    """Islands of (device, side) fingers from a row pattern."""
-    islands = []
-    for part in pattern.split("|"):
-        fingers = []
-        for letter in part:
-            if letter == "x":
-                fingers.append(("dummy", "t"))
+def bar_jogs(cv, row, buses, tap_strip):
+    """Join each dummy's gate bar to its strips and the tap above, and a diode's drain to its own bar, in met1."""
+    last = len(row.strips) - 2
+    for bar in row.bars:
+        if bar.net in ("vss", "vdd"):
+            if bar.first == 0 and bar.last == last:
+                strips = range(len(row.strips))    # a dummy island of its own, which no bus reaches
             else:
-                fingers += SINGLES[letter] if letter in SINGLES else UNITS[kind][letter]
-        islands.append(fingers)
-    return islands
-
-
-def dummy_bars(cv, row, tap_strip):
-    """Join each dummy's gate bar to one of its diffusion strips and to the tap strip above, in met1."""
-    for bar in row.bars:
-        if bar.net not in ("vss", "vdd"):
-            continue
-        if bar.first == 0 and bar.last == len(row.strips) - 2:
-            strips = range(len(row.strips))    # a dummy island of its own, which no bus reaches
-        else:
-            strips = [bar.first + 1 if bar.last > bar.first or bar.last == len(row.strips) - 2 else bar.first]
-        centres = [row.strips[strip][0] for strip in strips]
-        cv.rect(MET1, Rect(min(centres) - 0.13, row.diff.y1 - 0.3, max(centres) + 0.13, tap_strip.y1))
-        cv.rect(MET1, bar.rect.join(Rect(min(centres) - 0.13, bar.rect.y0, max(centres) + 0.13, bar.rect.y1)))
-
-
-def diode_jogs(cv, row, buses):
-    """Join a diode's drain strip to its own gate bar in met1, where no bus carries the drain."""
-    for bar in row.bars:
-        if bar.net in ("vss", "vdd") or bar.net in buses:
-            continue
-        for strip in (bar.first, bar.last + 1):
-            centre, net = row.strips[strip]
-            if net == bar.net:
-                low, high = (bar.rect.y0, row.diff.y0 + 0.3) if bar.side == "b" else (row.diff.y1 - 0.3, bar.rect.y1)
-                cv.rect(MET1, Rect(centre - 0.13, low, centre + 0.13, high))
-                cv.rect(MET1, bar.rect.join(Rect(centre - 0.13, bar.rect.y0, centre + 0.13, bar.rect.y1)))
+                strips = [bar.first + 1 if bar.last > bar.first or bar.last == last else bar.first]
+            centres = [row.strips[strip][0] for strip in strips]
+            cv.rect(MET1, Rect(min(centres) - 0.13, row.diff.y1 - 0.3, max(centres) + 0.13, tap_strip.y1))
+            cv.rect(MET1, bar.rect.join(Rect(min(centres) - 0.13, bar.rect.y0, max(centres) + 0.13, bar.rect.y1)))
+        elif bar.net not in buses:
+            for centre, net in (row.strips[bar.first], row.strips[bar.last + 1]):
+                if net == bar.net:
+                    low, high = (bar.rect.y0, row.diff.y0 + 0.3) if bar.side == "b" else (row.diff.y1 - 0.3, bar.rect.y1)
+                    cv.rect(MET1, Rect(centre - 0.13, low, centre + 0.13, high))
+                    cv.rect(MET1, bar.rect.join(Rect(centre - 0.13, bar.rect.y0, centre + 0.13, bar.rect.y1)))
 
 
 def rail_down(cv, rows, tap_strip):
@@ -451,11 +423,14 @@ def rail_down(cv, rows, tap_strip):
                 cv.rect(MET1, Rect(centre - 0.13, tap_strip.y0, centre + 0.13, row.diff.y0 + 0.3))
 
 
-def island_row(cv, x, y, kind, islands, buses, tap_strip, gap=0.6):
-    """A row of islands from x. Every device of the row has the row's finger width; lengths may differ by island."""
+def island_row(cv, y, kind, units, pattern, buses, tap_strip):
+    """A row of islands below y. Every device of the row has the row's finger width; lengths may differ by island."""
     rail = "vdd" if kind.startswith("pfet") else "vss"
+    islands = [sum((SINGLES[letter] if letter in SINGLES else UNITS[units][letter] for letter in part), [])
+               for part in pattern.split("|")]
     width, default = finger(next(name for group in islands for name, _ in group if name != "dummy"))
-    placed, cursor = [], x
+    y -= 0.6 + BAR[1] + width
+    placed, cursor = [], 0
     for fingers in islands:
         nets, gates, length = [], [], None
         for name, side in fingers:
@@ -474,10 +449,9 @@ def island_row(cv, x, y, kind, islands, buses, tap_strip, gap=0.6):
             gates.append((gate, side))
         length = default if length is None else length
         row = mos(cv, cursor, y, kind, width, length, gates, chain(nets), buses, bus_height=GM_BUS)
-        dummy_bars(cv, row, tap_strip)
-        diode_jogs(cv, row, buses)
+        bar_jogs(cv, row, buses, tap_strip)
         placed.append(row)
-        cursor = row.x1 + gap
+        cursor = row.x1 + 0.6
     for net in buses:
         cv.rect(MET2, placed[0].buses[net].join(placed[-1].buses[net]))
     whole = placed[0].diff.join(placed[-1].diff)
@@ -485,8 +459,6 @@ def island_row(cv, x, y, kind, islands, buses, tap_strip, gap=0.6):
     if kind.endswith("lvt"):
         cv.rect(LVTN, whole.grow(0.18))
     return placed
-
-
 
 
 @dataclass
@@ -507,9 +479,7 @@ def gm_cell(layout):
     """One Gm cell as a cell of its own: rows from x = 0 hanging from y = 0, channels beside them."""
     cv = Canvas(layout, "gm_cell")
     rows, taps, pending, nwell, y = [], [], [], None, 0.0
-    for kind, units, pattern, buses in ROWS:
-        islands = expand(units, pattern)
-        w = finger(next(name for group in islands for name, _ in group if name != "dummy"))[0]
+    for kind, units, pattern, buses in ROWS + [("nfet", None, None, None)]:
         well = "n" if kind.startswith("pfet") else "p"
         if well == "p" and nwell is None:
             nwell = y
@@ -519,60 +489,50 @@ def gm_cell(layout):
         strip = Rect(0, y, 1.0, y + 0.34)
         taps.append((well, strip))
         rail_down(cv, pending, strip)
-        y -= 0.6 + BAR[1] + w
-        placed = island_row(cv, 0, y, kind, islands, buses, strip)
+        if pattern is None:
+            break
+        placed = island_row(cv, y, kind, units, pattern, buses, strip)
         rows += placed
         pending = [] if ("vdd" if well == "n" else "vss") in buses else placed
-        y -= BAR[1] + 0.6
-    y -= 0.34
-    taps.append(("p", Rect(0, y, 1.0, y + 0.34)))
-    rail_down(cv, pending, taps[-1][1])
+        y = placed[0].diff.y0 - (BAR[1] + 0.6)
     y -= 0.6
     right = max(row.x1 for row in rows)
-    taps = [(well, tap(cv, Rect(0, strip.y0, right, strip.y1), well)) for well, strip in taps]
+    straps = [("vss" if well == "p" else "vdd", tap(cv, Rect(0, strip.y0, right, strip.y1), well)) for well, strip in taps]
     cv.rect(NWELL, Rect(-0.6, nwell + 0.3, right + 0.6, 0.4))
 
     # DEGENERATION RESISTOR
     width, length = size("xrg", GM)[:2]
     y -= 1.0 + length / 4 + 2 * 2.08
     first, last = serpentine(cv, 4.0, y, width, length, 4, 1.8)
-    heads = {"vg": first, "gt": last}
+    heads = [("vg", first), ("gt", last)]
     bottom = y - 1.0
 
     # LINES
+    buses = [(net, bus) for row in rows for net, bus in row.buses.items()]
+    bars = [(bar.net, bar.rect) for row in rows for bar in row.bars if bar.net not in ("vss", "vdd")]
     places = {}
-    for row in rows:
-        for net, bus in row.buses.items():
-            places.setdefault(net, []).append(bus.cy)
-        for bar in row.bars:
-            if bar.net not in ("vss", "vdd"):
-                places.setdefault(bar.net, []).append(bar.rect.cy)
-    for net, head in heads.items():
-        places.setdefault(net, []).append(head.cy)
-    for well, strip in taps:
-        places.setdefault("vss" if well == "p" else "vdd", []).append(strip.cy)
+    for net, wire in buses + bars + heads + straps:
+        places.setdefault(net, []).append(wire.cy)
     lines = []
     for table, edge, sign in ((LEFT, 0.0, -1), (RIGHT, right, 1)):
         for net, offset in table:
             low, high = (bottom, 0.0) if net == "vss" else (min(places[net]) - 0.6, max(places[net]) + 0.6)
-            line = vline(cv, MET3, edge + sign * offset, low, high)
-            lines.append((net, line))
+            lines.append((net, vline(cv, MET3, edge + sign * offset, low, high)))
     main = dict(reversed(lines))     # the first line of each net takes its ties
 
     # TIES
-    for row in rows:
-        for net, bus in row.buses.items():
-            if net in main:
-                tie(cv, bus, MET2, main[net], MET3)
-        for bar in row.bars:
-            if bar.net in main and bar.net not in ("vss", "vdd"):
-                bar_tie(cv, bar.rect, main[bar.net], MET3)
-    for net, head in heads.items():
+    for net, bus in buses:
+        if net in main:
+            tie(cv, bus, MET2, main[net], MET3)
+    for net, bar in bars:
+        if net in main:
+            bar_tie(cv, bar, main[net], MET3)
+    for net, head in heads:
         end = Rect(head.x0, head.cy - 0.3, head.x1, head.cy + 0.3) if head.w < 1.0 else Rect(head.x1 - 0.6, head.cy - 0.3, head.x1, head.cy + 0.3)
         cv.via(end, MET1, MET2, ex=0.055)
         tie(cv, end, MET2, main[net], MET3)
-    for well, strip in taps:
-        tie(cv, strip, MET1, main["vss" if well == "p" else "vdd"], MET3)
+    for net, strip in straps:
+        tie(cv, strip, MET1, main[net], MET3)
     box = Rect(min(line.x0 for _, line in lines), bottom, max(line.x1 for _, line in lines), 0.4)
     return GmCell(cv.cell, lines, box)
 
