@@ -164,7 +164,7 @@ class Row:
     x1 = property(lambda self: self.diff.x1)
 
 
-def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_height=None):
+def mos(cv, x, y, kind, w, l, gates, diffs, buses, bus_space=0.16, bus_height=None):
     """One diffusion island from (x, y): gates are (net, "t" or "b" for the bar's side), diffs the strips' nets.
 
     Buses are met2 over the diffusion, top first, each as high as the finger allows or bus_height.
@@ -212,34 +212,33 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_heig
         strips.append((centre, net))
 
     # BUSES
-    order = buses if buses is not None else list(dict.fromkeys(diffs))
     found = {}
-    if order:
-        height = (w - 0.2 - (len(order) - 1) * bus_space) / len(order)
-        if height < 0.32:
-            raise ValueError(f"{len(order)} buses do not fit over a {w} um finger")
-        if bus_height and len(order) > 1 and height > bus_height:
-            height, bus_space = bus_height, (w - 0.2 - bus_height * len(order)) / (len(order) - 1)
-        for k, net in enumerate(order):
-            top = y + w - 0.1 - k * (height + bus_space)
-            bus = found[net] = cv.rect(MET2, Rect(diff.x0, snap(top - height), diff.x1, snap(top)))
-            for centre, strip_net in strips:
-                if strip_net == net:
-                    cv.via(Rect(centre - 0.13, bus.y0, centre + 0.13, bus.y1), MET1, MET2, ex=0.055, ey=0.085)
+    height = (w - 0.2 - (len(buses) - 1) * bus_space) / len(buses)
+    if height < 0.32:
+        raise ValueError(f"{len(buses)} buses do not fit over a {w} um finger")
+    if bus_height and len(buses) > 1 and height > bus_height:
+        height, bus_space = bus_height, (w - 0.2 - bus_height * len(buses)) / (len(buses) - 1)
+    for k, net in enumerate(buses):
+        top = y + w - 0.1 - k * (height + bus_space)
+        bus = found[net] = cv.rect(MET2, Rect(diff.x0, snap(top - height), diff.x1, snap(top)))
+        for centre, strip_net in strips:
+            if strip_net == net:
+                cv.via(Rect(centre - 0.13, bus.y0, centre + 0.13, bus.y1), MET1, MET2, ex=0.055, ey=0.085)
     return Row(diff, strips, bars, found)
 
 
-def tap(cv, r, kind):
-    """A substrate (p) or well (n) tap strip over r; returns its met1."""
-    cv.rect(TAP, r)
+def tap(cv, x0, x1, y, kind, line=None):
+    """A substrate (p) or well (n) tap strip from y up, tied to a met3 line if one is given; returns its met1."""
+    r = cv.rect(TAP, Rect(x0, y, x1, y + 0.34))
     cv.rect(PSDM if kind == "p" else NSDM, r.grow(0.125))
     if kind == "n":
         cv.rect(NWELL, r.grow(0.2))
-    horizontal = r.w >= r.h
-    licon = cv.cuts(LICON, r.grow(-0.12, -0.085) if horizontal else r.grow(-0.085, -0.12), 0.17, 0.17)
-    li = cv.rect(LI, licon.grow(0.08, 0) if horizontal else licon.grow(0, 0.08))
-    mcon = cv.cuts(MCON, li, 0.17, 0.19)
-    return cv.rect(MET1, mcon.grow(0.06, 0.045) if horizontal else mcon.grow(0.045, 0.06))
+    licon = cv.cuts(LICON, r.grow(-0.12, -0.085), 0.17, 0.17)
+    li = cv.rect(LI, licon.grow(0.08, 0))
+    met1 = cv.rect(MET1, cv.cuts(MCON, li, 0.17, 0.19).grow(0.06, 0.045))
+    if line:
+        tie(cv, met1, MET1, line, MET3)
+    return met1
 
 
 def resistor(cv, x, y, w, l):
@@ -497,7 +496,7 @@ def gm_cell(layout):
         y = placed[0].diff.y0 - (BAR[1] + 0.6)
     y -= 0.6
     right = max(row.x1 for row in rows)
-    straps = [("vss" if well == "p" else "vdd", tap(cv, Rect(0, strip.y0, right, strip.y1), well)) for well, strip in taps]
+    straps = [("vss" if well == "p" else "vdd", tap(cv, 0, right, strip.y0, well)) for well, strip in taps]
     cv.rect(NWELL, Rect(-0.6, nwell + 0.3, right + 0.6, 0.4))
 
     # DEGENERATION RESISTOR
@@ -556,6 +555,10 @@ TAB = 8.0           # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
 RAIL = 2.0          # met5 top-plate rails, one in each gap between rows, p and n sides in turn
+# Gaps between rows, bottom first, with the sides whose rails they take. The sides take turns outward from the
+# middle gap, which takes both (p below n), so that both sides have as many rails and as many of them next to
+# the dummy ring.
+RAIL_GAPS = ["p", "n", "p", "n", "pn", "p", "n", "p", "n"]
 TRACK_SPACE = 0.35
 
 # A bottom-plate track is as wide as the units it feeds need (0.4 um each, 0.5 to 1.6 um), so that
@@ -607,25 +610,17 @@ class Array:
     rails: list = field(default_factory=list)     # (side, net, met5 rail, gap)
 
 
-def capacitor_array(cv, x, y):
+def capacitor_array(cv):
+    """The array from (0, 0) up and to the right."""
     columns = [DUMMY] + [UNIT] * len(ARRAY[0]) + [DUMMY]
     rows = [DUMMY] + [UNIT] * len(ARRAY) + [DUMMY]
-    lefts = [x + PLATE + sum(width + 2 * PLATE + GAP for width in columns[:k]) for k in range(len(columns))]
-    bottoms = [y + TAB + sum(height + PLATE + GAP + TAB for height in rows[:k]) for k in range(len(rows))]
+    lefts = [PLATE + sum(width + 2 * PLATE + GAP for width in columns[:k]) for k in range(len(columns))]
+    bottoms = [TAB + sum(height + PLATE + GAP + TAB for height in rows[:k]) for k in range(len(rows))]
     boundary = lefts[2] - PLATE - GAP / 2
-    arr = Array(Rect(x, y, lefts[-1] + DUMMY + PLATE, bottoms[-1] + DUMMY + PLATE), [])
-
-    # RAILS
-    # Gaps take the p and n sides' rails in turn outward from the middle gap, which takes both, so that both
-    # sides have as many rails and as many of them next to the dummy ring.
+    arr = Array(Rect(0, 0, lefts[-1] + DUMMY + PLATE, bottoms[-1] + DUMMY + PLATE), [])
     centres = [(bottoms[k] + rows[k] + bottoms[k + 1]) / 2 for k in range(len(rows) - 1)]
-    middle = len(centres) // 2
-    gap_side = ["pn" if k == middle else "p" if (k % 2 == 0) == (k < middle) else "n" for k in range(len(centres))]
-    rail_y = {(k, sides): centres[k] for k, sides in enumerate(gap_side) if len(sides) == 1}
-    lower = "n" if "p" in gap_side[middle - 1] else "p"
-    rail_y[middle, lower] = centres[middle] - 2.4
-    rail_y[middle, "pn".replace(lower, "")] = centres[middle] + 2.4
-    needed = {}
+    rail_y = {(k, side): centres[k] + (len(sides) - 1) * (2.4 if side == "n" else -2.4)
+              for k, sides in enumerate(RAIL_GAPS) for side in sides}
 
     for row, (slot_bottom, slot_height) in enumerate(zip(bottoms, rows)):
         letters = "." * len(columns) if row in (0, len(rows) - 1) else "." + ARRAY[len(rows) - 2 - row] + "."
@@ -648,7 +643,7 @@ def capacitor_array(cv, x, y):
                 reach = [capm.cx for where, capm, _, bottom, dummy in slots if (where, bottom) == (side, net) and not dummy]
                 width = 0.4 if net == "vss" else 2.0 if kind(net) == "s" else min(max(TRACK[0] * len(reach), TRACK[1]), TRACK[2])
                 reach = reach or [capm.cx for where, capm, _, bottom, _ in slots if (where, bottom) == (side, net)]
-                x0, x1 = (x - 0.5, max(reach) + 1.0) if side == "left" else (min(reach) - 1.0, arr.box.x1 + 0.5)
+                x0, x1 = (-0.5, max(reach) + 1.0) if side == "left" else (min(reach) - 1.0, arr.box.x1 + 0.5)
                 track_of[side, net] = cv.rect(MET2, Rect(x0, snap(low), x1, snap(low + width)))
                 arr.tracks.append((side, net, track_of[side, net]))
                 low += width + TRACK_SPACE
@@ -674,27 +669,23 @@ def capacitor_array(cv, x, y):
                 continue
             found = Unit(top_net, bottom_net, capm, plate_finger, cuts, cv.count)
             # A met4 neck, clear of the plate's finger, takes the stripe to its side's rail above or below.
-            single = [k for k in (row - 1, row) if gap_side[k] == top_net[1]]
-            gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in gap_side[k])
-            neck_width = 2.0
-            neck_x = capm.cx + 1.6 + neck_width / 2
+            single = [k for k in (row - 1, row) if RAIL_GAPS[k] == top_net[1]]
+            gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in RAIL_GAPS[k])
+            neck_x = capm.cx + 1.6 + 1.0
             y_rail = rail_y[gap, top_net[1]]
             reach = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
-            found.neck = cv.rect(MET4, Rect(neck_x - neck_width / 2, reach[0], neck_x + neck_width / 2, reach[1]))
+            found.neck = cv.rect(MET4, Rect(neck_x - 1.0, reach[0], neck_x + 1.0, reach[1]))
             # C3's necks widen to 3.2 um where they meet the rail, which takes two via4 cuts. They widen away
             # from the plate's finger, which a dummy above or below shorts to its top plate in met4.
             junction = Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x0 + (3.2 if kind(bottom_net) == "s" else 2.0),
                             y_rail + RAIL / 2)
             found.neck_cuts = cv.via(junction, MET4, MET5)[0]
             found.rail = (side, top_net, gap, y_rail)
-            needed.setdefault((side, top_net), set()).add(gap)
             arr.units.append(found)
 
-    for (side, net), gaps in sorted(needed.items()):
-        x0, x1 = (x - 0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, arr.box.x1 + 0.5)
-        for gap in sorted(gaps):
-            y_rail = rail_y[gap, net[1]]
-            arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2)), gap))
+    for side, net, gap, y_rail in sorted({unit.rail for unit in arr.units}):
+        x0, x1 = (-0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, arr.box.x1 + 0.5)
+        arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2)), gap))
     return arr
 
 
@@ -789,14 +780,14 @@ def c2_switches(cv, fr, x, y_top, y_pin):
         y -= 1.0 + 0.34 + 1.0
     for low, row in ((rows["p"].diff.y1 + 1.0, rows["p"]), (rows["n"].diff.y1 + 1.0, rows["p"].diff.join(rows["n"].diff)),
                      (rows["n"].diff.y0 - 1.34, rows["n"])):
-        tie(cv, tap(cv, Rect(row.x0, low, row.x1, low + 0.34), "p"), MET1, fr.lines["right", "vss"], MET3)
+        tap(cv, row.x0, row.x1, low, "p", fr.lines["right", "vss"])
 
     # CLAMPS OF B
     w, l, nf = CLAMP
     y = rows["n"].diff.y0 - 1.34 - 1.0 - w / nf
     clamps = mos(cv, x["n"], y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (2 * nf), ["vcm", "bp", "vcm", "bn", "vcm"],
                  ["bp", "vcm", "bn"])
-    tie(cv, tap(cv, Rect(clamps.x0, y - 1.34, clamps.x1, y - 1.0), "p"), MET1, fr.lines["right", "vss"], MET3)
+    tap(cv, clamps.x0, clamps.x1, y - 1.34, "p", fr.lines["right", "vss"])
     for node in ("bp", "bn"):
         tie(cv, clamps.buses[node], MET2, fr.nodes[node], MET5)
     risers = {net: pending(x["n"] - 2.5 - 1.1 * k, 0.6) for k, net in enumerate(("vcm", "bypass"))}
@@ -828,24 +819,21 @@ def c2_switches(cv, fr, x, y_top, y_pin):
 def switch_row(cv, fr, x, y, side, risers):
     """The bypass switch pair of one side: nfet (enable) and pfet (bypass) on one set of buses."""
     node, switched = f"n{side}", f"s{side}"
-    w, l, nf = BYPASS_N
-    diffs = [node if k % 2 == 0 else switched for k in range(nf + 1)]
-    nfet = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("enable", "t")] * nf, diffs, [node, switched])
-    w, l, nf = BYPASS_P
-    diffs = [node if k % 2 == 0 else switched for k in range(nf + 1)]
-    pfet = mos(cv, nfet.x1 + 3.5, y, "pfet_01v8_lvt", w / nf, l, [("bypass", "b")] * nf, diffs, [node, switched])
-    cv.rect(MET2, nfet.buses[node].join(pfet.buses[node]))
-    cv.rect(MET2, nfet.buses[switched].join(pfet.buses[switched]))
+    fets, left = [], x
+    for (w, l, nf), kind, gate, well, rail in ((BYPASS_N, "nfet_01v8_lvt", ("enable", "t"), "p", fr.lines["left", "vss"]),
+                                               (BYPASS_P, "pfet_01v8_lvt", ("bypass", "b"), "n", risers["vdd"])):
+        fet = mos(cv, left, y, kind, w / nf, l, [gate] * nf, [node, switched] * (nf // 2) + [node], [node, switched])
+        bar_tie(cv, fet.bar(*gate), risers[gate[0]], MET3)
+        for y_tap in (fet.diff.y1 + 1.0, y - 1.34):
+            tap(cv, fet.x0, fet.x1, y_tap, well, rail)
+        fets.append(fet)
+        left = fet.x1 + 3.5
+    nfet, pfet = fets
+    for net in (node, switched):
+        cv.rect(MET2, nfet.buses[net].join(pfet.buses[net]))
     fr.ties[switched] = (nfet.buses[switched], tie(cv, nfet.buses[switched], MET2, fr.lines["left", switched], MET3))
     pin = hline(cv, MET2, nfet.buses[node].cy, fr.pin_x, nfet.x0, nfet.buses[node].h)
     cv.label(MET2, node, pin.x0 + 0.2, pin.cy)
-    bar_tie(cv, nfet.bar("enable", "t"), risers["enable"], MET3)
-    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
-
-    # TAPS
-    for y_tap in (nfet.diff.y1 + 1.0, y - 1.34):
-        tie(cv, tap(cv, Rect(nfet.x0, y_tap, nfet.x1, y_tap + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
-        tie(cv, tap(cv, Rect(pfet.x0, y_tap, pfet.x1, y_tap + 0.34), "n"), MET1, risers["vdd"], MET3)
     cv.rect(NWELL, Rect(pfet.x0 - 0.4, pfet.diff.y0 - 1.9, pfet.x1 + 0.4, pfet.diff.y1 + 1.9))
     return y - 1.34
 
@@ -862,7 +850,7 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     nodes = ["ap", "an", "sp", "sn"]
     diffs = ["vcm"] + [net for node in nodes for net in (node, "vcm")]
     y = y_top - 0.34
-    tie(cv, tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
+    tap(cv, x, x + 4.0, y, "p", fr.lines["left", "vss"])
     y -= 1.0 + w
     clamps = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (nf * len(nodes)), diffs,
                  ["ap", "vcm", "an", "sp", "sn"])
@@ -875,22 +863,21 @@ def notch_controls(cv, fr, x, y_top, risers_x):
 
     # BYPASS SWITCHES
     y -= 1.0 + 0.34
-    tie(cv, tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
+    tap(cv, x, x + 4.0, y, "p", fr.lines["left", "vss"])
     for side in "pn":
         y -= 1.0 + BYPASS_N[0] / BYPASS_N[2] + 1.34
         y = switch_row(cv, fr, x, y, side, risers)
 
     # INVERTER
     y -= 1.0 + 0.34
-    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "n")
-    tie(cv, strip, MET1, risers["vdd"], MET3)
+    strip = tap(cv, x, x + 4.0, y, "n", risers["vdd"])
     w, l, nf = INVERTER_P
     pfet = mos(cv, x, y - 1.0 - w, "pfet_01v8", w, l, [("bypass", "b")], ["vdd", "enable"], ["enable", "vdd"])
     cv.rect(NWELL, Rect(x - 0.4, pfet.diff.y0 - 0.2, x + 4.4, strip.y1 + 0.4))
     w, l, nf = INVERTER_N
     y = pfet.diff.y0 - 1.8 - w
     nfet = mos(cv, x, y, "nfet_01v8", w, l, [("bypass", "t")], ["vss", "enable"], ["enable", "vss"], bus_space=0.14)
-    tie(cv, tap(cv, Rect(x, y - 1.34, x + 4.0, y - 1.0), "p"), MET1, fr.lines["left", "vss"], MET3)
+    tap(cv, x, x + 4.0, y - 1.34, "p", fr.lines["left", "vss"])
     tie(cv, nfet.buses["vss"], MET2, fr.lines["left", "vss"], MET3)
     for row, net in ((nfet, "enable"), (pfet, "enable"), (pfet, "vdd")):
         tie(cv, row.buses[net], MET2, risers[net], MET3)
@@ -910,12 +897,9 @@ def cascode_bias(cv, fr, x, y_top):
     """The cascode bias divider (vdd to vcn to vss) and its MIM, hanging from y_top."""
     (w1, l1, n1), (w2, l2, n2) = DIVIDER
     y = y_top - snap(max(l1 / n1, l2 / n2)) - 2 * 2.08
-    ends = serpentine(cv, x, y, w1, l1, n1, 1.0)
-    drop(cv, ends[0], fr.bottom["vdd"])
-    drop(cv, ends[1], fr.bottom["vcn"])
-    ends = serpentine(cv, x + n1 * 1.0 + 2.0, y, w2, l2, n2, 1.0)
-    drop(cv, ends[0], fr.bottom["vcn"])
-    drop(cv, ends[1], fr.bottom["vss"])
+    for left, w, l, n, nets in ((x, w1, l1, n1, ("vdd", "vcn")), (x + n1 * 1.0 + 2.0, w2, l2, n2, ("vcn", "vss"))):
+        for head, net in zip(serpentine(cv, left, y, w, l, n, 1.0), nets):
+            drop(cv, head, fr.bottom[net])
 
     # MIM
     left = x + (n1 + n2) * 1.0 + 6.0
@@ -1037,7 +1021,7 @@ def main():
     layout.dbu = 0.001
     cv = Canvas(layout, "notch_core")
     gm = gm_cell(layout)
-    arr = capacitor_array(cv, 0, 0)
+    arr = capacitor_array(cv)
     box = arr.box
     fr = frame(cv, arr)
     x_right = box.x1 + NODE_BUSES["right"][-1][1] + 5.0
