@@ -1,6 +1,7 @@
 import os
-from dataclasses import dataclass, field
-from itertools import groupby
+from collections import namedtuple
+from dataclasses import dataclass
+from itertools import groupby, product
 
 import klayout.db as db
 
@@ -109,10 +110,9 @@ class Canvas:
         starts = [nm(low) + (nm(extent) - (n * size_nm + (n - 1) * (step - size_nm))) // 10 * 5
                   for low, extent, n in ((r.x0, r.w, count[0]), (r.y0, r.h, count[1]))]
         shapes = self.cell.shapes(self.layout.layer(*layer))
-        for i in range(count[0]):
-            for j in range(count[1]):
-                x, y = starts[0] + i * step, starts[1] + j * step
-                shapes.insert(db.Box(x, y, x + size_nm, y + size_nm))
+        for i, j in product(range(count[0]), range(count[1])):
+            x, y = starts[0] + i * step, starts[1] + j * step
+            shapes.insert(db.Box(x, y, x + size_nm, y + size_nm))
         self.count = count[0] * count[1]
         return Rect(starts[0] / 1000, starts[1] / 1000, (starts[0] + (count[0] - 1) * step + size_nm) / 1000,
                     (starts[1] + (count[1] - 1) * step + size_nm) / 1000)
@@ -141,13 +141,7 @@ BAR = (0.25, 0.58)  # gate bar from the diffusion edge
 ENDCAP = 0.13
 
 
-@dataclass
-class Bar:
-    net: str
-    side: str
-    first: int
-    last: int
-    rect: Rect          # met1
+Bar = namedtuple("Bar", "net side first last rect")    # rect: met1
 
 
 @dataclass
@@ -276,8 +270,8 @@ def serpentine(cv, x, y, w, length, parts, pitch):
 
 # WIRING
 
-def vline(cv, layer, x, y0, y1, width=0.6):
-    return cv.rect(layer, Rect(snap(x - width / 2), min(y0, y1), snap(x + width / 2), max(y0, y1)))
+def vline(cv, x, y0, y1):
+    return cv.rect(MET3, Rect(snap(x - 0.3), min(y0, y1), snap(x + 0.3), max(y0, y1)))
 
 
 def hline(cv, layer, y, x0, x1, width):
@@ -300,11 +294,11 @@ def tie(cv, wire, layer, line, line_layer):
                        snap(wire.cy + height / 2)), low, high)
 
 
-def bar_tie(cv, bar, line, line_layer):
-    """A gate bar to a vertical line, by met2 from the bar's end nearest the line."""
+def bar_tie(cv, bar, line):
+    """A gate bar to a vertical met3 line, by met2 from the bar's end nearest the line."""
     end = Rect(bar.x0, bar.y0, bar.x0 + 0.32, bar.y1) if line.cx < bar.cx else Rect(bar.x1 - 0.32, bar.y0, bar.x1, bar.y1)
     cv.via(end, MET1, MET2, ex=0.085, ey=0.055)
-    tie(cv, end, MET2, line, line_layer)
+    tie(cv, end, MET2, line, MET3)
 
 
 # GM CELL
@@ -516,7 +510,7 @@ def gm_cell(layout):
     for table, edge, sign in ((LEFT, 0.0, -1), (RIGHT, right, 1)):
         for net, offset in table:
             low, high = (bottom, 0.0) if net == "vss" else (min(places[net]) - 0.6, max(places[net]) + 0.6)
-            lines.append((net, vline(cv, MET3, edge + sign * offset, low, high)))
+            lines.append((net, vline(cv, edge + sign * offset, low, high)))
     main = dict(reversed(lines))     # the first line of each net takes its ties
 
     # TIES
@@ -525,7 +519,7 @@ def gm_cell(layout):
             tie(cv, bus, MET2, main[net], MET3)
     for net, bar in bars:
         if net in main:
-            bar_tie(cv, bar, main[net], MET3)
+            bar_tie(cv, bar, main[net])
     for net, head in heads:
         end = Rect(head.x0, head.cy - 0.3, head.x1, head.cy + 0.3) if head.w < 1.0 else Rect(head.x1 - 0.6, head.cy - 0.3, head.x1, head.cy + 0.3)
         cv.via(end, MET1, MET2, ex=0.055)
@@ -584,30 +578,9 @@ def kind(net):
     return "vss" if net == "vss" else net[-1] if net.startswith("bank") else "s"
 
 
-def track_order(net):
-    """The p side's tracks first, then vss, then the n side's."""
-    return (1, net) if net == "vss" else (0 if net.split("_")[-1][1] == "p" else 2, net)
-
-
-@dataclass
-class Unit:
-    top: str
-    bottom: str
-    capm: Rect
-    finger: Rect
-    finger_cuts: int
-    stripe_cuts: int = 0
-    neck: Rect = None
-    neck_cuts: int = 0
-    rail: tuple = None          # (side, net, gap, y)
-
-
-@dataclass
-class Array:
-    box: Rect
-    units: list
-    tracks: list = field(default_factory=list)    # (side, net, met2 track)
-    rails: list = field(default_factory=list)     # (side, net, met5 rail, gap)
+# A unit's rail is (side, net, gap, y), a track (side, net, met2 track) and a rail of the array (side, net, met5 rail, gap)
+Unit = namedtuple("Unit", "top bottom capm finger finger_cuts stripe_cuts neck neck_cuts rail")
+Array = namedtuple("Array", "box units tracks rails")
 
 
 def capacitor_array(cv):
@@ -617,7 +590,7 @@ def capacitor_array(cv):
     lefts = [PLATE + sum(width + 2 * PLATE + GAP for width in columns[:k]) for k in range(len(columns))]
     bottoms = [TAB + sum(height + PLATE + GAP + TAB for height in rows[:k]) for k in range(len(rows))]
     boundary = lefts[2] - PLATE - GAP / 2
-    arr = Array(Rect(0, 0, lefts[-1] + DUMMY + PLATE, bottoms[-1] + DUMMY + PLATE), [])
+    arr = Array(Rect(0, 0, lefts[-1] + DUMMY + PLATE, bottoms[-1] + DUMMY + PLATE), [], [], [])
     centres = [(bottoms[k] + rows[k] + bottoms[k + 1]) / 2 for k in range(len(rows) - 1)]
     rail_y = {(k, side): centres[k] + (len(sides) - 1) * (2.4 if side == "n" else -2.4)
               for k, sides in enumerate(RAIL_GAPS) for side in sides}
@@ -637,7 +610,9 @@ def capacitor_array(cv):
         # A track runs from its farthest unit to the array's edge only.
         track_of = {}
         for side in ("left", "right"):
-            names = sorted({bottom for where, _, _, bottom, _ in slots if where == side}, key=track_order)
+            # The p side's tracks first, then vss, then the n side's
+            names = sorted({bottom for where, _, _, bottom, _ in slots if where == side},
+                           key=lambda net: (1 if net == "vss" else 0 if net.split("_")[-1][1] == "p" else 2, net))
             low = slot_bottom - TAB + 0.3
             for net in names:
                 reach = [capm.cx for where, capm, _, bottom, dummy in slots if (where, bottom) == (side, net) and not dummy]
@@ -662,26 +637,24 @@ def capacitor_array(cv):
             # nothing but capacitance between the plates in the extraction.
             stripe = cv.rect(MET4, Rect(capm.x0 + 0.2, capm.cy - 1.0, capm.x1 - 0.2, capm.cy + 1.0))
             cv.cuts(VIA3, stripe.grow(-0.14), 0.2, 0.6)
+            stripe_cuts = cv.count
             if dummy:
                 short = Rect(plate_finger.x0, plate_finger.y0, plate_finger.x1, capm.y0 - 0.4)
                 cv.rect(MET4, Rect(short.x0, short.y0, short.x1, stripe.y1))
                 cv.cuts(VIA3, short.grow(-0.1), 0.2, 0.6)
                 continue
-            found = Unit(top_net, bottom_net, capm, plate_finger, cuts, cv.count)
             # A met4 neck, clear of the plate's finger, takes the stripe to its side's rail above or below.
             single = [k for k in (row - 1, row) if RAIL_GAPS[k] == top_net[1]]
             gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in RAIL_GAPS[k])
             neck_x = capm.cx + 1.6 + 1.0
             y_rail = rail_y[gap, top_net[1]]
             reach = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
-            found.neck = cv.rect(MET4, Rect(neck_x - 1.0, reach[0], neck_x + 1.0, reach[1]))
+            neck = cv.rect(MET4, Rect(neck_x - 1.0, reach[0], neck_x + 1.0, reach[1]))
             # C3's necks widen to 3.2 um where they meet the rail, which takes two via4 cuts. They widen away
             # from the plate's finger, which a dummy above or below shorts to its top plate in met4.
-            junction = Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x0 + (3.2 if kind(bottom_net) == "s" else 2.0),
-                            y_rail + RAIL / 2)
-            found.neck_cuts = cv.via(junction, MET4, MET5)[0]
-            found.rail = (side, top_net, gap, y_rail)
-            arr.units.append(found)
+            junction = Rect(neck.x0, y_rail - RAIL / 2, neck.x0 + (3.2 if kind(bottom_net) == "s" else 2.0), y_rail + RAIL / 2)
+            arr.units.append(Unit(top_net, bottom_net, capm, plate_finger, cuts, stripe_cuts, neck,
+                                  cv.via(junction, MET4, MET5)[0], (side, top_net, gap, y_rail)))
 
     for side, net, gap, y_rail in sorted({unit.rail for unit in arr.units}):
         x0, x1 = (-0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, arr.box.x1 + 0.5)
@@ -715,13 +688,9 @@ def pending(x, width):
     return Rect(snap(x - width / 2), 1e9, snap(x + width / 2), -1e9)
 
 
-@dataclass
-class Frame:
-    lines: dict         # (side, net): vertical met3 line beside the array
-    nodes: dict         # net: vertical met5 bus
-    bottom: dict        # net: horizontal met4 line
-    pin_x: float        # left edge
-    ties: dict = field(default_factory=dict)     # (side, net) or net: cut counts of the ties on the paths
+# Vertical met3 lines beside the array by (side, net), vertical met5 node buses and horizontal met4 lines along the
+# lower edge by net, the left edge, and the cut counts of the ties on the paths
+Frame = namedtuple("Frame", "lines nodes bottom pin_x ties")
 
 
 def rail_tie(cv, rail, bus, inner):
@@ -747,7 +716,7 @@ def frame(cv, arr):
     lines |= {("right", net): pending(box.x1 + x, width) for net, x, width in RIGHT_LINES}
     nodes = {net: pending((box.x0 if side == "left" else box.x1) + x, width)
              for side, buses in NODE_BUSES.items() for net, x, width in buses}
-    fr = Frame(lines, nodes, {}, box.x0 + NODE_BUSES["left"][-1][1] - 8.5)
+    fr = Frame(lines, nodes, {}, box.x0 + NODE_BUSES["left"][-1][1] - 8.5, {})
     for side, net, track in arr.tracks:
         fr.ties[side, net, track.cy] = tie(cv, track, MET2, lines[side, net], MET3)
     for side, buses in NODE_BUSES.items():
@@ -792,7 +761,7 @@ def c2_switches(cv, fr, x, y_top, y_pin):
         tie(cv, clamps.buses[node], MET2, fr.nodes[node], MET5)
     risers = {net: pending(x["n"] - 2.5 - 1.1 * k, 0.6) for k, net in enumerate(("vcm", "bypass"))}
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"])
     for net, line in risers.items():
         line.y0 = fr.bottom[net].y0
         cv.rect(MET3, line)
@@ -804,7 +773,7 @@ def c2_switches(cv, fr, x, y_top, y_pin):
     right = {f"c{bit}": pending(rows["n"].x1 + 1.2 + 1.1 * bit, 0.6) for bit in range(4)}
     for side, row in rows.items():
         for bar in row.bars:
-            bar_tie(cv, bar.rect, (left if bar.net in LEFT_GATES[side] else right)[bar.net], MET3)
+            bar_tie(cv, bar.rect, (left if bar.net in LEFT_GATES[side] else right)[bar.net])
     for bit in range(4):
         net = f"c{bit}"
         join = hline(cv, MET2, y_join - 1.0 * bit, left[net].x0, right[net].x1, 0.5)
@@ -823,7 +792,7 @@ def switch_row(cv, fr, x, y, side, risers):
     for (w, l, nf), kind, gate, well, rail in ((BYPASS_N, "nfet_01v8_lvt", ("enable", "t"), "p", fr.lines["left", "vss"]),
                                                (BYPASS_P, "pfet_01v8_lvt", ("bypass", "b"), "n", risers["vdd"])):
         fet = mos(cv, left, y, kind, w / nf, l, [gate] * nf, [node, switched] * (nf // 2) + [node], [node, switched])
-        bar_tie(cv, fet.bar(*gate), risers[gate[0]], MET3)
+        bar_tie(cv, fet.bar(*gate), risers[gate[0]])
         for y_tap in (fet.diff.y1 + 1.0, y - 1.34):
             tap(cv, fet.x0, fet.x1, y_tap, well, rail)
         fets.append(fet)
@@ -840,8 +809,8 @@ def switch_row(cv, fr, x, y, side, risers):
 
 def notch_controls(cv, fr, x, y_top, risers_x):
     """Clamps of nodes A and S, both bypass switch pairs and the control inverter, hanging from y_top."""
-    names = ["enable", "bypass", "vcm", "vdd"]
-    risers = {net: vline(cv, MET3, risers_x + 1.1 * k, fr.bottom["bypass"].y0 - 0.5, y_top) for k, net in enumerate(names)}
+    risers = {net: vline(cv, risers_x + 1.1 * k, fr.bottom["bypass"].y0 - 0.5, y_top)
+              for k, net in enumerate(["enable", "bypass", "vcm", "vdd"])}
     for net in ("bypass", "vcm", "vdd"):
         cv.via(Rect(risers[net].x0, fr.bottom[net].y0, risers[net].x1, fr.bottom[net].y1), MET3, MET4)
 
@@ -859,7 +828,7 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     for node in ("sp", "sn"):
         tie(cv, clamps.buses[node], MET2, fr.lines["left", node], MET3)
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"])
 
     # BYPASS SWITCHES
     y -= 1.0 + 0.34
@@ -881,15 +850,15 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     tie(cv, nfet.buses["vss"], MET2, fr.lines["left", "vss"], MET3)
     for row, net in ((nfet, "enable"), (pfet, "enable"), (pfet, "vdd")):
         tie(cv, row.buses[net], MET2, risers[net], MET3)
-    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"], MET3)
-    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
+    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"])
+    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"])
     return y - 1.34
 
 
 def drop(cv, head, line):
     """A resistor head or a pad down to a horizontal met4 line, by a met3 riser."""
     cv.via(Rect(head.cx - 0.3, head.cy - 0.3, head.cx + 0.3, head.cy + 0.3), MET1, MET3)
-    riser = vline(cv, MET3, head.cx, line.cy, head.cy)
+    riser = vline(cv, head.cx, line.cy, head.cy)
     cv.via(Rect(riser.x0, line.y0, riser.x1, line.y1), MET3, MET4)
 
 
@@ -913,9 +882,8 @@ def cascode_bias(cv, fr, x, y_top):
     exit = Rect(capm.x1 + 2.0, capm.y0 + 2.0, capm.x1 + 2.6, capm.y0 + 2.6)
     cv.rect(MET4, Rect(capm.x1 - 1.0, exit.y0, exit.x1, exit.y1))
     cv.via(exit, MET3, MET4)
-    riser = vline(cv, MET3, exit.cx, fr.bottom["vcn"].cy, exit.y1)
+    riser = vline(cv, exit.cx, fr.bottom["vcn"].cy, exit.y1)
     cv.via(Rect(riser.x0, fr.bottom["vcn"].y0, riser.x1, fr.bottom["vcn"].y1), MET3, MET4)
-
 
 
 # PATH RESISTANCE
@@ -1003,14 +971,11 @@ def path_table(arr, fr, band, ports):
     def total(pieces):
         return sum(ohms * share ** 2 for ohms, share in pieces)
 
-    rows = []
-    for side in "pn":
-        top = total(top_path(arr, fr, f"a{side}", band[f"a{side}"], ports[f"a{side}"]))
-        rows.append((f"C3 {side}", total(bottom_path(arr, fr, "left", f"s{side}")), top, 5.0))
-    for side in "pn":
-        for bit, (w, l, nf) in C2_SWITCHES.items():
-            # The limit is a quarter of the switch's Ron at ss_cold, about 1000 ohm um / w.
-            rows.append((f"C2 bit {bit} {side}", total(bottom_path(arr, fr, "right", f"bank_s{side}{bit}")), 0.0, 1000 / w / 4))
+    rows = [(f"C3 {side}", total(bottom_path(arr, fr, "left", f"s{side}")),
+             total(top_path(arr, fr, f"a{side}", band[f"a{side}"], ports[f"a{side}"])), 5.0) for side in "pn"]
+    # The limit is a quarter of the switch's Ron at ss_cold, about 1000 ohm um / w.
+    rows += [(f"C2 bit {bit} {side}", total(bottom_path(arr, fr, "right", f"bank_s{side}{bit}")), 0.0, 1000 / w / 4)
+             for side in "pn" for bit, (w, l, nf) in C2_SWITCHES.items()]
     print(f"{'path':12s} {'switch to plates':>17s} {'plates to node A':>17s} {'total':>7s} {'limit':>7s}  (ohm)")
     for name, bottom, top, limit in rows:
         print(f"{name:12s} {bottom:17.2f} {f'{top:.2f}' if top else '':>17s} {bottom + top:7.2f} {limit:7.1f}")
@@ -1048,7 +1013,7 @@ def main():
     service = {}
     for k, (net, y) in enumerate(SERVICE):
         service[net] = hline(cv, MET2, box.y1 + y, fr.pin_x + 0.5, x_right - 3.0, 1.2)
-        line = vline(cv, MET3, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net].cy, service[net].cy)
+        line = vline(cv, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net].cy, service[net].cy)
         cv.via(Rect(line.x0, fr.bottom[net].y0, line.x1, fr.bottom[net].y1), MET3, MET4)
         cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
     # The vss lines beside the array stop below the service lines, where the Gm cells' own lines come down.
@@ -1068,14 +1033,14 @@ def main():
         for net, line in gm.lines:
             line = gm.placed(line, x_cell, gm_y, mirror)
             if net in service:
-                vline(cv, MET3, line.cx, service[net].cy, line.y0 + 0.1)
+                vline(cv, line.cx, service[net].cy, line.y0 + 0.1)
                 cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
             if net == "vss":
                 separator = band["vss"]
                 cv.via(Rect(line.x0, separator.y0, line.x1, separator.y1), MET3, MET4)
                 cv.via(Rect(line.cx - 0.8, separator.y0, line.cx + 0.8, separator.y1), MET4, MET5)
         line = gm.line("ibias", x_cell, gm_y, mirror)
-        vline(cv, MET3, line.cx, line.y1 - 0.1, y_top)
+        vline(cv, line.cx, line.y1 - 0.1, y_top)
         cv.label(MET3, bias, line.cx, y_top - 0.2)
     for net, y, width in BAND:
         if net == "vss":
@@ -1085,7 +1050,7 @@ def main():
         band[net] = node = hline(cv, MET5, box.y1 + y, min(bus.cx, min(xs) - 1.0), max(bus.cx, max(xs) + 1.0), width)
         tie(cv, node, MET5, bus, MET5)
         for line in ports[net]:
-            vline(cv, MET3, line.cx, node.cy, line.y0 + 0.1)
+            vline(cv, line.cx, node.cy, line.y0 + 0.1)
             cv.via(Rect(line.x0, node.y0, line.x1, node.y1), MET3, MET4)
             cv.via(Rect(line.cx - 0.8, node.y0, line.cx + 0.8, node.y1), MET4, MET5)
 
