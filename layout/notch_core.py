@@ -578,7 +578,8 @@ def kind(net):
     return "vss" if net == "vss" else net[-1] if net.startswith("bank") else "s"
 
 
-# A unit's rail is (side, net, gap, y), a track (side, net, met2 track) and a rail of the array (side, net, met5 rail, gap)
+# A unit's rail is (side, net, gap, y). The array's tracks are (side, net, met2 track) and its rails
+# (side, net, met5 rail, gap).
 Unit = namedtuple("Unit", "top bottom capm finger finger_cuts stripe_cuts neck neck_cuts rail")
 Array = namedtuple("Array", "box units tracks rails")
 
@@ -695,7 +696,7 @@ Frame = namedtuple("Frame", "lines nodes bottom pin_x ties")
 
 def rail_tie(cv, rail, bus, inner):
     """A met5 rail to its node bus, under the inner bus in met4 if it is in the way; returns the jumper."""
-    if inner is None or not (min(rail.cx, bus.cx) < inner.cx < max(rail.cx, bus.cx)):
+    if not min(rail.cx, bus.cx) < inner.cx < max(rail.cx, bus.cx):
         tie(cv, rail, MET5, bus, MET5)
         return None
     # The jumper is narrower than the rail to keep its overlap with the inner bus small.
@@ -708,23 +709,6 @@ def rail_tie(cv, rail, bus, inner):
     cuts = [cv.via(pad, MET4, MET5)[0] for pad in pads]
     tie(cv, pads[1], MET5, bus, MET5)
     return jumper, cuts
-
-
-def frame(cv, arr):
-    box = arr.box
-    lines = {("left", net): pending(box.x0 + x, width) for net, x, width in LEFT_LINES}
-    lines |= {("right", net): pending(box.x1 + x, width) for net, x, width in RIGHT_LINES}
-    nodes = {net: pending((box.x0 if side == "left" else box.x1) + x, width)
-             for side, buses in NODE_BUSES.items() for net, x, width in buses}
-    fr = Frame(lines, nodes, {}, box.x0 + NODE_BUSES["left"][-1][1] - 8.5, {})
-    for side, net, track in arr.tracks:
-        fr.ties[side, net, track.cy] = tie(cv, track, MET2, lines[side, net], MET3)
-    for side, buses in NODE_BUSES.items():
-        inner = nodes[buses[0][0]]
-        for rail_side, net, rail, gap in arr.rails:
-            if net in [name for name, _, _ in buses]:
-                fr.ties[net, rail.cy] = rail_tie(cv, rail, nodes[net], None if nodes[net] is inner else inner)
-    return fr
 
 
 def c2_switches(cv, fr, x, y_top, y_pin):
@@ -906,19 +890,6 @@ def tapered(line, share):
     return max(1.0, snap(line.w * share))
 
 
-def draw_tapered(cv, arr, fr, side, net):
-    line, start = fr.lines[side, net], fr.ties[net][0].cy
-    steps = rungs(arr, side, net)
-    total = sum(len(units) for _, units in steps)
-    ends = [line.y0, start] + [track.cy for track, _ in steps] + [line.y1]
-    for low, high in zip(ends, ends[1:]):
-        if high > low:
-            share = sum(len(units) for track, units in steps if track.cy > low) / total if low >= start else 0
-            # Each width holds on 1 um past the next tie, clear of the tie's via pad, as Magic's met3.3c asks.
-            width = tapered(line, share)
-            cv.rect(MET3, Rect(snap(line.cx - width / 2), low, snap(line.cx + width / 2), min(high + 1.0, line.y1)))
-
-
 def bottom_path(arr, fr, side, net):
     """From the switch's diffusion bus up the bottom-plate line and along the tracks to every unit's plate."""
     line = fr.lines[side, net]
@@ -988,7 +959,17 @@ def main():
     gm = gm_cell(layout)
     arr = capacitor_array(cv)
     box = arr.box
-    fr = frame(cv, arr)
+
+    # TIES TO THE ARRAY
+    lines = {("left", net): pending(box.x0 + x, width) for net, x, width in LEFT_LINES}
+    lines |= {("right", net): pending(box.x1 + x, width) for net, x, width in RIGHT_LINES}
+    nodes = {net: pending((box.x0 if side == "left" else box.x1) + x, width)
+             for side, buses in NODE_BUSES.items() for net, x, width in buses}
+    fr = Frame(lines, nodes, {}, box.x0 + NODE_BUSES["left"][-1][1] - 8.5, {})
+    for side, net, track in arr.tracks:
+        fr.ties[side, net, track.cy] = tie(cv, track, MET2, lines[side, net], MET3)
+    for side, net, rail, gap in arr.rails:
+        fr.ties[net, rail.cy] = rail_tie(cv, rail, nodes[net], nodes[NODE_BUSES[side][0][0]])
     x_right = box.x1 + NODE_BUSES["right"][-1][1] + 5.0
     y_pin = -57.5
     for k, net in enumerate(BOTTOM):
@@ -1060,8 +1041,16 @@ def main():
     for (side, net), line in fr.lines.items():
         if net == "vss":
             cv.rect(MET3, line)
-        else:
-            draw_tapered(cv, arr, fr, side, net)
+            continue
+        start, steps = fr.ties[net][0].cy, rungs(arr, side, net)
+        total = sum(len(units) for _, units in steps)
+        ends = [line.y0, start] + [track.cy for track, _ in steps] + [line.y1]
+        for low, high in zip(ends, ends[1:]):
+            if high > low:
+                share = sum(len(units) for track, units in steps if track.cy > low) / total if low >= start else 0
+                # Each width holds on 1 um past the next tie, clear of the tie's via pad, as Magic's met3.3c asks.
+                width = tapered(line, share)
+                cv.rect(MET3, Rect(snap(line.cx - width / 2), low, snap(line.cx + width / 2), min(high + 1.0, line.y1)))
     for bus in fr.nodes.values():
         cv.rect(MET5, bus)
 
