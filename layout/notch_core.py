@@ -1,5 +1,7 @@
 import os
-from dataclasses import dataclass, field
+from collections import namedtuple
+from dataclasses import dataclass
+from itertools import groupby, product
 
 import klayout.db as db
 
@@ -86,9 +88,6 @@ class Rect:
     def join(self, other):
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
-    def moved(self, dx, dy):
-        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
 
 class Canvas:
     def __init__(self, layout, name):
@@ -111,10 +110,9 @@ class Canvas:
         starts = [nm(low) + (nm(extent) - (n * size_nm + (n - 1) * (step - size_nm))) // 10 * 5
                   for low, extent, n in ((r.x0, r.w, count[0]), (r.y0, r.h, count[1]))]
         shapes = self.cell.shapes(self.layout.layer(*layer))
-        for i in range(count[0]):
-            for j in range(count[1]):
-                x, y = starts[0] + i * step, starts[1] + j * step
-                shapes.insert(db.Box(x, y, x + size_nm, y + size_nm))
+        for i, j in product(range(count[0]), range(count[1])):
+            x, y = starts[0] + i * step, starts[1] + j * step
+            shapes.insert(db.Box(x, y, x + size_nm, y + size_nm))
         self.count = count[0] * count[1]
         return Rect(starts[0] / 1000, starts[1] / 1000, (starts[0] + (count[0] - 1) * step + size_nm) / 1000,
                     (starts[1] + (count[1] - 1) * step + size_nm) / 1000)
@@ -143,13 +141,7 @@ BAR = (0.25, 0.58)  # gate bar from the diffusion edge
 ENDCAP = 0.13
 
 
-@dataclass
-class Bar:
-    net: str
-    side: str
-    first: int
-    last: int
-    rect: Rect          # met1
+Bar = namedtuple("Bar", "net side first last rect")    # rect: met1
 
 
 @dataclass
@@ -166,7 +158,7 @@ class Row:
     x1 = property(lambda self: self.diff.x1)
 
 
-def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_height=None):
+def mos(cv, x, y, kind, w, l, gates, diffs, buses, bus_space=0.16, bus_height=None):
     """One diffusion island from (x, y): gates are (net, "t" or "b" for the bar's side), diffs the strips' nets.
 
     Buses are met2 over the diffusion, top first, each as high as the finger allows or bus_height.
@@ -183,15 +175,10 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_heig
 
     # GATES
     spans = [(x + SD + k * pitch, x + SD + k * pitch + l) for k in range(nf)]
-    groups = []
-    for k, gate in enumerate(gates):
-        if groups and groups[-1][0] == gate:
-            groups[-1][2] = k
-        else:
-            groups.append([gate, k, k])
     bars, npc = [], {}
-    for (net, side), first, last in groups:
-        left, right = spans[first][0], spans[last][1]
+    for (net, side), group in groupby(range(nf), gates.__getitem__):
+        fingers = list(group)
+        left, right = spans[fingers[0]][0], spans[fingers[-1]][1]
         if right - left < 0.33:
             left, right = (left + right) / 2 - 0.165, (left + right) / 2 + 0.165
         low, high = (y + w + BAR[0], y + w + BAR[1]) if side == "t" else (y - BAR[1], y - BAR[0])
@@ -199,7 +186,7 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_heig
         licon = cv.cuts(LICON, bar.grow(-0.08), 0.17, 0.17)
         li = cv.rect(LI, Rect(bar.x0, licon.y0, bar.x1, licon.y1))
         mcon = cv.cuts(MCON, li, 0.17, 0.19)
-        bars.append(Bar(net, side, first, last, cv.rect(MET1, mcon.grow(0.06, 0.045))))
+        bars.append(Bar(net, side, fingers[0], fingers[-1], cv.rect(MET1, mcon.grow(0.06, 0.045))))
         npc[side] = npc[side].join(bar.grow(0.1, 0.02)) if side in npc else bar.grow(0.1, 0.02)
     for k, (net, side) in enumerate(gates):
         low = y - BAR[0] if side == "b" else y - ENDCAP
@@ -219,34 +206,33 @@ def mos(cv, x, y, kind, w, l, gates, diffs, buses=None, bus_space=0.16, bus_heig
         strips.append((centre, net))
 
     # BUSES
-    order = buses if buses is not None else list(dict.fromkeys(diffs))
     found = {}
-    if order:
-        height = (w - 0.2 - (len(order) - 1) * bus_space) / len(order)
-        if height < 0.32:
-            raise ValueError(f"{len(order)} buses do not fit over a {w} um finger")
-        if bus_height and len(order) > 1 and height > bus_height:
-            height, bus_space = bus_height, (w - 0.2 - bus_height * len(order)) / (len(order) - 1)
-        for k, net in enumerate(order):
-            top = y + w - 0.1 - k * (height + bus_space)
-            bus = found[net] = cv.rect(MET2, Rect(diff.x0, snap(top - height), diff.x1, snap(top)))
-            for centre, strip_net in strips:
-                if strip_net == net:
-                    cv.via(Rect(centre - 0.13, bus.y0, centre + 0.13, bus.y1), MET1, MET2, ex=0.055, ey=0.085)
+    height = (w - 0.2 - (len(buses) - 1) * bus_space) / len(buses)
+    if height < 0.32:
+        raise ValueError(f"{len(buses)} buses do not fit over a {w} um finger")
+    if bus_height and len(buses) > 1 and height > bus_height:
+        height, bus_space = bus_height, (w - 0.2 - bus_height * len(buses)) / (len(buses) - 1)
+    for k, net in enumerate(buses):
+        top = y + w - 0.1 - k * (height + bus_space)
+        bus = found[net] = cv.rect(MET2, Rect(diff.x0, snap(top - height), diff.x1, snap(top)))
+        for centre, strip_net in strips:
+            if strip_net == net:
+                cv.via(Rect(centre - 0.13, bus.y0, centre + 0.13, bus.y1), MET1, MET2, ex=0.055, ey=0.085)
     return Row(diff, strips, bars, found)
 
 
-def tap(cv, r, kind):
-    """A substrate (p) or well (n) tap strip over r; returns its met1."""
-    cv.rect(TAP, r)
+def tap(cv, x0, x1, y, kind, line=None):
+    """A substrate (p) or well (n) tap strip from y up, tied to a met3 line if one is given; returns its met1."""
+    r = cv.rect(TAP, Rect(x0, y, x1, y + 0.34))
     cv.rect(PSDM if kind == "p" else NSDM, r.grow(0.125))
     if kind == "n":
         cv.rect(NWELL, r.grow(0.2))
-    horizontal = r.w >= r.h
-    licon = cv.cuts(LICON, r.grow(-0.12, -0.085) if horizontal else r.grow(-0.085, -0.12), 0.17, 0.17)
-    li = cv.rect(LI, licon.grow(0.08, 0) if horizontal else licon.grow(0, 0.08))
-    mcon = cv.cuts(MCON, li, 0.17, 0.19)
-    return cv.rect(MET1, mcon.grow(0.06, 0.045) if horizontal else mcon.grow(0.045, 0.06))
+    licon = cv.cuts(LICON, r.grow(-0.12, -0.085), 0.17, 0.17)
+    li = cv.rect(LI, licon.grow(0.08, 0))
+    met1 = cv.rect(MET1, cv.cuts(MCON, li, 0.17, 0.19).grow(0.06, 0.045))
+    if line:
+        tie(cv, met1, MET1, line, MET3)
+    return met1
 
 
 def resistor(cv, x, y, w, l):
@@ -284,8 +270,8 @@ def serpentine(cv, x, y, w, length, parts, pitch):
 
 # WIRING
 
-def vline(cv, layer, x, y0, y1, width=0.6):
-    return cv.rect(layer, Rect(snap(x - width / 2), min(y0, y1), snap(x + width / 2), max(y0, y1)))
+def vline(cv, x, y0, y1):
+    return cv.rect(MET3, Rect(snap(x - 0.3), min(y0, y1), snap(x + 0.3), max(y0, y1)))
 
 
 def hline(cv, layer, y, x0, x1, width):
@@ -308,11 +294,11 @@ def tie(cv, wire, layer, line, line_layer):
                        snap(wire.cy + height / 2)), low, high)
 
 
-def bar_tie(cv, bar, line, line_layer):
-    """A gate bar to a vertical line, by met2 from the bar's end nearest the line."""
+def bar_tie(cv, bar, line):
+    """A gate bar to a vertical met3 line, by met2 from the bar's end nearest the line."""
     end = Rect(bar.x0, bar.y0, bar.x0 + 0.32, bar.y1) if line.cx < bar.cx else Rect(bar.x1 - 0.32, bar.y0, bar.x1, bar.y1)
     cv.via(end, MET1, MET2, ex=0.085, ey=0.055)
-    tie(cv, end, MET2, line, line_layer)
+    tie(cv, end, MET2, line, MET3)
 
 
 # GM CELL
@@ -363,7 +349,7 @@ ROWS = [
 
 # SINGLE ISLANDS
 SINGLES = {
-    "c": [("xpc", "t")], "n": [("xnrp", "t")], "r": [("xmrp", "t")] * 2,
+    "x": [("dummy", "t")], "c": [("xpc", "t")], "n": [("xnrp", "t")], "r": [("xmrp", "t")] * 2,
     "k": [("xph1", "t")], "h": [("xph2", "b")], "j": [("xph3", "t")],
     "d": [("xr1", "t"), ("xr2", "t")], "m": [("xmt", "b")],
     "e": [("xm5", "b"), ("xm6", "t"), ("xm6", "t"), ("xm5", "b"), ("xm7", "b"), ("xm8", "t"), ("xm8", "t"), ("xm7", "b")],
@@ -402,45 +388,24 @@ def finger(name):
     return w / nf, l
 
 
-def expand(kind, pattern):
-    """Islands of (device, side) fingers from a row pattern."""
-    islands = []
-    for part in pattern.split("|"):
-        fingers = []
-        for letter in part:
-            if letter == "x":
-                fingers.append(("dummy", "t"))
+def bar_jogs(cv, row, buses, tap_strip):
+    """Join each dummy's gate bar to its strips and the tap above, and a diode's drain to its own bar, in met1."""
+    last = len(row.strips) - 2
+    for bar in row.bars:
+        if bar.net in ("vss", "vdd"):
+            if bar.first == 0 and bar.last == last:
+                strips = range(len(row.strips))    # a dummy island of its own, which no bus reaches
             else:
-                fingers += SINGLES[letter] if letter in SINGLES else UNITS[kind][letter]
-        islands.append(fingers)
-    return islands
-
-
-def dummy_bars(cv, row, tap_strip):
-    """Join each dummy's gate bar to one of its diffusion strips and to the tap strip above, in met1."""
-    for bar in row.bars:
-        if bar.net not in ("vss", "vdd"):
-            continue
-        if bar.first == 0 and bar.last == len(row.strips) - 2:
-            strips = range(len(row.strips))    # a dummy island of its own, which no bus reaches
-        else:
-            strips = [bar.first + 1 if bar.last > bar.first or bar.last == len(row.strips) - 2 else bar.first]
-        centres = [row.strips[strip][0] for strip in strips]
-        cv.rect(MET1, Rect(min(centres) - 0.13, row.diff.y1 - 0.3, max(centres) + 0.13, tap_strip.y1))
-        cv.rect(MET1, bar.rect.join(Rect(min(centres) - 0.13, bar.rect.y0, max(centres) + 0.13, bar.rect.y1)))
-
-
-def diode_jogs(cv, row, buses):
-    """Join a diode's drain strip to its own gate bar in met1, where no bus carries the drain."""
-    for bar in row.bars:
-        if bar.net in ("vss", "vdd") or bar.net in buses:
-            continue
-        for strip in (bar.first, bar.last + 1):
-            centre, net = row.strips[strip]
-            if net == bar.net:
-                low, high = (bar.rect.y0, row.diff.y0 + 0.3) if bar.side == "b" else (row.diff.y1 - 0.3, bar.rect.y1)
-                cv.rect(MET1, Rect(centre - 0.13, low, centre + 0.13, high))
-                cv.rect(MET1, bar.rect.join(Rect(centre - 0.13, bar.rect.y0, centre + 0.13, bar.rect.y1)))
+                strips = [bar.first + 1 if bar.last > bar.first or bar.last == last else bar.first]
+            centres = [row.strips[strip][0] for strip in strips]
+            cv.rect(MET1, Rect(min(centres) - 0.13, row.diff.y1 - 0.3, max(centres) + 0.13, tap_strip.y1))
+            cv.rect(MET1, bar.rect.join(Rect(min(centres) - 0.13, bar.rect.y0, max(centres) + 0.13, bar.rect.y1)))
+        elif bar.net not in buses:
+            for centre, net in (row.strips[bar.first], row.strips[bar.last + 1]):
+                if net == bar.net:
+                    low, high = (bar.rect.y0, row.diff.y0 + 0.3) if bar.side == "b" else (row.diff.y1 - 0.3, bar.rect.y1)
+                    cv.rect(MET1, Rect(centre - 0.13, low, centre + 0.13, high))
+                    cv.rect(MET1, bar.rect.join(Rect(centre - 0.13, bar.rect.y0, centre + 0.13, bar.rect.y1)))
 
 
 def rail_down(cv, rows, tap_strip):
@@ -451,11 +416,14 @@ def rail_down(cv, rows, tap_strip):
                 cv.rect(MET1, Rect(centre - 0.13, tap_strip.y0, centre + 0.13, row.diff.y0 + 0.3))
 
 
-def island_row(cv, x, y, kind, islands, buses, tap_strip, gap=0.6):
-    """A row of islands from x. Every device of the row has the row's finger width; lengths may differ by island."""
+def island_row(cv, y, kind, units, pattern, buses, tap_strip):
+    """A row of islands below y. Every device of the row has the row's finger width; lengths may differ by island."""
     rail = "vdd" if kind.startswith("pfet") else "vss"
+    islands = [sum((SINGLES[letter] if letter in SINGLES else UNITS[units][letter] for letter in part), [])
+               for part in pattern.split("|")]
     width, default = finger(next(name for group in islands for name, _ in group if name != "dummy"))
-    placed, cursor = [], x
+    y -= 0.6 + BAR[1] + width
+    placed, cursor = [], 0
     for fingers in islands:
         nets, gates, length = [], [], None
         for name, side in fingers:
@@ -474,10 +442,9 @@ def island_row(cv, x, y, kind, islands, buses, tap_strip, gap=0.6):
             gates.append((gate, side))
         length = default if length is None else length
         row = mos(cv, cursor, y, kind, width, length, gates, chain(nets), buses, bus_height=GM_BUS)
-        dummy_bars(cv, row, tap_strip)
-        diode_jogs(cv, row, buses)
+        bar_jogs(cv, row, buses, tap_strip)
         placed.append(row)
-        cursor = row.x1 + gap
+        cursor = row.x1 + 0.6
     for net in buses:
         cv.rect(MET2, placed[0].buses[net].join(placed[-1].buses[net]))
     whole = placed[0].diff.join(placed[-1].diff)
@@ -485,8 +452,6 @@ def island_row(cv, x, y, kind, islands, buses, tap_strip, gap=0.6):
     if kind.endswith("lvt"):
         cv.rect(LVTN, whole.grow(0.18))
     return placed
-
-
 
 
 @dataclass
@@ -507,9 +472,7 @@ def gm_cell(layout):
     """One Gm cell as a cell of its own: rows from x = 0 hanging from y = 0, channels beside them."""
     cv = Canvas(layout, "gm_cell")
     rows, taps, pending, nwell, y = [], [], [], None, 0.0
-    for kind, units, pattern, buses in ROWS:
-        islands = expand(units, pattern)
-        w = finger(next(name for group in islands for name, _ in group if name != "dummy"))[0]
+    for kind, units, pattern, buses in ROWS + [("nfet", None, None, None)]:
         well = "n" if kind.startswith("pfet") else "p"
         if well == "p" and nwell is None:
             nwell = y
@@ -519,60 +482,50 @@ def gm_cell(layout):
         strip = Rect(0, y, 1.0, y + 0.34)
         taps.append((well, strip))
         rail_down(cv, pending, strip)
-        y -= 0.6 + BAR[1] + w
-        placed = island_row(cv, 0, y, kind, islands, buses, strip)
+        if pattern is None:
+            break
+        placed = island_row(cv, y, kind, units, pattern, buses, strip)
         rows += placed
         pending = [] if ("vdd" if well == "n" else "vss") in buses else placed
-        y -= BAR[1] + 0.6
-    y -= 0.34
-    taps.append(("p", Rect(0, y, 1.0, y + 0.34)))
-    rail_down(cv, pending, taps[-1][1])
+        y = placed[0].diff.y0 - (BAR[1] + 0.6)
     y -= 0.6
     right = max(row.x1 for row in rows)
-    taps = [(well, tap(cv, Rect(0, strip.y0, right, strip.y1), well)) for well, strip in taps]
+    straps = [("vss" if well == "p" else "vdd", tap(cv, 0, right, strip.y0, well)) for well, strip in taps]
     cv.rect(NWELL, Rect(-0.6, nwell + 0.3, right + 0.6, 0.4))
 
     # DEGENERATION RESISTOR
     width, length = size("xrg", GM)[:2]
     y -= 1.0 + length / 4 + 2 * 2.08
     first, last = serpentine(cv, 4.0, y, width, length, 4, 1.8)
-    heads = {"vg": first, "gt": last}
+    heads = [("vg", first), ("gt", last)]
     bottom = y - 1.0
 
     # LINES
+    buses = [(net, bus) for row in rows for net, bus in row.buses.items()]
+    bars = [(bar.net, bar.rect) for row in rows for bar in row.bars if bar.net not in ("vss", "vdd")]
     places = {}
-    for row in rows:
-        for net, bus in row.buses.items():
-            places.setdefault(net, []).append(bus.cy)
-        for bar in row.bars:
-            if bar.net not in ("vss", "vdd"):
-                places.setdefault(bar.net, []).append(bar.rect.cy)
-    for net, head in heads.items():
-        places.setdefault(net, []).append(head.cy)
-    for well, strip in taps:
-        places.setdefault("vss" if well == "p" else "vdd", []).append(strip.cy)
+    for net, wire in buses + bars + heads + straps:
+        places.setdefault(net, []).append(wire.cy)
     lines = []
     for table, edge, sign in ((LEFT, 0.0, -1), (RIGHT, right, 1)):
         for net, offset in table:
             low, high = (bottom, 0.0) if net == "vss" else (min(places[net]) - 0.6, max(places[net]) + 0.6)
-            line = vline(cv, MET3, edge + sign * offset, low, high)
-            lines.append((net, line))
+            lines.append((net, vline(cv, edge + sign * offset, low, high)))
     main = dict(reversed(lines))     # the first line of each net takes its ties
 
     # TIES
-    for row in rows:
-        for net, bus in row.buses.items():
-            if net in main:
-                tie(cv, bus, MET2, main[net], MET3)
-        for bar in row.bars:
-            if bar.net in main and bar.net not in ("vss", "vdd"):
-                bar_tie(cv, bar.rect, main[bar.net], MET3)
-    for net, head in heads.items():
+    for net, bus in buses:
+        if net in main:
+            tie(cv, bus, MET2, main[net], MET3)
+    for net, bar in bars:
+        if net in main:
+            bar_tie(cv, bar, main[net])
+    for net, head in heads:
         end = Rect(head.x0, head.cy - 0.3, head.x1, head.cy + 0.3) if head.w < 1.0 else Rect(head.x1 - 0.6, head.cy - 0.3, head.x1, head.cy + 0.3)
         cv.via(end, MET1, MET2, ex=0.055)
         tie(cv, end, MET2, main[net], MET3)
-    for well, strip in taps:
-        tie(cv, strip, MET1, main["vss" if well == "p" else "vdd"], MET3)
+    for net, strip in straps:
+        tie(cv, strip, MET1, main[net], MET3)
     box = Rect(min(line.x0 for _, line in lines), bottom, max(line.x1 for _, line in lines), 0.4)
     return GmCell(cv.cell, lines, box)
 
@@ -596,6 +549,10 @@ TAB = 8.0           # below each capm for the row's bottom-plate tracks
 GAP = 1.2           # between bottom plates
 DUMMY = 6.0         # width of the dummy ring
 RAIL = 2.0          # met5 top-plate rails, one in each gap between rows, p and n sides in turn
+# Gaps between rows, bottom first, with the sides whose rails they take. The sides take turns outward from the
+# middle gap, which takes both (p below n), so that both sides have as many rails and as many of them next to
+# the dummy ring.
+RAIL_GAPS = ["p", "n", "p", "n", "pn", "p", "n", "p", "n"]
 TRACK_SPACE = 0.35
 
 # A bottom-plate track is as wide as the units it feeds need (0.4 um each, 0.5 to 1.6 um), so that
@@ -621,51 +578,23 @@ def kind(net):
     return "vss" if net == "vss" else net[-1] if net.startswith("bank") else "s"
 
 
-def track_order(net):
-    """The p side's tracks first, then vss, then the n side's."""
-    return (1, net) if net == "vss" else (0 if net.split("_")[-1][1] == "p" else 2, net)
+# A unit's rail is (side, net, gap, y). The array's tracks are (side, net, met2 track) and its rails
+# (side, net, met5 rail, gap).
+Unit = namedtuple("Unit", "top bottom capm finger finger_cuts stripe_cuts neck neck_cuts rail")
+Array = namedtuple("Array", "box units tracks rails")
 
 
-@dataclass
-class Unit:
-    top: str
-    bottom: str
-    capm: Rect
-    finger: Rect
-    finger_cuts: int
-    stripe_cuts: int = 0
-    neck: Rect = None
-    neck_cuts: int = 0
-    rail: tuple = None          # (side, net, gap, y)
-
-
-@dataclass
-class Array:
-    box: Rect
-    units: list
-    tracks: list = field(default_factory=list)    # (side, net, met2 track)
-    rails: list = field(default_factory=list)     # (side, net, met5 rail, gap)
-
-
-def capacitor_array(cv, x, y):
+def capacitor_array(cv):
+    """The array from (0, 0) up and to the right."""
     columns = [DUMMY] + [UNIT] * len(ARRAY[0]) + [DUMMY]
     rows = [DUMMY] + [UNIT] * len(ARRAY) + [DUMMY]
-    lefts = [x + PLATE + sum(width + 2 * PLATE + GAP for width in columns[:k]) for k in range(len(columns))]
-    bottoms = [y + TAB + sum(height + PLATE + GAP + TAB for height in rows[:k]) for k in range(len(rows))]
+    lefts = [PLATE + sum(width + 2 * PLATE + GAP for width in columns[:k]) for k in range(len(columns))]
+    bottoms = [TAB + sum(height + PLATE + GAP + TAB for height in rows[:k]) for k in range(len(rows))]
     boundary = lefts[2] - PLATE - GAP / 2
-    arr = Array(Rect(x, y, lefts[-1] + DUMMY + PLATE, bottoms[-1] + DUMMY + PLATE), [])
-
-    # RAILS
-    # Gaps take the p and n sides' rails in turn outward from the middle gap, which takes both, so that both
-    # sides have as many rails and as many of them next to the dummy ring.
+    arr = Array(Rect(0, 0, lefts[-1] + DUMMY + PLATE, bottoms[-1] + DUMMY + PLATE), [], [], [])
     centres = [(bottoms[k] + rows[k] + bottoms[k + 1]) / 2 for k in range(len(rows) - 1)]
-    middle = len(centres) // 2
-    gap_side = ["pn" if k == middle else "p" if (k % 2 == 0) == (k < middle) else "n" for k in range(len(centres))]
-    rail_y = {(k, sides): centres[k] for k, sides in enumerate(gap_side) if len(sides) == 1}
-    lower = "n" if "p" in gap_side[middle - 1] else "p"
-    rail_y[middle, lower] = centres[middle] - 2.4
-    rail_y[middle, "pn".replace(lower, "")] = centres[middle] + 2.4
-    needed = {}
+    rail_y = {(k, side): centres[k] + (len(sides) - 1) * (2.4 if side == "n" else -2.4)
+              for k, sides in enumerate(RAIL_GAPS) for side in sides}
 
     for row, (slot_bottom, slot_height) in enumerate(zip(bottoms, rows)):
         letters = "." * len(columns) if row in (0, len(rows) - 1) else "." + ARRAY[len(rows) - 2 - row] + "."
@@ -682,13 +611,15 @@ def capacitor_array(cv, x, y):
         # A track runs from its farthest unit to the array's edge only.
         track_of = {}
         for side in ("left", "right"):
-            names = sorted({bottom for where, _, _, bottom, _ in slots if where == side}, key=track_order)
+            # The p side's tracks first, then vss, then the n side's
+            names = sorted({bottom for where, _, _, bottom, _ in slots if where == side},
+                           key=lambda net: (1 if net == "vss" else 0 if net.split("_")[-1][1] == "p" else 2, net))
             low = slot_bottom - TAB + 0.3
             for net in names:
                 reach = [capm.cx for where, capm, _, bottom, dummy in slots if (where, bottom) == (side, net) and not dummy]
                 width = 0.4 if net == "vss" else 2.0 if kind(net) == "s" else min(max(TRACK[0] * len(reach), TRACK[1]), TRACK[2])
                 reach = reach or [capm.cx for where, capm, _, bottom, _ in slots if (where, bottom) == (side, net)]
-                x0, x1 = (x - 0.5, max(reach) + 1.0) if side == "left" else (min(reach) - 1.0, arr.box.x1 + 0.5)
+                x0, x1 = (-0.5, max(reach) + 1.0) if side == "left" else (min(reach) - 1.0, arr.box.x1 + 0.5)
                 track_of[side, net] = cv.rect(MET2, Rect(x0, snap(low), x1, snap(low + width)))
                 arr.tracks.append((side, net, track_of[side, net]))
                 low += width + TRACK_SPACE
@@ -707,34 +638,28 @@ def capacitor_array(cv, x, y):
             # nothing but capacitance between the plates in the extraction.
             stripe = cv.rect(MET4, Rect(capm.x0 + 0.2, capm.cy - 1.0, capm.x1 - 0.2, capm.cy + 1.0))
             cv.cuts(VIA3, stripe.grow(-0.14), 0.2, 0.6)
+            stripe_cuts = cv.count
             if dummy:
                 short = Rect(plate_finger.x0, plate_finger.y0, plate_finger.x1, capm.y0 - 0.4)
                 cv.rect(MET4, Rect(short.x0, short.y0, short.x1, stripe.y1))
                 cv.cuts(VIA3, short.grow(-0.1), 0.2, 0.6)
                 continue
-            found = Unit(top_net, bottom_net, capm, plate_finger, cuts, cv.count)
             # A met4 neck, clear of the plate's finger, takes the stripe to its side's rail above or below.
-            single = [k for k in (row - 1, row) if gap_side[k] == top_net[1]]
-            gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in gap_side[k])
-            neck_width = 2.0
-            neck_x = capm.cx + 1.6 + neck_width / 2
+            single = [k for k in (row - 1, row) if RAIL_GAPS[k] == top_net[1]]
+            gap = single[0] if single else next(k for k in (row - 1, row) if top_net[1] in RAIL_GAPS[k])
+            neck_x = capm.cx + 1.6 + 1.0
             y_rail = rail_y[gap, top_net[1]]
             reach = (stripe.y0, y_rail + RAIL / 2) if gap == row else (y_rail - RAIL / 2, stripe.y1)
-            found.neck = cv.rect(MET4, Rect(neck_x - neck_width / 2, reach[0], neck_x + neck_width / 2, reach[1]))
+            neck = cv.rect(MET4, Rect(neck_x - 1.0, reach[0], neck_x + 1.0, reach[1]))
             # C3's necks widen to 3.2 um where they meet the rail, which takes two via4 cuts. They widen away
             # from the plate's finger, which a dummy above or below shorts to its top plate in met4.
-            junction = Rect(found.neck.x0, y_rail - RAIL / 2, found.neck.x0 + (3.2 if kind(bottom_net) == "s" else 2.0),
-                            y_rail + RAIL / 2)
-            found.neck_cuts = cv.via(junction, MET4, MET5)[0]
-            found.rail = (side, top_net, gap, y_rail)
-            needed.setdefault((side, top_net), set()).add(gap)
-            arr.units.append(found)
+            junction = Rect(neck.x0, y_rail - RAIL / 2, neck.x0 + (3.2 if kind(bottom_net) == "s" else 2.0), y_rail + RAIL / 2)
+            arr.units.append(Unit(top_net, bottom_net, capm, plate_finger, cuts, stripe_cuts, neck,
+                                  cv.via(junction, MET4, MET5)[0], (side, top_net, gap, y_rail)))
 
-    for (side, net), gaps in sorted(needed.items()):
-        x0, x1 = (x - 0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, arr.box.x1 + 0.5)
-        for gap in sorted(gaps):
-            y_rail = rail_y[gap, net[1]]
-            arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2)), gap))
+    for side, net, gap, y_rail in sorted({unit.rail for unit in arr.units}):
+        x0, x1 = (-0.5, boundary - 1.0) if side == "left" else (boundary + 1.0, arr.box.x1 + 0.5)
+        arr.rails.append((side, net, cv.rect(MET5, Rect(x0, y_rail - RAIL / 2, x1, y_rail + RAIL / 2)), gap))
     return arr
 
 
@@ -764,18 +689,14 @@ def pending(x, width):
     return Rect(snap(x - width / 2), 1e9, snap(x + width / 2), -1e9)
 
 
-@dataclass
-class Frame:
-    lines: dict         # (side, net): vertical met3 line beside the array
-    nodes: dict         # net: vertical met5 bus
-    bottom: dict        # net: horizontal met4 line
-    pin_x: float        # left edge
-    ties: dict = field(default_factory=dict)     # (side, net) or net: cut counts of the ties on the paths
+# Vertical met3 lines beside the array by (side, net), vertical met5 node buses and horizontal met4 lines along the
+# lower edge by net, the left edge, and the cut counts of the ties on the paths
+Frame = namedtuple("Frame", "lines nodes bottom pin_x ties")
 
 
 def rail_tie(cv, rail, bus, inner):
     """A met5 rail to its node bus, under the inner bus in met4 if it is in the way; returns the jumper."""
-    if inner is None or not (min(rail.cx, bus.cx) < inner.cx < max(rail.cx, bus.cx)):
+    if not min(rail.cx, bus.cx) < inner.cx < max(rail.cx, bus.cx):
         tie(cv, rail, MET5, bus, MET5)
         return None
     # The jumper is narrower than the rail to keep its overlap with the inner bus small.
@@ -788,23 +709,6 @@ def rail_tie(cv, rail, bus, inner):
     cuts = [cv.via(pad, MET4, MET5)[0] for pad in pads]
     tie(cv, pads[1], MET5, bus, MET5)
     return jumper, cuts
-
-
-def frame(cv, arr):
-    box = arr.box
-    lines = {("left", net): pending(box.x0 + x, width) for net, x, width in LEFT_LINES}
-    lines |= {("right", net): pending(box.x1 + x, width) for net, x, width in RIGHT_LINES}
-    nodes = {net: pending((box.x0 if side == "left" else box.x1) + x, width)
-             for side, buses in NODE_BUSES.items() for net, x, width in buses}
-    fr = Frame(lines, nodes, {}, box.x0 + NODE_BUSES["left"][-1][1] - 8.5)
-    for side, net, track in arr.tracks:
-        fr.ties[side, net, track.cy] = tie(cv, track, MET2, lines[side, net], MET3)
-    for side, buses in NODE_BUSES.items():
-        inner = nodes[buses[0][0]]
-        for rail_side, net, rail, gap in arr.rails:
-            if net in [name for name, _, _ in buses]:
-                fr.ties[net, rail.cy] = rail_tie(cv, rail, nodes[net], None if nodes[net] is inner else inner)
-    return fr
 
 
 def c2_switches(cv, fr, x, y_top, y_pin):
@@ -829,19 +733,19 @@ def c2_switches(cv, fr, x, y_top, y_pin):
         y -= 1.0 + 0.34 + 1.0
     for low, row in ((rows["p"].diff.y1 + 1.0, rows["p"]), (rows["n"].diff.y1 + 1.0, rows["p"].diff.join(rows["n"].diff)),
                      (rows["n"].diff.y0 - 1.34, rows["n"])):
-        tie(cv, tap(cv, Rect(row.x0, low, row.x1, low + 0.34), "p"), MET1, fr.lines["right", "vss"], MET3)
+        tap(cv, row.x0, row.x1, low, "p", fr.lines["right", "vss"])
 
     # CLAMPS OF B
     w, l, nf = CLAMP
     y = rows["n"].diff.y0 - 1.34 - 1.0 - w / nf
     clamps = mos(cv, x["n"], y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (2 * nf), ["vcm", "bp", "vcm", "bn", "vcm"],
                  ["bp", "vcm", "bn"])
-    tie(cv, tap(cv, Rect(clamps.x0, y - 1.34, clamps.x1, y - 1.0), "p"), MET1, fr.lines["right", "vss"], MET3)
+    tap(cv, clamps.x0, clamps.x1, y - 1.34, "p", fr.lines["right", "vss"])
     for node in ("bp", "bn"):
         tie(cv, clamps.buses[node], MET2, fr.nodes[node], MET5)
     risers = {net: pending(x["n"] - 2.5 - 1.1 * k, 0.6) for k, net in enumerate(("vcm", "bypass"))}
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"])
     for net, line in risers.items():
         line.y0 = fr.bottom[net].y0
         cv.rect(MET3, line)
@@ -853,7 +757,7 @@ def c2_switches(cv, fr, x, y_top, y_pin):
     right = {f"c{bit}": pending(rows["n"].x1 + 1.2 + 1.1 * bit, 0.6) for bit in range(4)}
     for side, row in rows.items():
         for bar in row.bars:
-            bar_tie(cv, bar.rect, (left if bar.net in LEFT_GATES[side] else right)[bar.net], MET3)
+            bar_tie(cv, bar.rect, (left if bar.net in LEFT_GATES[side] else right)[bar.net])
     for bit in range(4):
         net = f"c{bit}"
         join = hline(cv, MET2, y_join - 1.0 * bit, left[net].x0, right[net].x1, 0.5)
@@ -868,32 +772,29 @@ def c2_switches(cv, fr, x, y_top, y_pin):
 def switch_row(cv, fr, x, y, side, risers):
     """The bypass switch pair of one side: nfet (enable) and pfet (bypass) on one set of buses."""
     node, switched = f"n{side}", f"s{side}"
-    w, l, nf = BYPASS_N
-    diffs = [node if k % 2 == 0 else switched for k in range(nf + 1)]
-    nfet = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("enable", "t")] * nf, diffs, [node, switched])
-    w, l, nf = BYPASS_P
-    diffs = [node if k % 2 == 0 else switched for k in range(nf + 1)]
-    pfet = mos(cv, nfet.x1 + 3.5, y, "pfet_01v8_lvt", w / nf, l, [("bypass", "b")] * nf, diffs, [node, switched])
-    cv.rect(MET2, nfet.buses[node].join(pfet.buses[node]))
-    cv.rect(MET2, nfet.buses[switched].join(pfet.buses[switched]))
+    fets, left = [], x
+    for (w, l, nf), kind, gate, well, rail in ((BYPASS_N, "nfet_01v8_lvt", ("enable", "t"), "p", fr.lines["left", "vss"]),
+                                               (BYPASS_P, "pfet_01v8_lvt", ("bypass", "b"), "n", risers["vdd"])):
+        fet = mos(cv, left, y, kind, w / nf, l, [gate] * nf, [node, switched] * (nf // 2) + [node], [node, switched])
+        bar_tie(cv, fet.bar(*gate), risers[gate[0]])
+        for y_tap in (fet.diff.y1 + 1.0, y - 1.34):
+            tap(cv, fet.x0, fet.x1, y_tap, well, rail)
+        fets.append(fet)
+        left = fet.x1 + 3.5
+    nfet, pfet = fets
+    for net in (node, switched):
+        cv.rect(MET2, nfet.buses[net].join(pfet.buses[net]))
     fr.ties[switched] = (nfet.buses[switched], tie(cv, nfet.buses[switched], MET2, fr.lines["left", switched], MET3))
     pin = hline(cv, MET2, nfet.buses[node].cy, fr.pin_x, nfet.x0, nfet.buses[node].h)
     cv.label(MET2, node, pin.x0 + 0.2, pin.cy)
-    bar_tie(cv, nfet.bar("enable", "t"), risers["enable"], MET3)
-    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
-
-    # TAPS
-    for y_tap in (nfet.diff.y1 + 1.0, y - 1.34):
-        tie(cv, tap(cv, Rect(nfet.x0, y_tap, nfet.x1, y_tap + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
-        tie(cv, tap(cv, Rect(pfet.x0, y_tap, pfet.x1, y_tap + 0.34), "n"), MET1, risers["vdd"], MET3)
     cv.rect(NWELL, Rect(pfet.x0 - 0.4, pfet.diff.y0 - 1.9, pfet.x1 + 0.4, pfet.diff.y1 + 1.9))
     return y - 1.34
 
 
 def notch_controls(cv, fr, x, y_top, risers_x):
     """Clamps of nodes A and S, both bypass switch pairs and the control inverter, hanging from y_top."""
-    names = ["enable", "bypass", "vcm", "vdd"]
-    risers = {net: vline(cv, MET3, risers_x + 1.1 * k, fr.bottom["bypass"].y0 - 0.5, y_top) for k, net in enumerate(names)}
+    risers = {net: vline(cv, risers_x + 1.1 * k, fr.bottom["bypass"].y0 - 0.5, y_top)
+              for k, net in enumerate(["enable", "bypass", "vcm", "vdd"])}
     for net in ("bypass", "vcm", "vdd"):
         cv.via(Rect(risers[net].x0, fr.bottom[net].y0, risers[net].x1, fr.bottom[net].y1), MET3, MET4)
 
@@ -902,7 +803,7 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     nodes = ["ap", "an", "sp", "sn"]
     diffs = ["vcm"] + [net for node in nodes for net in (node, "vcm")]
     y = y_top - 0.34
-    tie(cv, tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
+    tap(cv, x, x + 4.0, y, "p", fr.lines["left", "vss"])
     y -= 1.0 + w
     clamps = mos(cv, x, y, "nfet_01v8_lvt", w / nf, l, [("bypass", "t")] * (nf * len(nodes)), diffs,
                  ["ap", "vcm", "an", "sp", "sn"])
@@ -911,38 +812,37 @@ def notch_controls(cv, fr, x, y_top, risers_x):
     for node in ("sp", "sn"):
         tie(cv, clamps.buses[node], MET2, fr.lines["left", node], MET3)
     tie(cv, clamps.buses["vcm"], MET2, risers["vcm"], MET3)
-    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"], MET3)
+    bar_tie(cv, clamps.bar("bypass", "t"), risers["bypass"])
 
     # BYPASS SWITCHES
     y -= 1.0 + 0.34
-    tie(cv, tap(cv, Rect(x, y, x + 4.0, y + 0.34), "p"), MET1, fr.lines["left", "vss"], MET3)
+    tap(cv, x, x + 4.0, y, "p", fr.lines["left", "vss"])
     for side in "pn":
         y -= 1.0 + BYPASS_N[0] / BYPASS_N[2] + 1.34
         y = switch_row(cv, fr, x, y, side, risers)
 
     # INVERTER
     y -= 1.0 + 0.34
-    strip = tap(cv, Rect(x, y, x + 4.0, y + 0.34), "n")
-    tie(cv, strip, MET1, risers["vdd"], MET3)
+    strip = tap(cv, x, x + 4.0, y, "n", risers["vdd"])
     w, l, nf = INVERTER_P
     pfet = mos(cv, x, y - 1.0 - w, "pfet_01v8", w, l, [("bypass", "b")], ["vdd", "enable"], ["enable", "vdd"])
     cv.rect(NWELL, Rect(x - 0.4, pfet.diff.y0 - 0.2, x + 4.4, strip.y1 + 0.4))
     w, l, nf = INVERTER_N
     y = pfet.diff.y0 - 1.8 - w
     nfet = mos(cv, x, y, "nfet_01v8", w, l, [("bypass", "t")], ["vss", "enable"], ["enable", "vss"], bus_space=0.14)
-    tie(cv, tap(cv, Rect(x, y - 1.34, x + 4.0, y - 1.0), "p"), MET1, fr.lines["left", "vss"], MET3)
+    tap(cv, x, x + 4.0, y - 1.34, "p", fr.lines["left", "vss"])
     tie(cv, nfet.buses["vss"], MET2, fr.lines["left", "vss"], MET3)
     for row, net in ((nfet, "enable"), (pfet, "enable"), (pfet, "vdd")):
         tie(cv, row.buses[net], MET2, risers[net], MET3)
-    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"], MET3)
-    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"], MET3)
+    bar_tie(cv, nfet.bar("bypass", "t"), risers["bypass"])
+    bar_tie(cv, pfet.bar("bypass", "b"), risers["bypass"])
     return y - 1.34
 
 
 def drop(cv, head, line):
     """A resistor head or a pad down to a horizontal met4 line, by a met3 riser."""
     cv.via(Rect(head.cx - 0.3, head.cy - 0.3, head.cx + 0.3, head.cy + 0.3), MET1, MET3)
-    riser = vline(cv, MET3, head.cx, line.cy, head.cy)
+    riser = vline(cv, head.cx, line.cy, head.cy)
     cv.via(Rect(riser.x0, line.y0, riser.x1, line.y1), MET3, MET4)
 
 
@@ -950,12 +850,9 @@ def cascode_bias(cv, fr, x, y_top):
     """The cascode bias divider (vdd to vcn to vss) and its MIM, hanging from y_top."""
     (w1, l1, n1), (w2, l2, n2) = DIVIDER
     y = y_top - snap(max(l1 / n1, l2 / n2)) - 2 * 2.08
-    ends = serpentine(cv, x, y, w1, l1, n1, 1.0)
-    drop(cv, ends[0], fr.bottom["vdd"])
-    drop(cv, ends[1], fr.bottom["vcn"])
-    ends = serpentine(cv, x + n1 * 1.0 + 2.0, y, w2, l2, n2, 1.0)
-    drop(cv, ends[0], fr.bottom["vcn"])
-    drop(cv, ends[1], fr.bottom["vss"])
+    for left, w, l, n, nets in ((x, w1, l1, n1, ("vdd", "vcn")), (x + n1 * 1.0 + 2.0, w2, l2, n2, ("vcn", "vss"))):
+        for head, net in zip(serpentine(cv, left, y, w, l, n, 1.0), nets):
+            drop(cv, head, fr.bottom[net])
 
     # MIM
     left = x + (n1 + n2) * 1.0 + 6.0
@@ -969,9 +866,8 @@ def cascode_bias(cv, fr, x, y_top):
     exit = Rect(capm.x1 + 2.0, capm.y0 + 2.0, capm.x1 + 2.6, capm.y0 + 2.6)
     cv.rect(MET4, Rect(capm.x1 - 1.0, exit.y0, exit.x1, exit.y1))
     cv.via(exit, MET3, MET4)
-    riser = vline(cv, MET3, exit.cx, fr.bottom["vcn"].cy, exit.y1)
+    riser = vline(cv, exit.cx, fr.bottom["vcn"].cy, exit.y1)
     cv.via(Rect(riser.x0, fr.bottom["vcn"].y0, riser.x1, fr.bottom["vcn"].y1), MET3, MET4)
-
 
 
 # PATH RESISTANCE
@@ -992,19 +888,6 @@ def rungs(arr, side, net):
 def tapered(line, share):
     """A bottom-plate line narrows with the share of the current it carries, for less capacitance."""
     return max(1.0, snap(line.w * share))
-
-
-def draw_tapered(cv, arr, fr, side, net):
-    line, start = fr.lines[side, net], fr.ties[net][0].cy
-    steps = rungs(arr, side, net)
-    total = sum(len(units) for _, units in steps)
-    ends = [line.y0, start] + [track.cy for track, _ in steps] + [line.y1]
-    for low, high in zip(ends, ends[1:]):
-        if high > low:
-            share = sum(len(units) for track, units in steps if track.cy > low) / total if low >= start else 0
-            # Each width holds on 1 um past the next tie, clear of the tie's via pad, as Magic's met3.3c asks.
-            width = tapered(line, share)
-            cv.rect(MET3, Rect(snap(line.cx - width / 2), low, snap(line.cx + width / 2), min(high + 1.0, line.y1)))
 
 
 def bottom_path(arr, fr, side, net):
@@ -1059,14 +942,11 @@ def path_table(arr, fr, band, ports):
     def total(pieces):
         return sum(ohms * share ** 2 for ohms, share in pieces)
 
-    rows = []
-    for side in "pn":
-        top = total(top_path(arr, fr, f"a{side}", band[f"a{side}"], ports[f"a{side}"]))
-        rows.append((f"C3 {side}", total(bottom_path(arr, fr, "left", f"s{side}")), top, 5.0))
-    for side in "pn":
-        for bit, (w, l, nf) in C2_SWITCHES.items():
-            # The limit is a quarter of the switch's Ron at ss_cold, about 1000 ohm um / w.
-            rows.append((f"C2 bit {bit} {side}", total(bottom_path(arr, fr, "right", f"bank_s{side}{bit}")), 0.0, 1000 / w / 4))
+    rows = [(f"C3 {side}", total(bottom_path(arr, fr, "left", f"s{side}")),
+             total(top_path(arr, fr, f"a{side}", band[f"a{side}"], ports[f"a{side}"])), 5.0) for side in "pn"]
+    # The limit is a quarter of the switch's Ron at ss_cold, about 1000 ohm um / w.
+    rows += [(f"C2 bit {bit} {side}", total(bottom_path(arr, fr, "right", f"bank_s{side}{bit}")), 0.0, 1000 / w / 4)
+             for side in "pn" for bit, (w, l, nf) in C2_SWITCHES.items()]
     print(f"{'path':12s} {'switch to plates':>17s} {'plates to node A':>17s} {'total':>7s} {'limit':>7s}  (ohm)")
     for name, bottom, top, limit in rows:
         print(f"{name:12s} {bottom:17.2f} {f'{top:.2f}' if top else '':>17s} {bottom + top:7.2f} {limit:7.1f}")
@@ -1077,9 +957,19 @@ def main():
     layout.dbu = 0.001
     cv = Canvas(layout, "notch_core")
     gm = gm_cell(layout)
-    arr = capacitor_array(cv, 0, 0)
+    arr = capacitor_array(cv)
     box = arr.box
-    fr = frame(cv, arr)
+
+    # TIES TO THE ARRAY
+    lines = {("left", net): pending(box.x0 + x, width) for net, x, width in LEFT_LINES}
+    lines |= {("right", net): pending(box.x1 + x, width) for net, x, width in RIGHT_LINES}
+    nodes = {net: pending((box.x0 if side == "left" else box.x1) + x, width)
+             for side, buses in NODE_BUSES.items() for net, x, width in buses}
+    fr = Frame(lines, nodes, {}, box.x0 + NODE_BUSES["left"][-1][1] - 8.5, {})
+    for side, net, track in arr.tracks:
+        fr.ties[side, net, track.cy] = tie(cv, track, MET2, lines[side, net], MET3)
+    for side, net, rail, gap in arr.rails:
+        fr.ties[net, rail.cy] = rail_tie(cv, rail, nodes[net], nodes[NODE_BUSES[side][0][0]])
     x_right = box.x1 + NODE_BUSES["right"][-1][1] + 5.0
     y_pin = -57.5
     for k, net in enumerate(BOTTOM):
@@ -1104,7 +994,7 @@ def main():
     service = {}
     for k, (net, y) in enumerate(SERVICE):
         service[net] = hline(cv, MET2, box.y1 + y, fr.pin_x + 0.5, x_right - 3.0, 1.2)
-        line = vline(cv, MET3, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net].cy, service[net].cy)
+        line = vline(cv, fr.pin_x + 1.0 + 1.1 * k, fr.bottom[net].cy, service[net].cy)
         cv.via(Rect(line.x0, fr.bottom[net].y0, line.x1, fr.bottom[net].y1), MET3, MET4)
         cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
     # The vss lines beside the array stop below the service lines, where the Gm cells' own lines come down.
@@ -1124,14 +1014,14 @@ def main():
         for net, line in gm.lines:
             line = gm.placed(line, x_cell, gm_y, mirror)
             if net in service:
-                vline(cv, MET3, line.cx, service[net].cy, line.y0 + 0.1)
+                vline(cv, line.cx, service[net].cy, line.y0 + 0.1)
                 cv.via(Rect(line.x0, service[net].y0, line.x1, service[net].y1), MET2, MET3)
             if net == "vss":
                 separator = band["vss"]
                 cv.via(Rect(line.x0, separator.y0, line.x1, separator.y1), MET3, MET4)
                 cv.via(Rect(line.cx - 0.8, separator.y0, line.cx + 0.8, separator.y1), MET4, MET5)
         line = gm.line("ibias", x_cell, gm_y, mirror)
-        vline(cv, MET3, line.cx, line.y1 - 0.1, y_top)
+        vline(cv, line.cx, line.y1 - 0.1, y_top)
         cv.label(MET3, bias, line.cx, y_top - 0.2)
     for net, y, width in BAND:
         if net == "vss":
@@ -1141,7 +1031,7 @@ def main():
         band[net] = node = hline(cv, MET5, box.y1 + y, min(bus.cx, min(xs) - 1.0), max(bus.cx, max(xs) + 1.0), width)
         tie(cv, node, MET5, bus, MET5)
         for line in ports[net]:
-            vline(cv, MET3, line.cx, node.cy, line.y0 + 0.1)
+            vline(cv, line.cx, node.cy, line.y0 + 0.1)
             cv.via(Rect(line.x0, node.y0, line.x1, node.y1), MET3, MET4)
             cv.via(Rect(line.cx - 0.8, node.y0, line.cx + 0.8, node.y1), MET4, MET5)
 
@@ -1151,8 +1041,16 @@ def main():
     for (side, net), line in fr.lines.items():
         if net == "vss":
             cv.rect(MET3, line)
-        else:
-            draw_tapered(cv, arr, fr, side, net)
+            continue
+        start, steps = fr.ties[net][0].cy, rungs(arr, side, net)
+        total = sum(len(units) for _, units in steps)
+        ends = [line.y0, start] + [track.cy for track, _ in steps] + [line.y1]
+        for low, high in zip(ends, ends[1:]):
+            if high > low:
+                share = sum(len(units) for track, units in steps if track.cy > low) / total if low >= start else 0
+                # Each width holds on 1 um past the next tie, clear of the tie's via pad, as Magic's met3.3c asks.
+                width = tapered(line, share)
+                cv.rect(MET3, Rect(snap(line.cx - width / 2), low, snap(line.cx + width / 2), min(high + 1.0, line.y1)))
     for bus in fr.nodes.values():
         cv.rect(MET5, bus)
 
