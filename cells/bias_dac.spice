@@ -46,7 +46,11 @@ xpdr vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=40 ad=23.2 as=23.2 pd=1
 * bypassed, are steered to vss, so the array always conducts and a BYPASS edge moves only the
 * drains. A diode as the steering sink left its node floating at high codes and cost the
 * channel its DC operating point.
-xk1 da1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=48 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* One fixed unit of each output feeds its Gm cell directly, bypassed or not, so that the tail
+* mirrors stay biased. With the whole tail switched, enabling the notch waited for about 2.6 pF
+* of mirror gates to charge and left a slow differential disturbance at the notch node.
+xk1 da1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=4 nf=44 ad=25.52 as=25.52 pd=176.58 ps=176.58
+xka1 it1 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; keep-alive unit
 xu1_0 db1_0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs1_0 da1 nb0 db1_0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd1_0 vss n0 db1_0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,7 +69,8 @@ xd1_4 vss n4 db1_4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xo1 it1 bypass da1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq1 vss enable da1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xk2 da2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=48 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xk2 da2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=88 l=4 nf=44 ad=25.52 as=25.52 pd=176.58 ps=176.58
+xka2 it2 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; keep-alive unit
 xu2_0 db2_0 vbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2_0 da2 nb0 db2_0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2_0 vss n0 db2_0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -196,14 +196,16 @@ def settle_time(t, v, target, tolerance):
     return float(t[last + 1])
 
 
-def start_up_time(t, nodes, mid, tolerance, max_difference):
+def start_up_time(t, nodes, mid, tolerance, max_difference, max_offset=None):
     """Worst settling time of a set of node waveforms after a supply ramp, and what never settles.
 
     nodes maps names to waveforms. A pair named by names ending in p and n (outp
     and outn, say) is judged as its common mode against mid and its difference
     against its own final value, so that an offset between the sides is not
     taken for a false state; a final difference beyond max_difference is a false
-    state all the same. A node with no partner is judged against mid.
+    state all the same. With max_offset, common modes too are judged against
+    their own final value, which must lie within max_offset of mid. A node with
+    no partner is judged against mid.
     Returns (worst time, list of descriptions of what never settled).
     """
     names = set(nodes)
@@ -213,7 +215,14 @@ def start_up_time(t, nodes, mid, tolerance, max_difference):
         partner = stem.replace("\0", "n") if side == "p" else None
         if side == "p" and partner in names:
             p, n = np.asarray(nodes[name], dtype=float), np.asarray(nodes[partner], dtype=float)
-            judged.append((f"common mode of {name}, {partner}", (p + n) / 2, mid))
+            common = (p + n) / 2
+            if max_offset is None:
+                judged.append((f"common mode of {name}, {partner}", common, mid))
+            else:
+                judged.append((f"common mode of {name}, {partner}", common, float(common[-1])))
+                if abs(common[-1] - mid) > max_offset:
+                    wrong.append(f"common mode of {name}, {partner} settles at {float(common[-1] - mid):+.4f} V "
+                                 f"from {mid:.3f} V, beyond {max_offset:g} V")
             judged.append((f"difference of {name}, {partner}", p - n, float(p[-1] - n[-1])))
             if abs(p[-1] - n[-1]) > max_difference:
                 wrong.append(f"difference of {name}, {partner} settles at {float(p[-1] - n[-1]):+.4f} V, "

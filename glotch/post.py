@@ -10,6 +10,10 @@ from glotch.spice import SimulationError, check_log, read_table
 TOLERANCE = 0.02
 # Output offset at GAIN 24 is about 40 mV (1 sigma) under mismatch; a latched pair sits near a volt.
 MAX_DIFFERENCE = 0.25
+# The Gm cells hold nodes A and B within about 12 mV (1 sigma) of VCM under mismatch, and their
+# latch puts them 0.2 to 0.65 V away, so the core's common modes settle to their own final value.
+CORE = ".xnc."
+CORE_OFFSET = 0.05
 POWER_UP_CASES = 2
 
 
@@ -45,14 +49,20 @@ def power_up():
 
     Each pair's common mode is judged against VDD/2 and its difference against
     its final value (an offset is no false state, a final difference beyond
-    MAX_DIFFERENCE is); vcm against VDD/2.
+    MAX_DIFFERENCE is); vcm against VDD/2. The notch core's nodes A and B settle
+    to their own final common mode, which must lie within CORE_OFFSET of VDD/2.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
     worst, unsettled = 0.0, []
     for case in range(POWER_UP_CASES):
         table = read_table(folder() / f"power_up_{case}.dat")
-        nodes = {name: v for name, v in table.items() if name not in ("time", "v(vdd)")}
+        nodes = {name: v for name, v in table.items() if name not in ("time", "v(vdd)") and CORE not in name}
+        core = {name: v for name, v in table.items() if CORE in name}
+        if not core:
+            raise MeasurementError(f"power_up_{case}.dat holds no node of the notch core")
         settled, missed = start_up_time(table["time"], nodes, vdd / 2, TOLERANCE, MAX_DIFFERENCE)
+        core_settled, core_missed = start_up_time(table["time"], core, vdd / 2, TOLERANCE, MAX_DIFFERENCE, CORE_OFFSET)
+        settled, missed = max(settled, core_settled), missed + core_missed
         worst = max(worst, settled)
         unsettled += [f"case {case} {item}" for item in missed]
         print(f"case_{case}_settle_us = {settled * 1e6:.6g}")

@@ -322,3 +322,17 @@ def test_start_up_fails_a_pair_settled_at_a_wrong_difference_in_either_order():
         assert worst == pytest.approx(10e-6 + 1e-6 * math.log(0.9 / 0.02), rel=0.02)
     nodes = {"v(x.ap)": ramp_up(t, 1.0), "v(x.an)": ramp_up(t, 0.8)}
     assert start_up_time(t, nodes, 0.9, 0.02, 0.25)[1] == []
+
+
+def test_start_up_with_an_offset_bound_takes_a_common_mode_by_its_final_value():
+    t = np.linspace(0, 25e-6, 2501)
+    for shift in (0.03, -0.03):
+        nodes = {"v(x.bp)": ramp_up(t, 0.9 + shift), "v(x.bn)": ramp_up(t, 0.9 + shift)}
+        worst, missed = start_up_time(t, nodes, 0.9, 0.02, 0.25, 0.05)
+        assert missed == []
+        assert worst == pytest.approx(10e-6 + 1e-6 * math.log((0.9 + shift) / 0.02), rel=0.02)
+        assert len(start_up_time(t, nodes, 0.9, 0.02, 0.25)[1]) == 1
+    for low, high in (("v(x.ap)", "v(x.an)"), ("v(x.an)", "v(x.ap)")):
+        nodes = {low: ramp_up(t, 1.55), high: ramp_up(t, 1.55), "v(x.bp)": ramp_up(t, 0.73), "v(x.bn)": ramp_up(t, 0.73)}
+        _, missed = start_up_time(t, nodes, 0.9, 0.02, 0.25, 0.05)
+        assert len(missed) == 2 and all("beyond 0.05 V" in item for item in missed)

@@ -16,7 +16,7 @@ Glotch is the receive baseband channel of a W-band FMCW radar sensor on SKY130 a
 
 The figures come from `.ci/run` (`make check`, then `signoff run` on each configuration) on a clean clone of commit 0f117a6 with an empty HOME, on 2026-12-22 with signoff 1.6c: 21 min 5 s on 8 cores and 143.6 CPU-minutes (user 137.5, sys 6.1). Both configurations ended in SIGNOFF PASS: signoff/glotch.toml, with every row of the specification measured and met and the three planted faults caught, and signoff/notch_core.toml. The only row not met is the stretch row notch_rejection_stretch (24.8 dB against 25 dB at ss_hot), which gates nothing. The corners are tt, ss_hot (ss, 1.71 V, 85 C), ss_cold (ss, 1.71 V, -20 C) and ff_cold (ff, 1.89 V, -20 C), and each figure is the worst over the corners the row names; mismatch rows run at tt.
 
-Every channel bench simulates the notch core from its drawn layout: signoff extracts build/layout/notch_core.gds (capacitance only) and the benches place that netlist. The op-amps, the bias and Gm DAC and the test mux are still schematics, which is why signoff marks the rows "on the schematic". The notch core alone is 102,750 um2 with 5,479 fF of extracted wiring; its own configuration, signoff/notch_core.toml, holds its DRC, LVS, extraction and the core_rejection row. The table below is the datasheet's (doc/datasheet.md), written by `make datasheet` from the recorded sign-off.
+Every channel bench simulates the notch core from its drawn layout: `make layout` draws build/layout/notch_core.gds, `signoff extract` extracts it (capacitance only) and glotch/merge.py merges each transistor's parallel fingers into one instance, which the benches place through the cell's `extracted` key. The op-amps, the bias and Gm DAC and the test mux are still schematics, which is why signoff marks the rows "on the schematic". The notch core alone is 123,029 um2 with 5,554 fF of extracted wiring; its own configuration, signoff/notch_core.toml, holds its DRC, LVS, Magic's finger-by-finger extraction and the core_rejection row. signoff/crossings.toml runs the channel bench at two hot crossings with low res and cap, where the 200 mVpp blocker at 12 MHz is still short of its 15 dB (see Open rows). The table below is the datasheet's (doc/datasheet.md), written by `make datasheet` from the recorded sign-off.
 
 <!-- datasheet table: written by make datasheet -->
 From the recorded sign-off run (signoff run signoff/glotch.toml on commit 0f117a6, recorded 2026-12-22 19:12 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS), as in doc/datasheet.md.
@@ -71,7 +71,7 @@ make typical GAIN=24 NOTCH=19 CBANK=5   # the whole channel at tt: gain at 1 MHz
 make check                              # the test command: pytest, then signoff on every configuration
 ```
 
-`make typical` refuses a code out of range (GAIN and NOTCH 0 to 31, CBANK 0 to 15) or a value that is not a whole number before it simulates anything. `make testmode` runs the production test sequence on transistors at tt. `make notch-layout` draws the notch core (build/layout/notch_core.gds), renders doc/notch_core_layout.png and signs the core off on its own. `make sequencer-flow` takes the sequencer through the stock OpenROAD flow in build/sequencer_flow. `make corners` runs the channel bench at the four corners, `make mc` over ten fixed-seed mismatch samples at tt, and `make crossings` each block's shortest bench at the crossings of the ranges. `make model` runs the model's long sweeps at the four corners and the desense case on transistors at tt, and records them in doc/model. `make record` copies the last whole sign-off's table into doc/records/signoff, and `make datasheet` writes doc/datasheet.md, its plots and the README's table from that record and doc/model. None of these is part of CI.
+`make typical` draws and extracts the notch core first, refuses a code out of range (GAIN and NOTCH 0 to 31, CBANK 0 to 15) or a value that is not a whole number before it simulates anything, and prints which netlist of the core it used. `make testmode` runs the production test sequence on transistors at tt. `make notch-layout` draws the notch core (build/layout/notch_core.gds), renders doc/notch_core_layout.png and signs the core off on its own; the layout script prints the resistance of the trap's and the bank's paths. `make merge-check` compares the merged extraction with Magic's finger-by-finger one at tt and ss_hot, and `make extractions` reruns notch, channel and tuning at ss_hot and ff_cold on the core extracted with wire resistance and in the kit's high-capacitance style. `make sequencer-flow` takes the sequencer through the stock OpenROAD flow in build/sequencer_flow. `make corners` runs the channel bench at the four corners, `make mc` over ten fixed-seed mismatch samples at tt, and `make crossings` each block's shortest bench at the crossings of the ranges. `make model` runs the model's long sweeps at the four corners and the desense case on transistors at tt, and records them in doc/model. `make record` copies the last whole sign-off's table into doc/records/signoff, and `make datasheet` writes doc/datasheet.md, its plots and the README's table from that record and doc/model. None of these is part of CI.
 
 ### Tools
 
@@ -90,7 +90,7 @@ The project needs `signoff` (the sign-off command installed on this machine), ng
 | GAIN[4:0] | in | gain in dB (GAIN[4:3] to PGA A, GAIN[2:0] to PGA B) |
 | NOTCH[4:0] | in | Gm DAC code, higher code gives higher f0 |
 | CBANK[3:0] | in | C2 code, higher code gives lower f0 |
-| BYPASS | in | 1 disconnects the notch, clamps its nodes and turns its Gm cells off |
+| BYPASS | in | 1 disconnects the notch, clamps its nodes and turns its Gm cells down to a keep-alive current (one DAC unit of at least 28) |
 | LOOPBACK | in | 1 feeds TIN to the channel instead of INP/INN |
 | ATSEL[1:0] | in | 0 off, 1 biquad out, 2 notch node, 3 PGA A out |
 
@@ -103,9 +103,9 @@ The sequencer adds CLK (up to 50 MHz), RST_N, TEST_EN and STROBE, and takes over
 | `cells/` | one SPICE subcircuit per block; `glotch.spice` is the top |
 | `rtl/`, `tb/` | the test sequencer and its Icarus benches |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and SDC |
-| `benches/` | ngspice decks, the channel fixture and the sequencer bench script |
-| `glotch/` | the channel model (model.py), its block runs (blocks.py), measurement code, the benches that search codes, and the generators of the records and the datasheet (Python) |
+| `benches/` | ngspice decks, the channel fixture, the sequencer bench script and the configurations of the runs kept out of CI |
+| `glotch/` | the channel model (model.py), its block runs (blocks.py), measurement code, the benches that search codes, the merge of the core's extraction, and the generators of the records and the datasheet (Python) |
 | `layout/` | the notch core's klayout.db script and the command that renders its picture |
-| `signoff/` | the sign-off configurations (channel and notch core), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (channel, notch core and the crossings kept as a row), the locked limits and the pending list |
 | `doc/` | datasheet and its plots, design review table, design notes, the model's recorded sweeps (`doc/model`) and the recorded sign-off table (`doc/records`) |
-| `tests/` | pytest tests of the model, the measurement, bench and datasheet code; `tests/faults/` holds the planted faults |
+| `tests/` | pytest tests of the model, the measurement, merge, bench and datasheet code; `tests/faults/` holds the planted faults |

@@ -88,7 +88,7 @@ Failures met while drawing layout/notch_core.py and closing DRC and LVS on it (s
 - **Transients read the circuit again.** Reading the channel took 36 s under a full machine, against 15 s alone, and each of the channel bench's four transients and the ring bench's four kicks read it anew. The fixture's input sources are now a wanted and a blocker source in series on each side, and a transient sets the codes (DC value and waveform) and the input waves by `alter` in the circuit that the AC searches hold, so each of those benches reads the channel once. The channel's window moved from 3-8 us to 1-3 us, since the notch rings down by 40 dB or more within five cycles; the figures at tt did not move (24.47 and 20.18 dB, `signoff sim ... channel --corner tt` before and after).
 - **Noise refuses KLU.** ngspice's noise analysis stops with "not supported with option KLU", which left the noise row unmeasured in the `signoff run` of the working tree before 49979d0. The noise deck sets `.options sparse` for itself.
 - **A missing notch stopped the bench.** With the planted DAC fault the notch bench stopped on "no C2 code gives a notch", so the fault check saw an error, not a failed row. The search now reads the rejection over a coarse grid of codes when no notch is found (0.53 dB, `signoff sim ... notch --corner ff_cold` on a copy with the fault's patch applied).
-- **Merged fingers rejected.** Merging the extraction's parallel fingers ran six times faster but moved the centres by up to 0.96 % and the depths by up to 3.3 dB, so the benches keep the extraction as signoff gives it.
+- **Merged fingers rejected at first.** Merging the extraction's parallel fingers ran six times faster but moved the centres by up to 0.96 % and the depths by up to 3.3 dB, so the benches kept the extraction as signoff gives it. The section on the merged extraction below finds the two causes and takes a merge that is exact.
 
 ## Crossings of the ranges
 
