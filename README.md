@@ -90,7 +90,7 @@ The project needs `signoff` (the sign-off command installed on this machine), ng
 | GAIN[4:0] | in | gain in dB (GAIN[4:3] to PGA A, GAIN[2:0] to PGA B) |
 | NOTCH[4:0] | in | Gm DAC code, higher code gives higher f0 |
 | CBANK[3:0] | in | C2 code, higher code gives lower f0 |
-| BYPASS | in | 1 disconnects the notch, clamps its nodes and turns its Gm cells down to a keep-alive current (one DAC unit of at least 28) |
+| BYPASS | in | 1 disconnects the notch, clamps its nodes and turns its Gm cells down to a keep-alive current (one of the 12 to 43 units of its DAC output) |
 | LOOPBACK | in | 1 feeds TIN to the channel instead of INP/INN |
 | ATSEL[1:0] | in | 0 off, 1 biquad out, 2 notch node, 3 PGA A out |
 
