@@ -90,6 +90,104 @@ Failures met while drawing layout/notch_core.py and closing DRC and LVS on it (s
 - **A missing notch stopped the bench.** With the planted DAC fault the notch bench stopped on "no C2 code gives a notch", so the fault check saw an error, not a failed row. The search now reads the rejection over a coarse grid of codes when no notch is found (0.53 dB, `signoff sim ... notch --corner ff_cold` on a copy with the fault's patch applied).
 - **Merged fingers rejected at first.** Merging the extraction's parallel fingers ran six times faster but moved the centres by up to 0.96 % and the depths by up to 3.3 dB, so the benches kept the extraction as signoff gives it. The section on the merged extraction below finds the two causes and takes a merge that is exact.
 
+## Notch core redrawn
+
+layout/notch_core.py now draws the core from tables: the rows of each Gm cell with their finger order written out, the vertical lines of each cell and beside the array with their positions, and the node lines between the array and the Gm cells. The router, the packer, the scratch drawing and the finger counter are gone, and device sizes are read from the cells' SPICE files. The script is 1,062 lines, well over the 700 we aimed at: the tables, the tapered bank lines and the path-resistance table take the room, and shortening further would have meant packing statements together. A refactor to 1,062 lines from the first 1,164 was checked to draw the same GDS, layer by layer.
+
+Every junction on the trap and bank paths has at least two cuts, bn runs in met5 like bp, and vss lines separate the node-A and node-B lines and each cell's outputs from its sources. it1 and it2 run to the top edge in their own lines, and every port is labelled at the block's edge. The script prints each path's resistance from the rectangles it draws: sheet resistance times squares for each wire piece and one cut's resistance over the cut count for each via array, with the kit's Magic values (a via3 on a MIM top plate counts 4.5 ohm). Where the current splits among units, a piece that carries a share f of it counts f² of its resistance, which gives the resistance in series with the whole capacitance.
+
+| path | before, ohm | drawn, ohm | limit, ohm |
+|---|---|---|---|
+| C3, switch to plates to node A, p / n | 17 to 20 | 4.39 / 4.71 | 5 |
+| C2 bit 0, switch to plates, p / n | | 16.7 / 17.3 | 25 (a quarter of about 100 ohm of Ron) |
+| C2 bit 1 | | 9.1 / 9.8 | 12.5 |
+| C2 bit 2 | | 5.0 / 5.7 | 6.2 |
+| C2 bit 3 | | 2.4 / 3.0 | 3.1 |
+
+The earlier figures for C3 come from the review of the signed-off channel; the bank's were given there as 28 to 137 % of each switch. The bank lines taper with the share of current they carry, so that the switched nodes gain little capacitance while their bits are off.
+
+| figure (make notch-layout; signoff run signoff/notch_core.toml) | before (commit e952624) | after |
+|---|---|---|
+| area, um2 | 102,750 | 123,029 |
+| wiring capacitance, fF | 5,479 | 5,554 |
+| node A, p / n (sum of its coupling capacitors), fF | 252 / 259 | 250 / 247 |
+| node B, p / n, fF | 567 / 578 | 561 / 575 |
+| C3's switched node sp / sn, fF | 180 / 189 | 180 / 192 |
+| bank bit 3 / 2 / 1 / 0, n side, fF | 401 / 263 / 178 / 118 | 438 / 264 / 165 / 94 |
+| coupling from node A to node B, fF | 23.7 | 4.7 |
+| core_rejection tt / ss_hot / ff_cold, dB | 22.30 / 21.78 / 23.33 | 22.73 / 29.76 / 22.76 |
+
+The capacitance-only extraction that CI simulates lists no wire resistance, so the lower path resistance moves none of CI's figures. Its effect shows in the recorded extraction with resistance below.
+
+Failures met while drawing it:
+
+- **Bank lines too close to the array.** DRC (capm.2b_a in KLayout, capm.11 in Magic) flagged bank lines 0.5 um from the array, within 1.34 um of the dummy ring's MIM. The lines start 1.5 um beyond the array's met3.
+- **Gate lines shorted.** c0 to c3 were shorted through node B's clamp via stack (met2 to met5), which landed on the gate lines. Node B's buses moved beyond them.
+- **Untied substrate.** The vss lines beside the array reached no vss port, and LVS reported an untied substrate. They now drop to the bottom vss line.
+- **ap shorted to an.** A node-A line reached a Gm port across the outer bus in met5. The Gm cells sit to the right of the A buses, and the outer bus's rails pass under the inner bus in 1.6 um met4 jumpers.
+- **Merged via arrays.** A Gm cell's vss line landed on the array's vss line at the service line, and the two via2 arrays merged into oversized cuts. The service lines have their own risers now.
+- **Wide-metal spacing.** A line that narrowed right at a tie left its via pad as a thin wing (met3.3c in Magic). Each width holds for 1 um past the next tie.
+- **Via4 pad on a dummy.** Widening every neck for two via4 cuts shorted bp and bn to a dummy's met4. C3's necks widen away from the plate finger, and C2's stay 2 um wide with one cut, since they are no part of a target path.
+- **Node capacitance up in the first cut.** 5 um A buses, tall jumpers and node lines below the Gm cells raised node A by about 45 fF and node B by about 53 fF. The Gm cells are now placed upside down with their outputs next to the node lines, xgm2 is mirrored so that both A connections meet in the middle, and the A lines are 3.2 um.
+- **outn beside outp.** Moving outn next to outp added 17 to 20 fF of p-to-n coupling and was taken back. A vss shield does not lower a net's total capacitance; only spacing does.
+- **Bit 3 over its budget.** With lines of one width, bit 3's switched node came out at 469 fF. The lines taper, each track is sized by the units it feeds, and the tabs shrank from 10.8 to 8 um.
+- **Full-height Gm buses.** The Gm rows keep a 0.36 um bus height: full-height buses raised s1 and s2 from 72 and 81 to 102 and 122 fF and brought bn to its limit.
+
+## Merged extraction
+
+Magic writes every finger as its own device, and the core's 1,126 transistor fingers were most of the channel's simulation. `make layout` now draws the core, runs `signoff extract` and writes build/layout/notch_core.merged.spice with glotch/merge.py, which the channel's configurations give to signoff through the cell's `extracted` key. signoff checks that netlist against the schematic before any bench runs; a deliberately swapped net in it stopped the supply bench with "is not an extraction of this cell".
+
+The earlier merge failed for two reasons, both seen in one device test (an nfet_01v8_lvt of 48 fingers of 2 by 1 um at Vgs 0.7 V, Vds 0.9 V and 85 C, hand-run decks):
+
+- Without wnflag=1 a merged instance of w = 96, nf = 48 is binned by its total width, 7 % away from its fingers (the review's G17 figure).
+- The kit scales part of each corner's threshold shift by the instance's own w (the factor 0.035·7/w + 0.965 in delvto), so even with wnflag=1 an instance of the fingers' total w and nf leaves them at the slow and fast corners. The test gave 666.2 uA for the fingers and the nf instance at tt, but 542.7 against 550.0 uA at ss (+1.3 %) and 806.3 against 797.2 uA at ff (-1.1 %).
+
+The merge therefore writes each group of parallel fingers (one model, w, l, gate, body and pair of channel nets) as one instance of the finger's w with m set to the finger count, which gave 666.2, 542.7 and 806.3 uA, exactly the fingers. mult is set to the count as well: the kit's mismatch term goes with 1/sqrt(l·w·mult), and copies made with m share one draw, so the merged instance carries the spread of all its fingers together. Each copy carries its share of the junction areas, because m multiplies them too, and a transistor whose four terminals are one net (a dummy) is dropped. The core goes from 1,126 fingers to 96 instances.
+
+`make merge-check` runs the core in the notch fixture with the merged netlist and with Magic's finger-by-finger one at three codes near 12, 20 and 30 MHz (at tt) and compares the notch centre and depth; benches/extended.toml holds the two rows. On the redrawn core (working tree of commit f5c7d51, `signoff sim benches/extended.toml merge_check --corner tt,ss_hot`):
+
+| corner | centres, MHz | worst centre error | worst depth error | limit |
+|---|---|---|---|---|
+| tt | 11.29, 19.95, 25.44 | 0.015 % | 0.021 dB | 0.2 % and 0.3 dB |
+| ss_hot | 8.31, 14.78, 19.39 | 0.034 % | 0.071 dB | 0.2 % and 0.3 dB |
+
+On the core as drawn before (commit e952624) the same comparison gave 0.004 % and 0.007 dB at tt, and the whole channel bench at tt gave the same figures on both netlists (24.47 and 20.18 dB).
+
+## Model bins
+
+Every run now sets `wnflag=1` in [spice] options, so ngspice bins each transistor by w/nf as the extraction's single fingers are binned. The cells' comments that chose finger counts for the bins are gone. A whole `signoff run signoff/glotch.toml -j 5` on the earlier drawn core with wnflag=1 and the merged extraction passed every row; the largest moves against the CI run of 0f117a6 were blocker_rejection at ff_cold (15.38 to 15.71 dB) and channel at ff_cold (22.64 to 22.98 dB).
+
+## Low end of the notch at the crossings
+
+At ss, 1.71 V, 85 C with low res and cap, the 200 mVpp blocker at 12 MHz is rejected by 12.5 dB on the redrawn core (12.8 dB on the earlier one), against 16.7 dB small signal, and at tt, 85 C with low res and cap by 15.2 dB. signoff/crossings.toml keeps the case as a row of its own (blocker_rejection_crossings, at least 15 dB at both crossings), and the row stays open in signoff/pending.
+
+The operating point explains the loss. At the 12 MHz code at ss_rc_low, Gm1's pair has 0.19 V of drain-source voltage against a saturation voltage of 0.14 V, and its tail 0.23 against 0.12 V, while its nfet cascode has 0.43 V against 0.10 V (schematic core in the notch fixture, hand-run deck). Node A swings by more than the pair's 50 mV of margin, so the pair leaves saturation on its peaks, gm falls and the notch moves off the blocker. The wiring of the trap is not the limit: a bypass switch ten times wider gave 0.5 dB of small-signal depth, and the drawn wire resistance is absent from the capacitance-only extraction that the row judges.
+
+Three attempts on the schematic core, each the channel bench at ss_rc_low (`signoff sim signoff/crossings.toml channel --corner ss_rc_low` on copies with the schematic core and the change applied; the unchanged schematic gives 10.7 dB large signal, 16.5 dB small signal at 12 MHz and 20.6 dB small signal at 20 MHz):
+
+| attempt | 12 MHz, 200 mVpp | 12 MHz, small signal | 20 MHz, small signal |
+|---|---|---|---|
+| 1. cascode bias raised from 0.65 to 0.68, 0.70 and 0.75 VDD | 12.8 / 12.7 / 11.3 dB | 13.8 / 12.8 / 11.7 dB | 16.2 / 14.9 / 13.5 dB |
+| 2. nfet cascode l from 0.15 to 0.5 um, alone and with the bias at 0.67, 0.68 and 0.70 VDD | 9.0 / 11.3 / 13.9 / 14.2 dB | 19.3 / 15.1 / 15.7 / 14.3 dB | 23.8 / 20.5 / 18.7 / 16.7 dB |
+| 3. bank switches of bits 2 and 3 twice as wide; nfet cascode twice as wide | 10.0 / 11.1 dB | 16.3 / 13.1 dB | 21.6 / 16.6 dB |
+
+More pair headroom takes it from the cascode, whose output resistance sets the gyrator's loss, and a longer cascode deepens the small-signal notch by excess phase (0.006 rad at 12 MHz against 0.002, single cell at ss_rc_low) but makes it narrower, so the compressed notch misses the blocker by more. No change reaches 15 dB without losing 4 to 7 dB at 20 MHz. The row needs a Gm cell with more headroom at 1.71 V and 85 C, which is left for a later change of the Gm cell.
+
+## Extraction with resistance and the high-capacitance style
+
+`make extractions` extracts the redrawn core with wire resistance (signoff's `parasitics = "rc"`, benches/notch_core_rc.toml) and in the kit's high-capacitance Magic style ngspice(hrhc) (glotch/extraction_style.py runs Magic on the GDS that signoff extract flattened and names the nets as signoff's default extraction does), and runs notch, channel and tuning at ss_hot and ff_cold on each. The hrhc netlist is merged like the default one; the resistance extraction is not, since its fingers meet different wire nodes.
+
+| figure | ss_hot c / hrhc / rc | ff_cold c / hrhc / rc |
+|---|---|---|
+
+## Enabling the notch
+
+- **Slow ring on enable.** On the redrawn core, notch_ring fell to 19.4 dB at ss_cold and 20.0 dB at tt (`.ci/run` on a clean clone of 41685d3), on the BYPASS edge that enables the notch. The tails' mirror gates (about 2.6 pF on it1 and on it2) charged from zero, the gyrator came together while its gm ramped, and a slow differential disturbance of up to 1.7 mV followed the 2.4 mV switching spike. The same case read 21.1 to 26.4 dB on the earlier core, so its margin came from where that disturbance fell, not from damping: balancing s1 against s2 and dn against dp with 9.2 and 7.3 fF moved it to 17.5 dB at ss_cold, and swapping Gm2's internal capacitances between its sides to 14.8 dB at tt. One of the 12 fixed DAC units of each output now feeds its Gm cell directly, bypassed or not, so the mirrors stay biased. The enable edge then decays by 33.9, 28.9, 33.4 and 36.8 dB at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/glotch.toml ring` on a copy of the tree of f5c7d51 with the change), and the enabled notch carries the same current as before.
+
+## Gyrator nodes at power-up
+
+- **Common mode of the gyrator under mismatch.** power_up now saves nodes A and B of the core and bounds every pair's settled difference (0.25 V). Judged against VDD/2 within 20 mV like the op-amps' outputs, node B failed in two of the ten mismatch samples (common mode 27 and 21 mV below VCM, `.ci/run` on 41685d3): the Gm cells' CMFB holds their outputs within about 12 mV (1 sigma) of VCM under mismatch, while at the corners they sit within 3 mV. Three ways to tighten it were tried on the schematic core. Half of each load steered by the CMFB instead of a quarter halved the spread (8.4 to 4.6 mV rms over 12 seeds in the notch fixture at tt) but cost Gm2's common-mode loop its margin (37.6 deg at ff_cold and NOTCH 31, against 64 deg), because the cmc node then drives twice the gate area. Twice the CMFB tail current put the outputs 87 mV high, since the CMFB's tails set the steered current at balance. Sense pairs four times wider gave 5.8 mV rms but load nodes A and B. The core's common modes are therefore judged against their own final value within 20 mV, and that value must lie within 50 mV of VDD/2, which the latch (0.2 to 0.65 V away) fails by far. A tighter CMFB belongs with the Gm cell change that the crossings need.
+
 ## Crossings of the ranges
 
 `make crossings` on commit 4a88b29 plus the channel and ring transients of the next commit (which do not enter these benches), on the extracted core, 2026-12-22; 5 min 56 s on 8 cores, 42 CPU-minutes for the first run. Corners: ss_cold_typ (ss, 1.71 V, -20 C, typical res and cap), ff_hot (ff, 1.71 V, 85 C, low res and cap), ff_rc_high (ff, 1.89 V, -20 C, high res and cap), ss_rc_low (ss, 1.71 V, 85 C, low res and cap).
