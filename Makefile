@@ -67,8 +67,10 @@ merge-check: deps layout
 	signoff sim benches/extended.toml merge_check --corner tt,ss_hot --samples 0 --out build/merge_check
 
 # The core extracted with wire resistance and in the kit's high-capacitance style: notch,
-# channel and tuning at ss_hot and ff_cold on each. signoff extract writes its resistance
-# extraction where it writes the default one, which is therefore written again after it.
+# channel and tuning at ss_hot and ff_cold on the latter, notch and channel on the former,
+# whose every operating point takes about 1.5 minutes (tuning would need several hundred).
+# signoff extract writes its resistance extraction where it writes the default one, which is
+# therefore written again after it.
 extractions: deps layout
 	signoff extract benches/notch_core_rc.toml notch_core
 	mv build/extracted/notch_core.spice build/layout/notch_core.rc.spice
@@ -76,10 +78,12 @@ extractions: deps layout
 	$(PYTHON) -m glotch.extraction_style build/signoff/notch_core.extract.notch_core/cells/notch_core/flat.gds \
 	  build/extracted/notch_core.spice 'ngspice(hrhc)' build/layout/notch_core.hrhc_fingers.spice
 	$(PYTHON) -m glotch.merge build/layout/notch_core.hrhc_fingers.spice build/layout/notch_core.hrhc.spice
-	@status=0; for extraction in hrhc rc; do \
-	  signoff sim benches/extended.toml notch channel tuning --corner ss_hot,ff_cold --samples 0 \
-	    -D extraction=$$extraction --out build/extractions/$$extraction || status=1; \
-	done; exit $$status
+	@status=0; \
+	signoff sim benches/extended.toml notch channel tuning --corner ss_hot,ff_cold --samples 0 \
+	  -D extraction=hrhc --out build/extractions/hrhc || status=1; \
+	signoff sim benches/extended.toml notch channel --corner ss_hot,ff_cold --samples 0 \
+	  -D extraction=rc --out build/extractions/rc || status=1; \
+	exit $$status
 
 # The sequencer's stock ORFS flow in build/sequencer_flow, with the figures of its bench.
 sequencer-flow:

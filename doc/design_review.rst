@@ -204,12 +204,12 @@ bandwidth work, which builds on the redrawn core.
    * - G10
      - C3's path was drawn at 17 to 20 ohm a side and the bank's wiring added 28 to 137 % to each bit's switch; the resistance was never extracted.
      - depth at 12 MHz, yield
-     - The core is redrawn with wide multi-via paths on the trap and the bank; the layout script prints each path's resistance from its drawn geometry. One recorded RC extraction reruns notch, channel and tuning at ss_hot and ff_cold.
-     - design notes (path resistances, RC extraction run); notch rows
+     - The core is redrawn with wide multi-via paths on the trap and the bank: C3's path is 4.4 and 4.7 ohm a side, each bank bit's wiring under a quarter of its switch, as the layout script prints from its drawn geometry. The recorded extraction with wire resistance gives 23.3 dB at ss_hot and 22.2 dB at ff_cold at 20 MHz, against 32.6 and 24.8 dB capacitance only; tuning was not run on it (several hundred operating points of about 1.5 minutes).
+     - design notes (path resistances, extraction with resistance); notch rows
    * - G11
      - Wiring capacitance is extracted at nominal only, while about 1 pF of node B is metal.
      - tuning margin at ss_hot
-     - One recorded run with the kit's high-capacitance extraction style (and the low one), notch, channel and tuning at ss_hot and ff_cold.
+     - One recorded run with the kit's high-capacitance extraction style, notch, channel and tuning at ss_hot and ff_cold: the top centre at ss_hot falls from 30.7 to 29.1 MHz and notch_tuning's gap rises from 1.0 to 2.97 %, still inside 3 %.
      - design notes (extraction styles)
    * - G12
      - The layout script held a row generator and a left-edge channel router, which ran node A 1 um beside node B for 86 to 89 um in both cells.
@@ -224,8 +224,8 @@ bandwidth work, which builds on the redrawn core.
    * - G14
      - At ss, 1.71 V, 85 C with low res and cap a 200 mVpp blocker at 12 MHz was rejected by 12.7 dB (16.6 dB small signal), and at tt, 85 C with low res and cap the 12 MHz small-signal depth was 14.7 dB.
      - misses blocker_rejection at a crossing
-     - Kept as a row: signoff/crossings.toml runs the channel bench at both crossings, at least 15 dB. See the design notes for the attempts on the low end and their figures.
-     - blocker_rejection_crossings
+     - Kept as a row: signoff/crossings.toml runs the channel bench at both crossings, at least 15 dB. The redrawn core gives 12.5 dB at ss_rc_low and 15.2 dB at tt_rc_low. The limit is the Gm pair's headroom at 1.71 V and 85 C, not the wiring; three recorded attempts on the Gm cell's bias and cascode and on the bank switches did not reach 15 dB without losing 4 to 7 dB at 20 MHz, so the row is open in signoff/pending.
+     - blocker_rejection_crossings (open)
    * - G15
      - The untrimmed channel corner spans 7.5 to 13.6 MHz over the corners.
      - product spread
@@ -234,7 +234,7 @@ bandwidth work, which builds on the redrawn core.
    * - G16
      - CI took 148.8 of its 150 CPU-minutes, most of it in the extracted core's 1260 finger instances; a second core would not fit.
      - blocks the next mode
-     - The channel benches simulate Magic's extraction with each transistor's parallel fingers merged into one instance (m and mult set to the finger count), which equals its fingers at every corner. make merge-check compares it with the finger-by-finger extraction at three codes at tt and ss_hot.
+     - The channel benches simulate Magic's extraction with each transistor's parallel fingers merged into one instance (m and mult set to the finger count), which equals its fingers at every corner. make merge-check compares it with the finger-by-finger extraction at three codes at tt and ss_hot (at most 0.034 % and 0.071 dB). The channel bench at tt costs 0.25 times its CPU time on the finger-by-finger extraction, side by side, and CI 64 CPU-minutes.
      - make merge-check (recorded in the design notes); the CPU-time table; timed clean-clone runs on 8 and on 2 cores
    * - G17
      - ngspice bins a MOS model by total width unless wnflag=1, while the extraction writes single fingers.

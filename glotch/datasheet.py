@@ -52,7 +52,7 @@ CHANNEL_PINS = [
     ("GAIN[4:0]", "g0 g1 g2 g3 g4", "in", "gain in dB"),
     ("NOTCH[4:0]", "n0 n1 n2 n3 n4", "in", "Gm DAC code"),
     ("CBANK[3:0]", "c0 c1 c2 c3", "in", "C2 code, a higher code gives a lower notch centre"),
-    ("BYPASS", "bypass", "in", "1 disconnects the notch, clamps it and turns its Gm cells off"),
+    ("BYPASS", "bypass", "in", "1 disconnects the notch, clamps it and turns its Gm cells down to a keep-alive current (one of the 12 to 43 units of each DAC output)"),
     ("LOOPBACK", "loopback", "in", "1 feeds TIN_P and TIN_N to the channel in place of INP and INN"),
     ("ATSEL[1:0]", "as0 as1", "in", "test output: 0 off, 1 biquad output, 2 notch node, 3 PGA A output"),
 ]

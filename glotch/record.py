@@ -73,11 +73,12 @@ def model(sweeps, desense, out):
 def signoff(spec, out, note):
     """Copies a whole sign-off's table and values beside a line that names the run."""
     out.mkdir(parents=True, exist_ok=True)
+    # the commit is read before the copies, which are themselves tracked files
+    text = f"signoff run signoff/glotch.toml on commit {commit()}, recorded {stamp()}"
     for name in ("table.md", "values.csv"):
         if not (spec / name).is_file():
             raise FileNotFoundError(f"{spec / name} is missing: run signoff run signoff/glotch.toml first")
         shutil.copy(spec / name, out / name)
-    text = f"signoff run signoff/glotch.toml on commit {commit()}, recorded {stamp()}"
     (out / "run.txt").write_text(text + (f"; {note}" if note else "") + "\n")
 
 

@@ -44,27 +44,27 @@ The supply range is 1.71 to 1.89 V and the temperature range is -20 to 85 C. Eac
 
 ## Specification
 
-The figures come from the recorded sign-off run (signoff run signoff/glotch.toml on commit 0f117a6, recorded 2026-12-22 19:12 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS). The typical figure is the worst at tt, which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. Sign-off marks its rows "on the schematic", but every channel bench places the netlist extracted from the layout of the notch core and keeps the other cells as schematics.
+The figures come from the recorded sign-off run (signoff run signoff/glotch.toml on commit fc7ccaf, recorded 2026-12-23 00:00 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS). The typical figure is the worst at tt, which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. Sign-off marks its rows "on the schematic", but every channel bench places the netlist extracted from the layout of the notch core and keeps the other cells as schematics.
 
 | Row | Parameter | Limit | Typical | Worst | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `gain_step` | Worst error of a step between adjacent gain codes at 1 MHz, untrimmed | ≤ 0.3 dB | 0.01345 dB | 0.02115 dB | ss_cold | met | transistors, notch core extracted |
-| `gain_step_mismatch` | Worst gain-step error at 1 MHz under mismatch | ≤ 0.3 dB | 0.02387 dB | 0.02387 dB | tt sample 18 | met | transistors, notch core extracted |
-| `notch_rejection` | 20 MHz tone, notch enabled against bypassed, at the best code | ≥ 15 dB | 24.83 dB | 24.8 dB | ss_hot | met | transistors, notch core extracted |
-| `notch_rejection_mismatch` | 20 MHz notch rejection at the best code under mismatch | ≥ 15 dB | 20.93 dB | 20.93 dB | tt sample 8 | met | transistors, notch core extracted |
-| `notch_rejection_stretch` | 20 MHz notch rejection, stretch goal | ≥ 25 dB (stretch) | 24.83 dB | 24.8 dB | ss_hot | missed (stretch) | transistors, notch core extracted |
-| `notch_tuning` | Worst distance from any frequency in 12 to 30 MHz to the nearest notch centre over all codes | ≤ 3 % | 0.9816 % | 1.068 % | ss_hot | met | transistors, notch core extracted |
-| `notch_ring` | Decay of the notch resonator's ring after a kick, enabled and bypassed | ≥ 20 dB | 21.04 dB | 21.04 dB | tt | met | transistors, notch core extracted |
-| `im3` | IM3 with two 200 mVpp output tones at 1.0 and 1.2 MHz | ≤ -50 dBc | -115.1 dBc | -107.5 dBc | ss_cold, GAIN 24 | met | transistors, notch core extracted |
-| `im3_stretch` | IM3 at 0 and 24 dB gain, stretch goal | ≤ -60 dBc (stretch) | -115.1 dBc | -107.5 dBc | ss_cold, GAIN 24 | met (stretch) | transistors, notch core extracted |
+| `gain_step` | Worst error of a step between adjacent gain codes at 1 MHz, untrimmed | ≤ 0.3 dB | 0.01419 dB | 0.02224 dB | ss_cold | met | transistors, notch core extracted |
+| `gain_step_mismatch` | Worst gain-step error at 1 MHz under mismatch | ≤ 0.3 dB | 0.02284 dB | 0.02284 dB | tt sample 1 | met | transistors, notch core extracted |
+| `notch_rejection` | 20 MHz tone, notch enabled against bypassed, at the best code | ≥ 15 dB | 25.24 dB | 24.76 dB | ff_cold | met | transistors, notch core extracted |
+| `notch_rejection_mismatch` | 20 MHz notch rejection at the best code under mismatch | ≥ 15 dB | 20.1 dB | 20.1 dB | tt sample 3 | met | transistors, notch core extracted |
+| `notch_rejection_stretch` | 20 MHz notch rejection, stretch goal | ≥ 25 dB (stretch) | 25.24 dB | 24.76 dB | ff_cold | missed (stretch) | transistors, notch core extracted |
+| `notch_tuning` | Worst distance from any frequency in 12 to 30 MHz to the nearest notch centre over all codes | ≤ 3 % | 0.9593 % | 1.024 % | ss_hot | met | transistors, notch core extracted |
+| `notch_ring` | Decay of the notch resonator's ring after a kick, enabled and bypassed | ≥ 20 dB | 33.93 dB | 28.86 dB | ss_hot | met | transistors, notch core extracted |
+| `im3` | IM3 with two 200 mVpp output tones at 1.0 and 1.2 MHz | ≤ -50 dBc | -115.1 dBc | -107.6 dBc | ss_cold, GAIN 24 | met | transistors, notch core extracted |
+| `im3_stretch` | IM3 at 0 and 24 dB gain, stretch goal | ≤ -60 dBc (stretch) | -115.1 dBc | -107.6 dBc | ss_cold, GAIN 24 | met (stretch) | transistors, notch core extracted |
 | `noise` | Input-referred noise density at 1 MHz and maximum gain, from .noise | ≤ 40 nV/rtHz | 27.42 nV/rtHz | 32.48 nV/rtHz | ss_hot | met | transistors, notch core extracted |
-| `supply_current` | Supply current in the highest-current setting | ≤ 9 mA | 5.329 mA | 5.329 mA | tt | met | transistors, notch core extracted |
-| `loop_stability` | Worst phase margin of every differential and common-mode feedback loop, in circuit | ≥ 45 deg | 56.29 deg | 50.4 deg | ss_cold | met | transistors, notch core extracted |
-| `power_up` | Settling of every output and common-mode node after the supply ramp | ≤ 20 us | 9.795 us | 9.804 us | ff_cold | met | transistors, notch core extracted |
-| `channel_typical` | Whole channel: 20 MHz blocker against 1 MHz wanted, notch at its best code against bypassed | ≥ 15 dB | 24.47 dB | 24.47 dB | tt | met | transistors, notch core extracted |
-| `channel` | Whole channel at every corner: 20 MHz blocker against 1 MHz wanted, notch on against bypassed | ≥ 15 dB | 24.47 dB | 22.64 dB | ff_cold | met | transistors, notch core extracted |
+| `supply_current` | Supply current in the highest-current setting | ≤ 9 mA | 5.906 mA | 5.906 mA | tt | met | transistors, notch core extracted |
+| `loop_stability` | Worst phase margin of every differential and common-mode feedback loop, in circuit | ≥ 45 deg | 57.23 deg | 51.63 deg | ss_cold | met | transistors, notch core extracted |
+| `power_up` | Settling of every output and common-mode node after the supply ramp | ≤ 20 us | 9.806 us | 9.806 us | tt | met | transistors, notch core extracted |
+| `channel_typical` | Whole channel: 20 MHz blocker against 1 MHz wanted, notch at its best code against bypassed | ≥ 15 dB | 24.73 dB | 24.73 dB | tt | met | transistors, notch core extracted |
+| `channel` | Whole channel at every corner: 20 MHz blocker against 1 MHz wanted, notch on against bypassed | ≥ 15 dB | 24.73 dB | 22.37 dB | ff_cold | met | transistors, notch core extracted |
 | `testmode_code` | Sequencer's C2 code of least output against the model's, with a 20 MHz looped tone | ≤ 1 codes | 0 codes | 0 codes | tt | met | transistors (extracted core) against the model |
-| `model_f0` | Model's notch frequency against the extracted notch core at three spread codes | ≤ 3 % | 0.09291 % | 0.1085 % | ss_hot | met | model against the extracted core |
+| `model_f0` | Model's notch frequency against the extracted notch core at three spread codes | ≤ 3 % | 0.08605 % | 0.1065 % | ss_hot | met | model against the extracted core |
 | `sequencer_bench` | Failed checks of the self-checking bench against the reference model | ≤ 0 | 0 | 0 | tt | met | RTL in Icarus |
 | `sequencer_reset` | Outputs still unknown after reset | ≤ 0 | 0 | 0 | tt | met | RTL in Icarus |
 | `sequencer_period` | Clock period that the flow closes | ≤ 20 ns | 20 ns | 20 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
@@ -72,17 +72,17 @@ The figures come from the recorded sign-off run (signoff run signoff/glotch.toml
 | `sequencer_setup_slack` | Worst setup slack of the routed sequencer at the slow and fast corners | ≥ 0 ns | 7.967 ns | 7.967 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
 | `sequencer_hold_slack` | Worst hold slack of the routed sequencer at the slow and fast corners | ≥ 0 ns | 0.2073 ns | 0.2073 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
 | `sequencer_route` | Detailed-route and antenna violations of the routed sequencer | ≤ 0 | 0 | 0 | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
-| `notch_passband_loss` | Loss at 10 MHz with the notch enabled at its 20 MHz code, against bypassed | ≤ 1.5 dB | 0.5761 dB | 1.16 dB | ss_hot | met | transistors, notch core extracted |
-| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed | 9.5 to 10.5 MHz | 9.964 MHz | 9.964 MHz | tt | met | transistors, notch core extracted |
-| `power_up_mismatch` | Settling after the supply ramp over mismatch samples, because a false state that only some parts reach is a yield loss | ≤ 20 us | 9.859 us | 9.859 us | tt sample 8 | met | transistors, notch core extracted |
-| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at its best small-signal code for each | ≥ 15 dB | 20.18 dB | 15.38 dB | ff_cold | met | transistors, notch core extracted |
-| `gain_droop` | Extra fall from 1 to 10 MHz at any gain code, against GAIN 0 | ≤ 1 dB | 0 dB | 0.2723 dB | ss_hot | met | transistors, notch core extracted |
+| `notch_passband_loss` | Loss at 10 MHz with the notch enabled at its 20 MHz code, against bypassed | ≤ 1.5 dB | 0.5797 dB | 1.173 dB | ss_hot | met | transistors, notch core extracted |
+| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed | 9.5 to 10.5 MHz | 9.969 MHz | 9.969 MHz | tt | met | transistors, notch core extracted |
+| `power_up_mismatch` | Settling after the supply ramp over mismatch samples, because a false state that only some parts reach is a yield loss | ≤ 20 us | 9.886 us | 9.886 us | tt sample 6 | met | transistors, notch core extracted |
+| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at its best small-signal code for each | ≥ 15 dB | 20.48 dB | 16.41 dB | ff_cold | met | transistors, notch core extracted |
+| `gain_droop` | Extra fall from 1 to 10 MHz at any gain code, against GAIN 0 | ≤ 1 dB | 0.0217 dB | 0.3352 dB | ss_hot | met | transistors, notch core extracted |
 
 ## Open rows
 
 | Row | Reason |
 |---|---|
-| `notch_rejection_stretch` | missed in the recorded run, worst 24.798 dB at ss_hot against ≥ 25 dB (stretch) |
+| `notch_rejection_stretch` | missed in the recorded run, worst 24.762 dB at ff_cold against ≥ 25 dB (stretch) |
 
 ## Model
 

@@ -218,29 +218,37 @@ The input common mode moves none of these figures by more than 4 dB of IM3 (ff_h
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 0f117a6 with an empty HOME, 2026-12-22, on 8 cores: 21 min 5 s, 143.6 CPU-minutes (user 137.5, sys 6.1), SIGNOFF PASS for both configurations. The first cut took 37 min 50 s and 193 CPU-minutes, and the extracted core before the cuts of the section on simulation cost took 286 CPU-minutes for the benches at the four corners alone. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the bench runs is 134 minutes, and the faults, the notch core's configuration, pytest and signoff itself take the rest.
+`.ci/run` on a clean clone of commit fc7ccaf with an empty HOME, 2026-12-23, on 8 cores: 12 min 32 s, 64.2 CPU-minutes (user 62.5, sys 1.7), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one row listed. Pinned to 2 cores (`taskset -c 0,1`) on a clean clone of f7818a0 (the same circuits, benches and configurations, with design notes added), while the recorded runs of the resistance extraction ran on the other six cores, it took 27 min 45 s and 51.9 CPU-minutes (user 50.5, sys 1.4), with the same verdicts. The run of 0f117a6 took 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the bench runs is 58.5 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
 
 | bench | runs | CPU-minutes | share |
 |---|---|---|---|
-| gain_steps | 20 mismatch samples | 18.8 | 13 % |
-| tuning | 4 corners | 17.5 | 12 % |
-| testmode (with the model's block runs) | 4 corners | 17.1 | 12 % |
-| channel | 4 corners | 15.6 | 11 % |
-| power_up | 10 mismatch samples | 12.1 | 8 % |
-| ring | 4 corners | 10.8 | 8 % |
-| notch | 10 mismatch samples | 10.6 | 7 % |
-| im3 | 4 corners, 2 gains | 7.5 | 5 % |
-| stability | 4 corners | 7.3 | 5 % |
-| power_up | 4 corners | 4.5 | 3 % |
-| gain_steps | 4 corners | 4.2 | 3 % |
-| notch | 4 corners | 3.6 | 3 % |
-| model | 4 corners | 3.3 | 2 % |
-| sequencer_flow | 1 | 1.1 | 1 % |
-| noise, supply, sequencer | 4 + 1 + 1 | 0.7 | 0.5 % |
-| planted faults: DAC pass gate (notch_rejection), PGA A feedback length (gain_step), strobe edge (sequencer bench) | 4 + 4 + 1 | about 4.4 wall-minutes at 4 corners in parallel, 141 s in all | |
-| notch_core configuration: DRC, LVS, extraction, core_rejection at 3 corners, its fault | | about 1.8 | 1 % |
+| gain_steps | 20 mismatch samples | 8.4 | 13 % |
+| channel | 4 corners | 6.7 | 10 % |
+| testmode (with the model's block runs) | 4 corners | 5.7 | 9 % |
+| ring | 4 corners | 4.7 | 7 % |
+| notch | 10 mismatch samples | 4.5 | 7 % |
+| tuning | 4 corners | 4.3 | 7 % |
+| power_up | 10 mismatch samples | 3.6 | 6 % |
+| stability | 4 corners | 3.4 | 5 % |
+| im3 | 4 corners, 2 gains | 3.4 | 5 % |
+| channel (signoff/crossings.toml) | 2 crossings | 3.0 | 5 % |
+| core_rejection (signoff/notch_core.toml) | 3 corners | 2.6 | 4 % |
+| power_up | 4 corners | 2.0 | 3 % |
+| gain_steps | 4 corners | 2.0 | 3 % |
+| notch | 4 corners | 1.8 | 3 % |
+| sequencer_flow | 1 | 1.2 | 2 % |
+| model | 4 corners | 0.7 | 1 % |
+| noise, supply, sequencer | 4 + 1 + 1 | 0.3 | 0.5 % |
+| planted faults: DAC pass gate, PGA A feedback length, strobe edge, C2 bits swapped | 4 + 4 + 1 + 1 | about 2.8 wall-minutes, their corners in parallel | |
 
-The figures move by up to 3 CPU-minutes a bench from run to run with the load of the machine (tuning 14.7 and channel 18.8 in the run of 49979d0). Two cores would take about 143.6 / 2 = 72 minutes, within the 120-minute cut; this was worked out from the 8-core run, not run on 2 cores. About 6 CPU-minutes are left under the 150-minute ceiling.
+The channel bench at tt, run side by side with the same bench of commit e952624 on the same machine (`signoff sim signoff/glotch.toml channel --corner tt`, both started together on an otherwise idle machine, on the clone of fc7ccaf and on a clone of e952624 with its own layout drawn):
+
+| netlist of the core | CPU time (user + sys) | ratio |
+|---|---|---|
+| Magic's extraction, every finger a device (e952624) | 344.4 s | 1 |
+| merged extraction of the redrawn core (fc7ccaf) | 87.5 s | 0.25 |
+
+At the start of this work, with the machine otherwise idle, the same bench took 176 s on e952624 and 60 s on the merged extraction of the earlier core (0.34), with identical figures; CPU time on this machine moves with its load by up to a factor of two, so the ratio counts only within one run.
 
 ## Channel across the corners and under mismatch
 
