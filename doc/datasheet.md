@@ -17,7 +17,7 @@ Glotch is the receive baseband channel of a W-band FMCW radar sensor, built on S
 | GAIN[4:0] | in | gain in dB |
 | NOTCH[4:0] | in | Gm DAC code |
 | CBANK[3:0] | in | C2 code, a higher code gives a lower notch centre |
-| BYPASS | in | 1 disconnects the notch, clamps it and turns its Gm cells off |
+| BYPASS | in | 1 disconnects the notch, clamps it and turns its Gm cells down to a keep-alive current (one of the 12 to 43 units of each DAC output) |
 | LOOPBACK | in | 1 feeds TIN_P and TIN_N to the channel in place of INP and INN |
 | ATSEL[1:0] | in | test output: 0 off, 1 biquad output, 2 notch node, 3 PGA A output |
 
@@ -86,7 +86,7 @@ The figures come from the recorded sign-off run (signoff run signoff/glotch.toml
 
 ## Model
 
-The behavioural model takes its parameters from block runs of the transistors at each corner (the extracted notch core's admittances at every code, the Gm cells' large-signal transfer, the drawn passives and the op-amps' open-loop gain and noise). Its results below come from “Written by make model (glotch/record.py) from the model's block runs, not edited. run: make model on commit cc329e5 with local changes, 2026-12-22 18:31 UTC; signoff sim benches/extended.toml model_sweeps at tt, ss_hot, ss_cold, ff_cold and desense at tt”.
+The behavioural model takes its parameters from block runs of the transistors at each corner (the extracted notch core's admittances at every code, the Gm cells' large-signal transfer, the drawn passives and the op-amps' open-loop gain and noise). Its results below come from “Written by make model (glotch/record.py) from the model's block runs, not edited. run: make model on commit 1527c22, 2026-12-23 00:37 UTC; signoff sim benches/extended.toml model_sweeps at tt, ss_hot, ss_cold, ff_cold and desense at tt” and “Written by make model (glotch/record.py) from the model's block runs and the desense bench on transistors, not edited. run: make model on commit 1527c22, 2026-12-23 00:37 UTC; signoff sim benches/extended.toml model_sweeps at tt, ss_hot, ss_cold, ff_cold and desense at tt”.
 
 ![Gain against frequency at every GAIN code at tt, notch bypassed.](plots/gain_response.png)
 
@@ -104,10 +104,10 @@ The span of the notch centres over every code at each corner, from `doc/model/no
 
 | Corner | Codes | Lowest centre (MHz) | Highest centre (MHz) |
 |---|---|---|---|
-| tt | 512 | 5.27 | 41 |
-| ss_hot | 512 | 3.97 | 31 |
-| ss_cold | 512 | 5.91 | 48.3 |
-| ff_cold | 512 | 6.86 | 53.5 |
+| tt | 512 | 5.27 | 40.5 |
+| ss_hot | 512 | 3.98 | 30.6 |
+| ss_cold | 512 | 5.91 | 47.7 |
+| ff_cold | 512 | 6.88 | 52.8 |
 
 ![Input-referred noise density at GAIN 31 and tt, in total and from each block.](plots/noise.png)
 
@@ -117,27 +117,27 @@ Third-order product of the notch's Gm cells against each of two equal tones near
 
 | Level (mVpp) | tt, GAIN 24 | ss_hot, GAIN 24 | ss_cold, GAIN 24 | ff_cold, GAIN 24 |
 |---|---|---|---|---|
-| 20 | -108.7 | -126.9 | -115.3 | -94.4 |
-| 50 | -92.77 | -111 | -99.4 | -78.48 |
-| 100 | -80.73 | -98.95 | -87.36 | -66.44 |
-| 200 | -68.69 | -86.91 | -75.32 | -54.4 |
-| 400 | -56.64 | -74.86 | -63.28 | -42.36 |
-| 800 | -44.6 | -62.82 | -51.24 | -30.31 |
+| 20 | -107.9 | -118.1 | -120.9 | -94.57 |
+| 50 | -91.94 | -102.2 | -104.9 | -78.65 |
+| 100 | -79.9 | -90.16 | -92.9 | -66.61 |
+| 200 | -67.86 | -78.12 | -80.86 | -54.57 |
+| 400 | -55.82 | -66.08 | -68.82 | -42.52 |
+| 800 | -43.78 | -54.03 | -56.78 | -30.48 |
 
 The desense case: a 1 MHz wanted tone of 20 mVpp and a 20 MHz leakage tone 20 dB above it at the input, GAIN 24, the notch at its best code for 20 MHz, enabled (on) and bypassed (off). The levels are at the output, in dBV of the differential peak, and the margin is the wanted tone's over the leakage. The transistor rows are the channel with the extracted core. From `doc/model/desense.csv`:
 
 | Source | Corner | Notch | Wanted (dBV) | Leakage (dBV) | Margin (dB) |
 |---|---|---|---|---|---|
-| model | tt | on | -16.01 | -37.78 | 21.77 |
-| model | tt | off | -16.01 | -13.91 | -2.098 |
-| model | ss_hot | on | -16.03 | -45.57 | 29.54 |
-| model | ss_hot | off | -16.02 | -21.54 | 5.519 |
-| model | ss_cold | on | -16.02 | -48.85 | 32.83 |
-| model | ss_cold | off | -16.01 | -18.67 | 2.654 |
-| model | ff_cold | on | -16.01 | -31.36 | 15.35 |
-| model | ff_cold | off | -16.01 | -7.04 | -8.966 |
-| transistors | tt | on | -16.44 | -37.65 | 21.21 |
-| transistors | tt | off | -16.44 | -13.18 | -3.258 |
+| model | tt | on | -16.01 | -38.65 | 22.64 |
+| model | tt | off | -16.01 | -14.26 | -1.751 |
+| model | ss_hot | on | -16.03 | -54.19 | 38.16 |
+| model | ss_hot | off | -16.02 | -21.98 | 5.954 |
+| model | ss_cold | on | -16.02 | -46.81 | 30.79 |
+| model | ss_cold | off | -16.01 | -19.55 | 3.532 |
+| model | ff_cold | on | -16.01 | -31.89 | 15.88 |
+| model | ff_cold | off | -16.01 | -7.318 | -8.689 |
+| transistors | tt | on | -16.44 | -38.12 | 21.68 |
+| transistors | tt | off | -16.44 | -13.38 | -3.057 |
 
 ## Layout
 
