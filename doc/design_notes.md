@@ -151,11 +151,11 @@ The merge therefore writes each group of parallel fingers (one model, w, l, gate
 | tt | 11.29, 19.95, 25.44 | 0.015 % | 0.021 dB | 0.2 % and 0.3 dB |
 | ss_hot | 8.31, 14.78, 19.39 | 0.034 % | 0.071 dB | 0.2 % and 0.3 dB |
 
-On the core as drawn before (commit e952624) the same comparison gave 0.004 % and 0.007 dB at tt, and the whole channel bench at tt gave the same figures on both netlists (24.47 and 20.18 dB).
+On the core as drawn before (commit e952624) the comparison at tt, with CBANK 0 and NOTCH 26 as its third code, gave 0.004 % and 0.007 dB, and the whole channel bench at tt gave the same figures on both netlists (24.47 and 20.18 dB).
 
 ## Model bins
 
-Every run now sets `wnflag=1` in [spice] options, so ngspice bins each transistor by w/nf as the extraction's single fingers are binned. The cells' comments that chose finger counts for the bins are gone. A whole `signoff run signoff/glotch.toml -j 5` on the earlier drawn core with wnflag=1 and the merged extraction passed every row; the largest moves against the CI run of 0f117a6 were blocker_rejection at ff_cold (15.38 to 15.71 dB) and channel at ff_cold (22.64 to 22.98 dB).
+Every run now sets `wnflag=1` in [spice] options, so ngspice bins each transistor by w/nf as the extraction's single fingers are binned. The cells' comments that chose finger counts for the bins are gone. A whole `signoff run signoff/glotch.toml -j 5` on the earlier drawn core with wnflag=1, the merged extraction and the supply bench at ATSEL 3 passed every row. Against the CI run of 0f117a6, blocker_rejection and channel at ff_cold rose by 0.34 dB (to 15.71 and 22.98 dB), the worst loop margin by 1.2 deg, notch_rejection_mismatch by 0.5 dB (its samples are other draws once the fingers are merged), and supply_current from 5.33 to 5.91 mA with the test followers on.
 
 ## Low end of the notch at the crossings
 
