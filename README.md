@@ -16,7 +16,7 @@ Glotch is the receive baseband channel of a W-band FMCW radar sensor on SKY130 a
 
 The figures come from `.ci/run` (`make check`, then the README's `make typical` line) on a clean clone of commit fc7ccaf with an empty HOME, on 2026-12-23 with signoff 1.6c: 12 min 32 s on 8 cores and 64.2 CPU-minutes (user 62.5, sys 1.7); pinned to 2 cores (`taskset -c 0,1`) on a clean clone of f7818a0, which adds only design notes, it took 27 min 45 s and 51.9 CPU-minutes with the same verdicts. signoff/glotch.toml ended in SIGNOFF PASS, with every row of the specification measured and met and the three planted faults caught, and so did signoff/notch_core.toml. signoff/crossings.toml ended in SIGNOFF OPEN: its one row, the 200 mVpp blocker at 12 MHz at ss, 1.71 V, 85 C with low res and cap, gives 12.5 dB against 15 dB and is listed in signoff/pending. The stretch row notch_rejection_stretch (24.8 dB against 25 dB at ff_cold) gates nothing. The corners are tt, ss_hot (ss, 1.71 V, 85 C), ss_cold (ss, 1.71 V, -20 C) and ff_cold (ff, 1.89 V, -20 C), and each figure is the worst over the corners the row names; mismatch rows run at tt.
 
-Every channel bench simulates the notch core from its drawn layout: `make layout` draws build/layout/notch_core.gds, `signoff extract` extracts it (capacitance only) and glotch/merge.py merges each transistor's parallel fingers into one instance, which the benches place through the cell's `extracted` key. The op-amps, the bias and Gm DAC and the test mux are still schematics, which is why signoff marks the rows "on the schematic". The notch core alone is 123,029 um2 with 5,554 fF of extracted wiring; its own configuration, signoff/notch_core.toml, holds its DRC, LVS, Magic's finger-by-finger extraction and the core_rejection row. signoff/crossings.toml runs the channel bench at two hot crossings with low res and cap, where the 200 mVpp blocker at 12 MHz is still short of its 15 dB (see Open rows). The table below is the datasheet's (doc/datasheet.md), written by `make datasheet` from the recorded sign-off.
+Every channel bench simulates the notch core from its drawn layout: `make layout` draws build/layout/notch_core.gds, `signoff extract` extracts it (capacitance only) and glotch/merge.py merges each transistor's parallel fingers into one instance, which the benches place through the cell's `extracted` key. The op-amps, the bias and Gm DAC and the test mux are still schematics, which is why signoff marks the rows "on the schematic". The notch core alone is 123,029 um2 with 5,554 fF of extracted wiring; its own configuration, signoff/notch_core.toml, holds its DRC, LVS, Magic's finger-by-finger extraction and the core_rejection row. signoff/crossings.toml runs the channel bench at two hot crossings with low res and cap, where the 200 mVpp blocker at 12 MHz is still short of its 15 dB (listed in signoff/pending). The table below is the datasheet's (doc/datasheet.md), written by `make datasheet` from the recorded sign-off.
 
 <!-- datasheet table: written by make datasheet -->
 From the recorded sign-off run (signoff run signoff/glotch.toml on commit fc7ccaf, recorded 2026-12-23 00:00 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS), as in doc/datasheet.md.
@@ -71,7 +71,7 @@ make typical GAIN=24 NOTCH=19 CBANK=5   # the whole channel at tt: gain at 1 MHz
 make check                              # the test command: pytest, then signoff on every configuration
 ```
 
-`make typical` draws and extracts the notch core first, refuses a code out of range (GAIN and NOTCH 0 to 31, CBANK 0 to 15) or a value that is not a whole number before it simulates anything, and prints which netlist of the core it used. `make testmode` runs the production test sequence on transistors at tt. `make notch-layout` draws the notch core (build/layout/notch_core.gds), renders doc/notch_core_layout.png and signs the core off on its own; the layout script prints the resistance of the trap's and the bank's paths. `make merge-check` compares the merged extraction with Magic's finger-by-finger one at tt and ss_hot, and `make extractions` reruns notch, channel and tuning at ss_hot and ff_cold on the core extracted with wire resistance and in the kit's high-capacitance style. `make sequencer-flow` takes the sequencer through the stock OpenROAD flow in build/sequencer_flow. `make corners` runs the channel bench at the four corners, `make mc` over ten fixed-seed mismatch samples at tt, and `make crossings` each block's shortest bench at the crossings of the ranges. `make model` runs the model's long sweeps at the four corners and the desense case on transistors at tt, and records them in doc/model. `make record` copies the last whole sign-off's table into doc/records/signoff, and `make datasheet` writes doc/datasheet.md, its plots and the README's table from that record and doc/model. None of these is part of CI.
+`make typical` draws and extracts the notch core first, refuses a code out of range (GAIN and NOTCH 0 to 31, CBANK 0 to 15) or a value that is not a whole number before it simulates anything, and prints which netlist of the core it used. `make testmode` runs the production test sequence on transistors at tt. `make notch-layout` draws the notch core (build/layout/notch_core.gds), renders doc/notch_core_layout.png and signs the core off on its own; the layout script prints the resistance of the trap's and the bank's paths. `make merge-check` compares the merged extraction with Magic's finger-by-finger one at tt and ss_hot, and `make extractions` reruns notch and channel at ss_hot and ff_cold on the core extracted with wire resistance, and notch, channel and tuning on the core extracted in the kit's high-capacitance style. `make sequencer-flow` takes the sequencer through the stock OpenROAD flow in build/sequencer_flow. `make corners` runs the channel bench at the four corners, `make mc` over ten fixed-seed mismatch samples at tt, and `make crossings` each block's shortest bench at the crossings of the ranges. `make model` runs the model's long sweeps at the four corners and the desense case on transistors at tt, and records them in doc/model. `make record` copies the last whole sign-off's table into doc/records/signoff, and `make datasheet` writes doc/datasheet.md, its plots and the README's table from that record and doc/model. None of these is part of CI.
 
 ### Tools
 

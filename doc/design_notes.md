@@ -175,14 +175,14 @@ More pair headroom takes it from the cascode, whose output resistance sets the g
 
 ## Extraction with resistance and the high-capacitance style
 
-`make extractions` extracts the redrawn core with wire resistance (signoff's `parasitics = "rc"`, benches/notch_core_rc.toml) and in the kit's high-capacitance Magic style ngspice(hrhc) (glotch/extraction_style.py runs Magic on the GDS that signoff extract flattened and names the nets as signoff's default extraction does), and runs notch, channel and tuning at ss_hot and ff_cold on each. The hrhc netlist is merged like the default one; the resistance extraction is not, since its fingers meet different wire nodes.
+`make extractions` extracts the redrawn core with wire resistance (signoff's `parasitics = "rc"`, benches/notch_core_rc.toml) and in the kit's high-capacitance Magic style ngspice(hrhc) (glotch/extraction_style.py runs Magic on the GDS that signoff extract flattened and names the nets as signoff's default extraction does), and runs notch and channel at ss_hot and ff_cold on each, and tuning on the hrhc netlist. The hrhc netlist is merged like the default one; the resistance extraction is not, since its fingers meet different wire nodes.
 
 | figure | ss_hot: c / hrhc / rc | ff_cold: c / hrhc / rc |
 |---|---|---|
 | 20 MHz rejection at the best code (notch_rejection), dB | 32.6 / 25.6 / 23.3 | 24.8 / 22.4 / 22.2 |
 | loss at 10 MHz at the 20 MHz code, dB | 1.17 / 1.19 / 1.19 | 0.24 / 0.25 / 0.24 |
 | whole channel, 20 MHz blocker (channel), dB | 31.4 / 26.2 / 23.0 | 22.4 / 20.3 / 21.2 |
-| 200 mVpp blocker at 12 MHz, dB | 21.4 / 20.8 / RC12_SS | 16.4 / 19.3 / RC12_FF |
+| 200 mVpp blocker at 12 MHz, dB | 21.4 / 20.8 / 20.9 | 16.4 / 19.3 / RC12_FF |
 | notch_tuning worst gap, % | 1.02 / 2.97 / not run | 0.73 / 0.89 / not run |
 | top centre (CBANK 0, NOTCH 31), MHz | 30.7 / 29.1 / not run | 52.7 / 49.9 / not run |
 
