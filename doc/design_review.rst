@@ -204,7 +204,7 @@ bandwidth work, which builds on the redrawn core.
    * - G10
      - C3's path was drawn at 17 to 20 ohm a side and the bank's wiring added 28 to 137 % to each bit's switch; the resistance was never extracted.
      - depth at 12 MHz, yield
-     - The core is redrawn with wide multi-via paths on the trap and the bank: C3's path is 4.4 and 4.7 ohm a side, each bank bit's wiring under a quarter of its switch, as the layout script prints from its drawn geometry. The recorded extraction with wire resistance gives 23.3 dB at ss_hot and 22.2 dB at ff_cold at 20 MHz, against 32.6 and 24.8 dB capacitance only; tuning was not run on it (several hundred operating points of about 1.5 minutes).
+     - The core is redrawn with wide multi-via paths on the trap and the bank: C3's path is 4.4 and 4.7 ohm a side, each bank bit's wiring under a quarter of its switch, as the layout script prints from its drawn geometry. The recorded extraction with wire resistance gives 23.3 dB at ss_hot and 22.2 dB at ff_cold at 20 MHz, against 32.6 and 24.8 dB capacitance only, but the 200 mVpp blocker at 12 MHz at ff_cold (CBANK 15) falls from 16.4 to 9.4 dB, below its 15 dB: still open for the trap's next change. Tuning was not run on it (several hundred operating points of about 1.5 minutes).
      - design notes (path resistances, extraction with resistance); notch rows
    * - G11
      - Wiring capacitance is extracted at nominal only, while about 1 pF of node B is metal.
