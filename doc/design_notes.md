@@ -230,7 +230,7 @@ The input common mode moves none of these figures by more than 4 dB of IM3 (ff_h
 
 ## CI time
 
-`.ci/run` on a clean clone of commit fc7ccaf with an empty HOME, 2026-12-23, on 8 cores: 12 min 32 s, 64.2 CPU-minutes (user 62.5, sys 1.7), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one row listed. Pinned to 2 cores (`taskset -c 0,1`) on a clean clone of f7818a0 (the same circuits, benches and configurations, with design notes added), while the recorded runs of the resistance extraction ran on the other six cores, it took 27 min 45 s and 51.9 CPU-minutes (user 50.5, sys 1.4), with the same verdicts. The run of 0f117a6 took 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the bench runs is 58.5 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
+`.ci/run` on a clean clone of commit fc7ccaf with an empty HOME, 2026-12-23, on 8 cores: 12 min 32 s, 64.2 CPU-minutes (user 62.5, sys 1.7), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one row listed. Pinned to 2 cores (`taskset -c 0,1`) on a clean clone of f7818a0 (the same circuits, benches and configurations, with design notes added), while the recorded runs of the resistance extraction ran on the other six cores, it took 27 min 45 s and 51.9 CPU-minutes (user 50.5, sys 1.4), with the same verdicts. A last run on a clean clone of 80d27b2 (tests and notes added) took 10 min 13 s and 57.0 CPU-minutes on 8 cores with the same verdicts. The run of 0f117a6 took 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the bench runs is 58.5 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
 
 | bench | runs | CPU-minutes | share |
 |---|---|---|---|
