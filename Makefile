@@ -79,9 +79,9 @@ extractions: deps layout
 	  build/extracted/notch_core.spice 'ngspice(hrhc)' build/layout/notch_core.hrhc_fingers.spice
 	$(PYTHON) -m glotch.merge build/layout/notch_core.hrhc_fingers.spice build/layout/notch_core.hrhc.spice
 	@status=0; \
-	signoff sim benches/extended.toml notch channel tuning --corner ss_hot,ff_cold --samples 0 \
+	signoff sim benches/extractions.toml notch channel tuning --corner ss_hot,ff_cold --samples 0 \
 	  -D extraction=hrhc --out build/extractions/hrhc || status=1; \
-	signoff sim benches/extended.toml notch channel --corner ss_hot,ff_cold --samples 0 \
+	signoff sim benches/extractions.toml notch channel --corner ss_hot,ff_cold --samples 0 \
 	  -D extraction=rc --out build/extractions/rc || status=1; \
 	exit $$status
 

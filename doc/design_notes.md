@@ -142,7 +142,7 @@ The earlier merge failed for two reasons, both seen in one device test (an nfet_
 - Without wnflag=1 a merged instance of w = 96, nf = 48 is binned by its total width, 7 % away from its fingers (the review's G17 figure).
 - The kit scales part of each corner's threshold shift by the instance's own w (the factor 0.035·7/w + 0.965 in delvto), so even with wnflag=1 an instance of the fingers' total w and nf leaves them at the slow and fast corners. The test gave 666.2 uA for the fingers and the nf instance at tt, but 542.7 against 550.0 uA at ss (+1.3 %) and 806.3 against 797.2 uA at ff (-1.1 %).
 
-The merge therefore writes each group of parallel fingers (one model, w, l, gate, body and pair of channel nets) as one instance of the finger's w with m set to the finger count, which gave 666.2, 542.7 and 806.3 uA, exactly the fingers. mult is set to the count as well: the kit's mismatch term goes with 1/sqrt(l·w·mult), and copies made with m share one draw, so the merged instance carries the spread of all its fingers together. Each copy carries its share of the junction areas, because m multiplies them too, and a transistor whose four terminals are one net (a dummy) is dropped. The core goes from 1,126 fingers to 96 instances.
+The merge therefore writes each group of parallel fingers (one model, w, l, gate, body and pair of channel nets) as one instance of the finger's w with m set to the finger count, which gave 666.2, 542.7 and 806.3 uA, exactly the fingers. mult is set to the count as well: the kit's mismatch term goes with 1/sqrt(l·w·mult), and copies made with m share one draw, so the merged instance carries the spread of all its fingers together. Each copy carries its share of the junction areas, because m multiplies them too (the first version wrote the summed areas with m and would have counted every junction N times; it was caught reading its output before any run), and a transistor whose four terminals are one net (a dummy) is dropped. The core goes from 1,126 fingers to 96 instances.
 
 `make merge-check` runs the core in the notch fixture with the merged netlist and with Magic's finger-by-finger one at three codes near 12, 20 and 30 MHz (at tt) and compares the notch centre and depth; benches/extended.toml holds the two rows. On the redrawn core (working tree of commit f5c7d51, `signoff sim benches/extended.toml merge_check --corner tt,ss_hot`):
 
@@ -175,7 +175,7 @@ More pair headroom takes it from the cascode, whose output resistance sets the g
 
 ## Extraction with resistance and the high-capacitance style
 
-`make extractions` extracts the redrawn core with wire resistance (signoff's `parasitics = "rc"`, benches/notch_core_rc.toml) and in the kit's high-capacitance Magic style ngspice(hrhc) (glotch/extraction_style.py runs Magic on the GDS that signoff extract flattened and names the nets as signoff's default extraction does), and runs notch and channel at ss_hot and ff_cold on each, and tuning on the hrhc netlist. The hrhc netlist is merged like the default one; the resistance extraction is not, since its fingers meet different wire nodes.
+`make extractions` extracts the redrawn core with wire resistance (signoff's `parasitics = "rc"`, benches/notch_core_rc.toml) and in the kit's high-capacitance Magic style ngspice(hrhc) (glotch/extraction_style.py runs Magic on the GDS that signoff extract flattened and names the nets as signoff's default extraction does), and runs notch and channel at ss_hot and ff_cold on each, and tuning on the hrhc netlist. The hrhc netlist is merged like the default one; the resistance extraction is not, since its fingers meet different wire nodes. The renaming first failed with "device X0 differs": Magic numbers the devices of the hierarchical GDS (the core places gm_cell twice) in another order than those of the flattened one, so the script now extracts the flattened GDS that signoff extract leaves.
 
 | figure | ss_hot: c / hrhc / rc | ff_cold: c / hrhc / rc |
 |---|---|---|
@@ -187,7 +187,7 @@ More pair headroom takes it from the cascode, whose output resistance sets the g
 | notch_tuning worst gap, % | 1.02 / 2.97 / not run | 0.73 / 0.89 / not run |
 | top centre (CBANK 0, NOTCH 31), MHz | 30.7 / 29.1 / not run | 52.7 / 49.9 / not run |
 
-The c column is the CI run of fc7ccaf. The hrhc and rc runs (`make extractions` on a clone of 8397db4, whose GDS is the same as fc7ccaf's, then `signoff sim benches/extended.toml notch channel --corner ss_hot,ff_cold -D extraction=rc` once the first attempt had timed out) use the Gm DAC before its keep-alive unit, which leaves the enabled notch unchanged. Tuning was not run on the resistance extraction: each operating point of it takes about 1.5 minutes and the bench needs 200 to 400 of them at these corners.
+The c column is the CI run of fc7ccaf. The hrhc and rc runs (`make extractions` on a clone of 8397db4, whose GDS is the same as fc7ccaf's, then `signoff sim benches/extended.toml notch channel --corner ss_hot,ff_cold -D extraction=rc` once the first attempt had timed out after signoff's 30 minutes, while it was held stopped during a timed CI run; benches/extractions.toml now gives these runs eight times the time-out) use the Gm DAC before its keep-alive unit, which leaves the enabled notch unchanged. Tuning was not run on the resistance extraction: each operating point of it takes about 1.5 minutes and the bench needs 200 to 400 of them at these corners.
 
 - **High-capacitance style.** The extra wiring capacitance lowers the top centre at ss_hot from 30.7 to 29.1 MHz, and notch_tuning's gap rises to 2.97 %, within 3 % by a small margin. The depth at ss_hot falls from 32.6 to 25.6 dB, near the other corners' capacitance-only figures; the cause was not analysed.
 - **Wire resistance.** The redrawn wiring still costs 2.6 dB at ff_cold and 9.4 dB at ss_hot against the capacitance-only extraction, although C3's and the bank's paths are as printed. The extraction with resistance also splits every net inside the Gm cells, the switches and the MIM plates, and which of these costs the depth was not found here. On the earlier core the same kind of run gave 18.5 against 22.6 dB at tt (20 MHz code, the core in the notch fixture, hand-run deck). At ff_cold the 12 MHz blocker needs the largest C2 (CBANK 15, NOTCH 12), where every bank bit and its wiring is in the trap, and there the resistance takes the small-signal depth from 18.6 to 13.7 dB and the 200 mVpp blocker's rejection from 16.4 to 9.4 dB, below blocker_rejection's 15 dB. CI judges the row on the capacitance-only extraction, where it holds; on the extraction with resistance the low end at ff_cold misses it, which the next change of the trap (lower bank and Gm-cell wiring resistance at the top CBANK codes, or a larger C2 so that 12 MHz falls at a lower code) must cover. Every other figure of these runs stays within its row.
@@ -261,6 +261,8 @@ The channel bench at tt, run side by side with the same bench of commit e952624 
 | merged extraction of the redrawn core (fc7ccaf) | 87.5 s | 0.25 |
 
 At the start of this work, with the machine otherwise idle, the same bench took 176 s on e952624 and 60 s on the merged extraction of the earlier core (0.34), with identical figures; CPU time on this machine moves with its load by up to a factor of two, so the ratio counts only within one run.
+
+The first `make record` of that run named its commit "with local changes", because glotch/record.py read the commit after copying the table into doc/records, whose files are tracked. It now reads the commit first.
 
 ## Channel across the corners and under mismatch
 
