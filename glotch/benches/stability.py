@@ -29,10 +29,12 @@ LOOPS += [("pga_coarse", "xpa", dict(gain=8 * k)) for k in range(4)]
 LOOPS += [("pga_coarse", "xpa", dict(gain=24, atsel=3))]
 LOOPS += [("pga_fine", "xpb", dict(gain=k)) for k in range(8)]
 
-# Gm cells of the notch core, at the ends of the DAC. Their common-mode
-# loops have a dominant pole near 1 kHz at the high-impedance outputs, so
-# their sweeps start lower.
-GM_CODES = (0, 31)
+# Gm cells of the notch core at (NOTCH, CBANK): both ends of the DAC at a mid
+# C2 code, and the top of the tuning range, where the least capacitance sits on
+# Gm1's outputs and the most tail current flows. Their common-mode loops have
+# a dominant pole near 1 kHz at the high-impedance outputs, so their sweeps
+# start lower.
+GM_CODES = ((0, 8), (31, 8), (31, 0))
 
 # inputs held at their common mode, so the probe is the only AC source
 QUIET = """\
@@ -175,8 +177,8 @@ def main():
                           [f"{path}.lg_x{end}" for end in "pn"], [f"{path}.lg_y{end}" for end in "pn"], sign,
                           "dec 20 10k 3g"))
     for cell, (path, tag, xs, ys) in gm_probes.items():
-        for notch in GM_CODES:
-            loops.append((f"gm_cm_{cell}_notch{notch}", dict(notch=notch, bypass=0),
+        for notch, cbank in GM_CODES:
+            loops.append((f"gm_cm_{cell}_notch{notch}_cbank{cbank}", dict(notch=notch, cbank=cbank, bypass=0),
                           [f"{{0}}.{path}.{{0}}{tag}{side}" for side in "pn"], xs, ys, 1, "dec 20 10 3g"))
 
     every_source = sorted({source for loop in loops for source in loop[2]})
