@@ -8,8 +8,8 @@ xt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=48 ad=41.76 as=41.76 p
 xtr sr ibias vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58   ; replica, one eighth of a side
 xtk sm ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; returns the gate-drive current
 xtc vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xta ca ibias vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xtb cb ibias vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xta ca ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=12 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; 1.5 ibias, the steered load's current
+xtb cb ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=12 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * INPUT PAIR
 * Each side has its own tail and the degeneration sits between the two sources, so it drops no DC.
@@ -43,10 +43,11 @@ xpc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 * NEWTON KEEPERS
 * A cascoded diode leaves its gate node with no DC path while the cascode is off, and in the channel
 * Newton then failed at most C2 codes of NOTCH 16. These weak plain diodes give vbp, cmc and cmd a
-* path of their own at the cost of about 1% of their current (-4 mV of common mode).
-xph1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph3 cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* path of their own at the cost of about 1% of their current (-4 mV of common mode). They are short
+* and narrow, because xph2's gate sits on cmc.
+xph1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4.8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xph2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4.8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xph3 cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4.8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * LOADS
 * Three quarters of each load is fixed from the replica and one quarter is steered by the CMFB.
@@ -61,10 +62,13 @@ xc2 outp vbc lp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=48 ad=27.84 as=27.84
 * CMFB
 * Each pair compares one output with vcm, so a differential swing cancels in the sum at cmc.
 * The drains of xm5 and xm7 go to a copy of the cmc diode to keep both sides of a pair at the same Vds.
-xpy py cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpyc cmc vbc py vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpd pd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpdc cmd vbc pd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The cmc diode matches xl1 and xl2 one to one at their current, which doubles its gm for a fifth
+* more gate on cmc and keeps the cmc pole well above the loop's crossing (20 to 45 MHz at CBANK 0,
+* where little capacitance sits on node B).
+xpy py cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpyc cmc vbc py vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpd pd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpdc cmd vbc pd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm5 cmd outp ca vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm6 cmc vcm ca vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7 cmd outn cb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

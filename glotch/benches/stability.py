@@ -30,11 +30,12 @@ LOOPS += [("pga_coarse", "xpa", dict(gain=24, atsel=3))]
 LOOPS += [("pga_fine", "xpb", dict(gain=k)) for k in range(8)]
 
 # Gm cells of the notch core at (NOTCH, CBANK): both ends of the DAC at a mid
-# C2 code, and the top of the tuning range, where the least capacitance sits on
-# Gm1's outputs and the most tail current flows. Their common-mode loops have
-# a dominant pole near 1 kHz at the high-impedance outputs, so their sweeps
-# start lower.
-GM_CODES = ((0, 8), (31, 8), (31, 0))
+# C2 code, and the middle and top of the DAC at CBANK 0, where the least
+# capacitance sits on Gm1's outputs. The top code has the most tail current;
+# at the fast, hot corners the middle one has the least margin. Their
+# common-mode loops have a dominant pole near 1 kHz at the high-impedance
+# outputs, so their sweeps start lower.
+GM_CODES = ((0, 8), (31, 8), (16, 0), (31, 0))
 
 # inputs held at their common mode, so the probe is the only AC source
 QUIET = """\
