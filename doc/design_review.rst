@@ -106,8 +106,8 @@ README.
    * - F4
      - The Gm cells' common-mode loops were never probed. Broken at the gates of its control net, Gm1's loop read a DC loop gain of about -490 at NOTCH 0 and tt: with one cell's loop open, the other cell's tail couples the two common modes, so that opened loop has a pole in the right half-plane and its margin means nothing.
      - misses loop_stability
-     - The stability bench breaks each Gm cell's loop at its outputs, driven in common mode, which opens both cells' paths at once, at NOTCH 0 and 31 and at every corner.
-     - loop_stability (each Gm cell's loop, broken at its outputs in common mode, at NOTCH 0 and 31)
+     - The stability bench breaks each Gm cell's loop at its outputs, driven in common mode, which opens both cells' paths at once, at NOTCH 0 and 31 with CBANK 8 and at NOTCH 16 and 31 with CBANK 0, at every corner.
+     - loop_stability (each Gm cell's loop, broken at its outputs in common mode, at four codes)
    * - F5
      - The channel's -3 dB point was 9.1 MHz at tt (GAIN 0, 24 and 31).
      - off target
@@ -179,7 +179,7 @@ bandwidth work, which builds on the redrawn core.
    * - G2
      - power_up saved no node of the gyrator, so the Gm cells' latch on enable (node A at 1.55 V, node B at 0.73 V) would pass, and so would a pair that settles steadily at a wrong difference.
      - row blind to a known failure
-     - The bench saves nodes A and B of the core on both sides, and every pair's settled difference must stay within 0.25 V. The core's common modes settle to their own final value, which must lie within 50 mV of VDD/2: the Gm cells' CMFB holds them within about 12 mV (1 sigma) of VCM under mismatch, which a 20 mV window failed in two of ten samples, and the latch lies 0.2 to 0.65 V away (design notes, gyrator nodes at power-up).
+     - The bench saves nodes A and B of the core on both sides, and every pair's settled difference must stay within 0.25 V. The core's common modes settle to their own final value, which must lie within 50 mV of VDD/2: the Gm cells' CMFB holds them within about 13 mV (1 sigma) of VCM under mismatch, and a 20 mV window failed two of ten samples, and the latch lies 0.2 to 0.65 V away (design notes, gyrator nodes at power-up).
      - power_up, power_up_mismatch; tests of the measurement with a pair settled at a wrong difference and with a latched gyrator, in either order
    * - G3
      - The circuit fault that must move a model figure was caught only by the transistor bench, and a unit test pinned the very length that the fault edits.
@@ -287,3 +287,23 @@ numerical models (rows H1 to H5). They are open until those modes are built.
      - row set beyond reach
      - Open. The row asks 25 dB at 12 and 20 MHz.
      - open: fourth-order blocker row
+
+Later findings
+--------------
+
+Found in runs after the sign-off, outside a review (row K1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At CBANK 0 and NOTCH 31, Gm1's common-mode loop had 31 deg at ss_cold; the bench probed CBANK 8 only.
+     - misses loop_stability
+     - 1:1 cmc mirror at the steered current (58.6 deg).
+     - loop_stability; loop_stability_crossings

@@ -10,7 +10,7 @@ from glotch.spice import SimulationError, check_log, read_table
 TOLERANCE = 0.02
 # Output offset at GAIN 24 is about 40 mV (1 sigma) under mismatch; a latched pair sits near a volt.
 MAX_DIFFERENCE = 0.25
-# The Gm cells hold nodes A and B within about 12 mV (1 sigma) of VCM under mismatch, and their
+# The Gm cells hold nodes A and B within about 13 mV (1 sigma) of VCM under mismatch, and their
 # latch puts them 0.2 to 0.65 V away, so the core's common modes settle to their own final value.
 CORE = ".xnc."
 CORE_OFFSET = 0.05

@@ -200,31 +200,53 @@ The c column is the CI run of fc7ccaf. The hrhc and rc runs (`make extractions` 
 
 - **Common mode of the gyrator under mismatch.** power_up now saves nodes A and B of the core and bounds every pair's settled difference (0.25 V). Judged against VDD/2 within 20 mV like the op-amps' outputs, node B failed in two of the ten mismatch samples (common mode 27 and 21 mV below VCM, `.ci/run` on 41685d3): the Gm cells' CMFB holds their outputs within about 12 mV (1 sigma) of VCM under mismatch, while at the corners they sit within 3 mV. Three ways to tighten it were tried on the schematic core. Half of each load steered by the CMFB instead of a quarter halved the spread (8.4 to 4.6 mV rms over 12 seeds in the notch fixture at tt) but cost Gm2's common-mode loop its margin (37.6 deg at ff_cold and NOTCH 31, against 64 deg), because the cmc node then drives twice the gate area. Twice the CMFB tail current put the outputs 87 mV high, since the CMFB's tails set the steered current at balance. Sense pairs four times wider gave 5.8 mV rms but load nodes A and B. The core's common modes are therefore judged against their own final value within 20 mV, and that value must lie within 50 mV of VDD/2, which the latch (0.2 to 0.65 V away) fails by far. A tighter CMFB belongs with the Gm cell change that the crossings need.
 
+## Gm cells' common-mode loop at the top of the tuning range
+
+- **Margin lost at CBANK 0.** The stability bench ran each Gm cell's common-mode loop at CBANK 8 only, where the bank's capacitance puts a dominant pole on the outputs and Gm1's loop crosses at 3 to 7 MHz with 84 to 86 deg. At CBANK 0 little capacitance sits on node B, and Gm1's loop crossed near 44 MHz with 31.0 deg at ss_cold and NOTCH 31 (table below). The cause was the CMFB's own node cmc: a diode of half the steered current fed a 1:2 mirror into xl1 and xl2, about 0.35 pF of gate on a node of 0.2 mS, and the response from the outputs to cmc fell by 3 dB at 112 MHz (ss_cold, NOTCH 31, CBANK 0). Added capacitance confirmed it: 50 fF on cmc cost 6 deg, the same on ln, py, the pair sources or the sense tails 0.4 to 2.7 deg (schematic core with the L = 0.5 loads of the first attempt below, ff_hot, NOTCH 16). The diode now matches xl1 and xl2 one to one and the sense tails xta and xtb carry the steered current (1.5 ibias), which doubles the diode's gm for a fifth more gate on cmc: the cmc response now falls by 3 dB at 224 MHz and the loop crosses at 21 to 42 MHz. The Newton keepers went from 1 by 8 um to 0.6 by 4.8 um, since xph2's gate sits on cmc (about 1 deg). The stability bench now runs both cells at NOTCH 16 and 31 with CBANK 0 besides NOTCH 0 and 31 with CBANK 8, and signoff/crossings.toml keeps the two crossings of the failing case as the row loop_stability_crossings.
+- **Two other ways.** The same loads and diode at L = 0.5 with the 1:2 mirror kept gave 56.7 deg at worst on the extracted core, but the short loads raise the pfet side's output conductance (xl1 35 against 20 uS at ss_cold), which took 0.5 dB from the notch depth (24.05 against 24.76 dB for notch_rejection at ff_cold, 15.81 against 16.41 dB for blocker_rejection). The 1:1 mirror at L = 0.7 gave 62 deg on the schematic core and 0.25 to 0.4 dB less depth (notch fixture, ff_cold). The 1:1 mirror at L = 1 costs nothing of the depth on the schematic core (within 0.12 dB) and 0.04 to 0.25 dB at the notch centres on the extracted core, so it was taken.
+- **What it costs.** The supply rises by 0.12 mA (supply_current 6.02 against 5.91 mA at tt). The sense tails keep 0.15 V of drain-source voltage against 0.10 V of saturation voltage at ss_cold and NOTCH 31 (0.19 V before). The CMFB's DC transconductance falls by about a quarter (0.34 mS of sense device through a 1:1 mirror against 0.23 mS through 1:2, ss_cold and NOTCH 31), so the core's common mode under mismatch spreads more: 13.0 against 9.8 mV rms at node B and 9.6 against 6.9 mV at node A, worst 29.3 against 30.5 mV, over the ten power_up samples at tt (`signoff sim signoff/glotch.toml power_up --corner tt --samples 10` on the circuits of f525e08 and b1a6c16). The 50 mV bound of power_up holds. At ss_cold the nodes sit 5.5 mV below VCM at NOTCH 31 (2.4 mV before).
+- **Layout.** xpy, xpyc, xpd and xpdc each have twice their fingers in their rows, and the sense tails take a second mirror row at the centre of the mirror rows, since one row would have made the Gm cell wider than the room beside node B's buses. The core is 124,390 um2 against 123,029.
+- **Seen, not changed.** At ff_hot the cmc diode's cascode xpyc runs in triode (0.15 V of drain-source voltage against 0.41 V of saturation voltage at NOTCH 31), before and after this change: the diode's drain sits one gate-source voltage of xpy below VDD, and a fast, hot lvt pfet leaves less than the cascode needs. xpy then has 0.43 V across it against the loads' 0.51 V, and the CMFB takes up the difference.
+
+Phase margin of each Gm cell's common-mode loop at CBANK 0, worst of NOTCH 16 and 31, broken at the cell's outputs as the stability bench breaks it, on the merged extraction of the core in the whole channel (hand-run copies of the bench on the extractions of b1a6c16 and f525e08). ss_rc_low and ff_hot are the crossings at 1.71 V and 85 C with low res and cap; ff_hot is fast transistors.
+
+| corner | Gm1 before | Gm1 after | Gm2 before | Gm2 after |
+|---|---|---|---|---|
+| tt | 39.3 | 62.1 | 58.3 | 78.0 |
+| ss_hot | 40.8 | 65.9 | 61.4 | 83.3 |
+| ss_cold | 31.0 | 58.6 | 53.1 | 78.5 |
+| ff_cold | 36.5 | 59.3 | 53.1 | 73.5 |
+| ss_rc_low | 33.5 | 63.0 | 48.8 | 78.5 |
+| ff_hot | 37.5 | 60.8 | 52.6 | 76.6 |
+
+Broken instead at the gates of the sense devices xm5 and xm7, with the phase read at the crossing (that break leaves the other cell's path closed, so its low-frequency gain is negative), the earlier cell gives 31.9, 43.6, 41.6, 32.5 and 41.1 deg for Gm1 at ss_cold, tt, ff_cold, ss_rc_low and ff_hot and 40.1 deg for Gm2 at ss_rc_low, and the new one 58.0 deg at worst (Gm1, ss_cold) and 61.1 deg for Gm2 at ss_rc_low.
+
 ## Crossings of the ranges
 
-`make crossings` on commit 4a88b29 plus the channel and ring transients of the next commit (which do not enter these benches), on the extracted core, 2026-12-22; 5 min 56 s on 8 cores, 42 CPU-minutes for the first run. Corners: ss_cold_typ (ss, 1.71 V, -20 C, typical res and cap), ff_hot (ff, 1.71 V, 85 C, low res and cap), ff_rc_high (ff, 1.89 V, -20 C, high res and cap), ss_rc_low (ss, 1.71 V, 85 C, low res and cap).
+`make crossings` on commit f525e08, on the extracted core, 2026-12-23; 3 min 10 s on 8 cores and 16.7 CPU-minutes for both of its runs. Corners: ss_cold_typ (ss, 1.71 V, -20 C, typical res and cap), ff_hot (ff, 1.71 V, 85 C, low res and cap), ff_rc_high (ff, 1.89 V, -20 C, high res and cap), ss_rc_low (ss, 1.71 V, 85 C, low res and cap).
 
 | figure | ss_cold_typ | ff_hot | ff_rc_high | ss_rc_low | row |
 |---|---|---|---|---|---|
-| gain step error, dB | 0.022 | 0.024 | 0.012 | 0.024 | met |
-| -3 dB bandwidth at GAIN 0, MHz | 10.17 | 12.98 | 7.87 | 13.06 | channel_bandwidth holds at tt only: the corner is an untrimmed RC |
-| gain droop 1 to 10 MHz, dB | 0 | 0.016 | 0.080 | 0 | met |
-| notch_tuning worst gap, % | 0.74 | 0.98 | 0.71 | 1.07 | met |
-| notch centres, MHz (lowest to highest) | 6.1 to 49.7 | 4.6 to 32.9 | 6.4 to 52.3 | 4.3 to 32.5 | |
-| IM3 at GAIN 0 / 24, dBc | -124.8 / -107.1 | -105.4 / -110.2 | -124.0 / -118.7 | -111.4 / -109.2 | met |
-| worst loop phase margin, deg | 53.6 | 62.9 | 51.7 | 60.9 | met |
+| gain step error, dB | 0.023 | 0.026 | 0.013 | 0.025 | met |
+| -3 dB bandwidth at GAIN 0, MHz | 10.18 | 12.98 | 7.87 | 13.07 | channel_bandwidth holds at tt only: the corner is an untrimmed RC |
+| gain droop 1 to 10 MHz, dB | 0 | 0.049 | 0.126 | 0 | met |
+| notch_tuning worst gap, % | 0.89 | 0.98 | 0.65 | 1.09 | met |
+| notch centres, MHz (lowest to highest) | 6.1 to 49.0 | 4.6 to 32.3 | 6.4 to 51.2 | 4.3 to 32.5 | |
+| IM3 at GAIN 0 / 24, dBc | -124.9 / -107.0 | -105.4 / -110.3 | -124.0 / -118.5 | -111.4 / -109.2 | met |
+| worst loop phase margin, deg | 54.7 | 60.8 | 53.0 | 61.6 | met |
+| worst Gm common-mode loop, deg | 55.9 | 60.8 | 62.7 | 63.0 | met |
 | power_up settling, us | 9.79 | 9.81 | 9.81 | 9.79 | met |
 
-Nothing stopped working at the crossings. The only row missed is channel_bandwidth, which the specification's RC corners move by design; it is judged at tt and printed elsewhere. The first `make crossings` stopped after this run on that miss; the target now runs both parts and fails at the end if either missed a row.
+Nothing stopped working at the crossings. The only row missed is channel_bandwidth, which the specification's RC corners move by design; it is judged at tt and printed elsewhere, and `make crossings` therefore ends with an error after both of its runs. The worst loop at ss_cold_typ, ff_rc_high and ss_rc_low is PGA A's differential loop at GAIN 0; at ff_hot it is Gm1's common-mode loop at NOTCH 16 and CBANK 0. An earlier run (commit 4a88b29) probed the Gm cells at CBANK 8 only and missed their lower margin at CBANK 0 (previous section).
 
-At 0.8 and 1.0 V input common mode (`make crossings`, second run, same commits; 2 min 30 s, 16 CPU-minutes), at ss_cold and ff_hot:
+At 0.8 and 1.0 V input common mode (the target's second run), at ss_cold and ff_hot:
 
 | figure | ss_cold 0.8 V | ss_cold 1.0 V | ff_hot 0.8 V | ff_hot 1.0 V |
 |---|---|---|---|---|
-| gain step error, dB | 0.021 | 0.021 | 0.024 | 0.024 |
-| IM3 at GAIN 0 / 24, dBc | -124.4 / -107.8 | -120.8 / -107.4 | -107.3 / -110.2 | -103.8 / -110.3 |
-| power_up settling, us | 9.80 | 9.79 | 9.82 | 9.81 |
-| -3 dB bandwidth at GAIN 0, MHz | 7.90 | 7.91 | 12.97 | 12.99 |
+| gain step error, dB | 0.022 | 0.022 | 0.026 | 0.026 |
+| IM3 at GAIN 0 / 24, dBc | -124.5 / -107.9 | -120.7 / -107.3 | -107.3 / -110.3 | -103.8 / -110.1 |
+| power_up settling, us | 9.80 | 9.79 | 9.81 | 9.81 |
+| -3 dB bandwidth at GAIN 0, MHz | 7.90 | 7.91 | 12.97 | 13.00 |
 
 The input common mode moves none of these figures by more than 4 dB of IM3 (ff_hot, GAIN 0), far inside its row. The pair's drain-source voltage was not printed by these runs; the figures of 0.14 to 0.17 V in the op-amp section come from the op-amp's own operating point runs.
 
