@@ -224,7 +224,7 @@ bandwidth work, which builds on the redrawn core.
    * - G14
      - At ss, 1.71 V, 85 C with low res and cap a 200 mVpp blocker at 12 MHz was rejected by 12.7 dB (16.6 dB small signal), and at tt, 85 C with low res and cap the 12 MHz small-signal depth was 14.7 dB.
      - misses blocker_rejection at a crossing
-     - Kept as a row: signoff/crossings.toml runs the channel bench at both crossings, at least 15 dB. The redrawn core gives 12.5 dB at ss_rc_low and 15.2 dB at tt_rc_low. The limit is the Gm pair's headroom at 1.71 V and 85 C, not the wiring; three recorded attempts on the Gm cell's bias and cascode and on the bank switches did not reach 15 dB without losing 4 to 7 dB at 20 MHz, so the row is open in signoff/pending.
+     - Kept as a row: signoff/crossings.toml runs the channel bench at both crossings, at least 15 dB. The redrawn core with the Gm cells' 1:1 CMFB mirror gives 13.6 dB at ss_rc_low and 15.2 dB at tt_rc_low. The limit is the Gm pair's headroom at 1.71 V and 85 C, not the wiring; three recorded attempts on the Gm cell's bias and cascode and on the bank switches did not reach 15 dB without losing 4 to 7 dB at 20 MHz, so the row is open in signoff/pending.
      - blocker_rejection_crossings (open)
    * - G15
      - The untrimmed channel corner spans 7.5 to 13.6 MHz over the corners.

@@ -159,7 +159,7 @@ Every run now sets `wnflag=1` in [spice] options, so ngspice bins each transisto
 
 ## Low end of the notch at the crossings
 
-At ss, 1.71 V, 85 C with low res and cap, the 200 mVpp blocker at 12 MHz is rejected by 12.5 dB on the redrawn core (12.8 dB on the earlier one), against 16.7 dB small signal, and at tt, 85 C with low res and cap by 15.2 dB. signoff/crossings.toml keeps the case as a row of its own (blocker_rejection_crossings, at least 15 dB at both crossings), and the row stays open in signoff/pending.
+At ss, 1.71 V, 85 C with low res and cap, the 200 mVpp blocker at 12 MHz is rejected by 12.5 dB on the redrawn core (12.8 dB on the earlier one), against 16.7 dB small signal, and at tt, 85 C with low res and cap by 15.2 dB. With the Gm cells' 1:1 CMFB mirror (see the Gm cells' common-mode loop below) the figures are 13.6 dB (16.4 dB small signal) and 15.2 dB (CI run of c380343). signoff/crossings.toml keeps the case as a row of its own (blocker_rejection_crossings, at least 15 dB at both crossings), and the row stays open in signoff/pending.
 
 The operating point explains the loss. At the 12 MHz code at ss_rc_low, Gm1's pair has 0.19 V of drain-source voltage against a saturation voltage of 0.14 V, and its tail 0.23 against 0.12 V, while its nfet cascode has 0.43 V against 0.10 V (schematic core in the notch fixture, hand-run deck). Node A swings by more than the pair's 50 mV of margin, so the pair leaves saturation on its peaks, gm falls and the notch moves off the blocker. The wiring of the trap is not the limit: a bypass switch ten times wider gave 0.5 dB of small-signal depth, and the drawn wire resistance is absent from the capacitance-only extraction that the row judges.
 
@@ -205,7 +205,7 @@ The c column is the CI run of fc7ccaf. The hrhc and rc runs (`make extractions` 
 - **Margin lost at CBANK 0.** The stability bench ran each Gm cell's common-mode loop at CBANK 8 only, where the bank's capacitance puts a dominant pole on the outputs and Gm1's loop crosses at 3 to 7 MHz with 84 to 86 deg. At CBANK 0 little capacitance sits on node B, and Gm1's loop crossed near 44 MHz with 31.0 deg at ss_cold and NOTCH 31 (table below). The cause was the CMFB's own node cmc: a diode of half the steered current fed a 1:2 mirror into xl1 and xl2, about 0.35 pF of gate on a node of 0.2 mS, and the response from the outputs to cmc fell by 3 dB at 112 MHz (ss_cold, NOTCH 31, CBANK 0). Added capacitance confirmed it: 50 fF on cmc cost 6 deg, the same on ln, py, the pair sources or the sense tails 0.4 to 2.7 deg (schematic core with the L = 0.5 loads of the first attempt below, ff_hot, NOTCH 16). The diode now matches xl1 and xl2 one to one and the sense tails xta and xtb carry the steered current (1.5 ibias), which doubles the diode's gm for a fifth more gate on cmc: the cmc response now falls by 3 dB at 224 MHz and the loop crosses at 21 to 42 MHz. The Newton keepers went from 1 by 8 um to 0.6 by 4.8 um, since xph2's gate sits on cmc (about 1 deg). The stability bench now runs both cells at NOTCH 16 and 31 with CBANK 0 besides NOTCH 0 and 31 with CBANK 8, and signoff/crossings.toml keeps the two crossings of the failing case as the row loop_stability_crossings.
 - **Two other ways.** The same loads and diode at L = 0.5 with the 1:2 mirror kept gave 56.7 deg at worst on the extracted core, but the short loads raise the pfet side's output conductance (xl1 35 against 20 uS at ss_cold), which took 0.5 dB from the notch depth (24.05 against 24.76 dB for notch_rejection at ff_cold, 15.81 against 16.41 dB for blocker_rejection). The 1:1 mirror at L = 0.7 gave 62 deg on the schematic core and 0.25 to 0.4 dB less depth (notch fixture, ff_cold). The 1:1 mirror at L = 1 costs nothing of the depth on the schematic core (within 0.12 dB) and 0.04 to 0.25 dB at the notch centres on the extracted core, so it was taken.
 - **What it costs.** The supply rises by 0.12 mA (supply_current 6.02 against 5.91 mA at tt). The sense tails keep 0.15 V of drain-source voltage against 0.10 V of saturation voltage at ss_cold and NOTCH 31 (0.19 V before). The CMFB's DC transconductance falls by about a quarter (0.34 mS of sense device through a 1:1 mirror against 0.23 mS through 1:2, ss_cold and NOTCH 31), so the core's common mode under mismatch spreads more: 13.0 against 9.8 mV rms at node B and 9.6 against 6.9 mV at node A, worst 29.3 against 30.5 mV, over the ten power_up samples at tt (`signoff sim signoff/glotch.toml power_up --corner tt --samples 10` on the circuits of f525e08 and b1a6c16). The 50 mV bound of power_up holds. At ss_cold the nodes sit 5.5 mV below VCM at NOTCH 31 (2.4 mV before).
-- **Layout.** xpy, xpyc, xpd and xpdc each have twice their fingers in their rows, and the sense tails take a second mirror row at the centre of the mirror rows, since one row would have made the Gm cell wider than the room beside node B's buses. The core is 124,390 um2 against 123,029.
+- **Layout.** xpy, xpyc, xpd and xpdc each have twice their fingers in their rows, and the sense tails take a second mirror row at the centre of the mirror rows, since one row would have made the Gm cell wider than the room beside node B's buses. The core is 124,388 um2 against 123,029, with 5,675 fF of extracted wiring against 5,554 (signoff run signoff/notch_core.toml in the CI run of c380343).
 - **Seen, not changed.** At ff_hot the cmc diode's cascode xpyc runs in triode (0.15 V of drain-source voltage against 0.41 V of saturation voltage at NOTCH 31), before and after this change: the diode's drain sits one gate-source voltage of xpy below VDD, and a fast, hot lvt pfet leaves less than the cascode needs. xpy then has 0.43 V across it against the loads' 0.51 V, and the CMFB takes up the difference.
 
 Phase margin of each Gm cell's common-mode loop at CBANK 0, worst of NOTCH 16 and 31, broken at the cell's outputs as the stability bench breaks it, on the merged extraction of the core in the whole channel (hand-run copies of the bench on the extractions of b1a6c16 and f525e08). ss_rc_low and ff_hot are the crossings at 1.71 V and 85 C with low res and cap; ff_hot is fast transistors.
@@ -252,28 +252,29 @@ The input common mode moves none of these figures by more than 4 dB of IM3 (ff_h
 
 ## CI time
 
-`.ci/run` on a clean clone of commit fc7ccaf with an empty HOME, 2026-12-23, on 8 cores: 12 min 32 s, 64.2 CPU-minutes (user 62.5, sys 1.7), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one row listed. Pinned to 2 cores (`taskset -c 0,1`) on a clean clone of f7818a0 (the same circuits, benches and configurations, with design notes added), while the recorded runs of the resistance extraction ran on the other six cores, it took 27 min 45 s and 51.9 CPU-minutes (user 50.5, sys 1.4), with the same verdicts. A last run on a clean clone of 80d27b2 (tests and notes added) took 10 min 13 s and 57.0 CPU-minutes on 8 cores with the same verdicts. The run of 0f117a6 took 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time; the sum over the bench runs is 58.5 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
+`.ci/run` on a clean clone of commit c380343 with an empty HOME, 2026-12-23, on 8 cores: 8 min 56 s, 47.8 CPU-minutes (user 46.5, sys 1.3), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one open row listed. Pinned to 2 cores (`taskset -c 0,1`) on another clean clone of c380343, run after it on an otherwise idle machine, it took 22 min 5 s and 41.4 CPU-minutes (user 40.3, sys 1.2), with the same verdicts. The run of fc7ccaf took 12 min 32 s and 64.2 CPU-minutes on 8 cores and 27 min 45 s pinned to 2 cores, the run of 0f117a6 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes; CPU time on this machine moves with its load. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time (8-core run of c380343); the sum over the bench runs is 43.2 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
 
 | bench | runs | CPU-minutes | share |
 |---|---|---|---|
-| gain_steps | 20 mismatch samples | 8.4 | 13 % |
-| channel | 4 corners | 6.7 | 10 % |
-| testmode (with the model's block runs) | 4 corners | 5.7 | 9 % |
-| ring | 4 corners | 4.7 | 7 % |
-| notch | 10 mismatch samples | 4.5 | 7 % |
-| tuning | 4 corners | 4.3 | 7 % |
-| power_up | 10 mismatch samples | 3.6 | 6 % |
-| stability | 4 corners | 3.4 | 5 % |
-| im3 | 4 corners, 2 gains | 3.4 | 5 % |
-| channel (signoff/crossings.toml) | 2 crossings | 3.0 | 5 % |
-| core_rejection (signoff/notch_core.toml) | 3 corners | 2.6 | 4 % |
-| power_up | 4 corners | 2.0 | 3 % |
-| gain_steps | 4 corners | 2.0 | 3 % |
-| notch | 4 corners | 1.8 | 3 % |
-| sequencer_flow | 1 | 1.2 | 2 % |
-| model | 4 corners | 0.7 | 1 % |
-| noise, supply, sequencer | 4 + 1 + 1 | 0.3 | 0.5 % |
-| planted faults: DAC pass gate, PGA A feedback length, strobe edge, C2 bits swapped | 4 + 4 + 1 + 1 | about 2.8 wall-minutes, their corners in parallel | |
+| gain_steps | 20 mismatch samples | 6.6 | 15 % |
+| channel | 4 corners | 5.1 | 12 % |
+| testmode (with the model's block runs) | 4 corners | 4.6 | 11 % |
+| notch | 10 mismatch samples | 3.1 | 7 % |
+| stability | 4 corners | 3.0 | 7 % |
+| tuning | 4 corners | 3.0 | 7 % |
+| power_up | 10 mismatch samples | 2.9 | 7 % |
+| ring | 4 corners | 2.6 | 6 % |
+| im3 | 4 corners, 2 gains | 2.1 | 5 % |
+| core_rejection (signoff/notch_core.toml) | 3 corners | 1.9 | 4 % |
+| channel (signoff/crossings.toml) | 2 crossings | 1.8 | 4 % |
+| power_up | 4 corners | 1.4 | 3 % |
+| gain_steps | 4 corners | 1.3 | 3 % |
+| notch | 4 corners | 1.2 | 3 % |
+| stability (signoff/crossings.toml) | 2 crossings | 1.0 | 2 % |
+| sequencer_flow | 1 | 0.9 | 2 % |
+| model | 4 corners | 0.5 | 1 % |
+| noise, supply, sequencer | 4 + 1 + 1 | 0.3 | 0.7 % |
+| planted faults: DAC pass gate, PGA A feedback length, strobe edge, C2 bits swapped | 4 + 4 + 1 + 1 | 1.5 wall-minutes (81 s and 6 s), their corners in parallel | |
 
 The channel bench at tt, run side by side with the same bench of commit e952624 on the same machine (`signoff sim signoff/glotch.toml channel --corner tt`, both started together on an otherwise idle machine, on the clone of fc7ccaf and on a clone of e952624 with its own layout drawn):
 
