@@ -203,7 +203,7 @@ The c column is the CI run of fc7ccaf. The hrhc and rc runs (`make extractions` 
 ## Gm cells' common-mode loop at the top of the tuning range
 
 - **Margin lost at CBANK 0.** The stability bench ran each Gm cell's common-mode loop at CBANK 8 only, where the bank's capacitance puts a dominant pole on the outputs and Gm1's loop crosses at 3 to 7 MHz with 84 to 86 deg. At CBANK 0 little capacitance sits on node B, and Gm1's loop crossed near 44 MHz with 31.0 deg at ss_cold and NOTCH 31 (table below). The cause was the CMFB's own node cmc: a diode of half the steered current fed a 1:2 mirror into xl1 and xl2, about 0.35 pF of gate on a node of 0.2 mS, and the response from the outputs to cmc fell by 3 dB at 112 MHz (ss_cold, NOTCH 31, CBANK 0). Added capacitance confirmed it: 50 fF on cmc cost 6 deg, the same on ln, py, the pair sources or the sense tails 0.4 to 2.7 deg (schematic core with the L = 0.5 loads of the first attempt below, ff_hot, NOTCH 16). The diode now matches xl1 and xl2 one to one and the sense tails xta and xtb carry the steered current (1.5 ibias), which doubles the diode's gm for a fifth more gate on cmc: the cmc response now falls by 3 dB at 224 MHz and the loop crosses at 21 to 42 MHz. The Newton keepers went from 1 by 8 um to 0.6 by 4.8 um, since xph2's gate sits on cmc (about 1 deg). The stability bench now runs both cells at NOTCH 16 and 31 with CBANK 0 besides NOTCH 0 and 31 with CBANK 8, and signoff/crossings.toml keeps the two crossings of the failing case as the row loop_stability_crossings.
-- **Two other ways.** The same loads and diode at L = 0.5 with the 1:2 mirror kept gave 56.7 deg at worst on the extracted core, but the short loads raise the pfet side's output conductance (xl1 35 against 20 uS at ss_cold), which took 0.5 dB from the notch depth (24.05 against 24.76 dB for notch_rejection at ff_cold, 15.81 against 16.41 dB for blocker_rejection). The 1:1 mirror at L = 0.7 gave 62 deg on the schematic core and 0.25 to 0.4 dB less depth (notch fixture, ff_cold). The 1:1 mirror at L = 1 costs nothing of the depth on the schematic core (within 0.12 dB) and 0.04 to 0.25 dB at the notch centres on the extracted core, so it was taken.
+- **Two other ways.** The same loads and diode at L = 0.5 with the 1:2 mirror kept gave 56.7 deg at worst on the extracted core, but the short loads raise the pfet side's output conductance (xl1 35 against 20 uS at ss_cold), which took about 0.5 dB from the notch depth (notch fixture, ff_cold); in the channel notch_rejection fell from 24.76 to 24.05 dB and blocker_rejection from 16.41 to 15.81 dB at ff_cold. The 1:1 mirror at L = 0.7 gave 62 deg on the schematic core and 0.25 to 0.4 dB less depth (notch fixture, ff_cold). The 1:1 mirror at L = 1 costs nothing of the depth on the schematic core (within 0.12 dB) and 0.04 to 0.25 dB at the notch centres on the extracted core, so it was taken.
 - **What it costs.** The supply rises by 0.12 mA (supply_current 6.02 against 5.91 mA at tt). The sense tails keep 0.15 V of drain-source voltage against 0.10 V of saturation voltage at ss_cold and NOTCH 31 (0.19 V before). The CMFB's DC transconductance falls by about a quarter (0.34 mS of sense device through a 1:1 mirror against 0.23 mS through 1:2, ss_cold and NOTCH 31), so the core's common mode under mismatch spreads more: 13.0 against 9.8 mV rms at node B and 9.6 against 6.9 mV at node A, worst 29.3 against 30.5 mV, over the ten power_up samples at tt (`signoff sim signoff/glotch.toml power_up --corner tt --samples 10` on the circuits of f525e08 and b1a6c16). The 50 mV bound of power_up holds. At ss_cold the nodes sit 5.5 mV below VCM at NOTCH 31 (2.4 mV before).
 - **Layout.** xpy, xpyc, xpd and xpdc each have twice their fingers in their rows, and the sense tails take a second mirror row at the centre of the mirror rows, since one row would have made the Gm cell wider than the room beside node B's buses. The core is 124,388 um2 against 123,029, with 5,675 fF of extracted wiring against 5,554 (signoff run signoff/notch_core.toml in the CI run of c380343).
 - **Seen, not changed.** At ff_hot the cmc diode's cascode xpyc runs in triode (0.15 V of drain-source voltage against 0.41 V of saturation voltage at NOTCH 31), before and after this change: the diode's drain sits one gate-source voltage of xpy below VDD, and a fast, hot lvt pfet leaves less than the cascode needs. xpy then has 0.43 V across it against the loads' 0.51 V, and the CMFB takes up the difference.
