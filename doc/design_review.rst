@@ -179,7 +179,7 @@ bandwidth work, which builds on the redrawn core.
    * - G2
      - power_up saved no node of the gyrator, so the Gm cells' latch on enable (node A at 1.55 V, node B at 0.73 V) would pass, and so would a pair that settles steadily at a wrong difference.
      - row blind to a known failure
-     - The bench saves nodes A and B of the core on both sides, and every pair's settled difference must stay within 0.25 V. The core's common modes settle to their own final value, which must lie within 50 mV of VDD/2: the Gm cells' CMFB holds them within about 13 mV (1 sigma) of VCM under mismatch, and a 20 mV window failed two of ten samples, and the latch lies 0.2 to 0.65 V away (design notes, gyrator nodes at power-up).
+     - The bench saves nodes A and B of the core on both sides, and every pair's settled difference must stay within 0.25 V. The core's common modes settle to their own final value, which must lie within 50 mV of VDD/2: the Gm cells' CMFB holds them within about 13 mV (1 sigma) of VCM under mismatch (a 20 mV window failed two of ten samples), and the latch lies 0.2 to 0.65 V away (design notes, gyrator nodes at power-up).
      - power_up, power_up_mismatch; tests of the measurement with a pair settled at a wrong difference and with a latched gyrator, in either order
    * - G3
      - The circuit fault that must move a model figure was caught only by the transistor bench, and a unit test pinned the very length that the fault edits.
