@@ -299,13 +299,17 @@ def loop_gain(vx_voltage_run, vy_voltage_run, i_current_run):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
-def phase_margin(freqs, gain):
+def phase_margin(freqs, gain, either_sign=False):
     """Phase margin in degrees at the first fall of |T| through 1, and that frequency.
 
     The margin lies in (-180, 180]; below 0 the loop is unstable.
 
     The sweep must start where |T| > 1; a loop whose gain never falls through 1
-    in the sweep fails.
+    in the sweep fails. A loop that starts with positive feedback fails too,
+    unless either_sign is given: a return ratio taken where the rest of the
+    circuit holds a positive loop of more than unity gain (one open-loop pole in
+    the right half-plane) starts near -|T|, and its margin at the crossing is
+    still the angle between T and -1 there.
     """
     f = np.asarray(freqs, dtype=float)
     t = np.asarray(gain, dtype=complex)
@@ -321,7 +325,7 @@ def phase_margin(freqs, gain):
         raise MeasurementError("loop gain never falls through 1 in the sweep")
     k = int(below[0])
     phase = np.degrees(np.unwrap(np.angle(t)))
-    if abs(phase[0]) > 90:
+    if abs(phase[0]) > 90 and not either_sign:
         raise MeasurementError("the loop feeds back positively at the start of the sweep")
     x0, x1 = math.log(f[k - 1]), math.log(f[k])
     m0, m1 = math.log(mag[k - 1]), math.log(mag[k])

@@ -244,6 +244,20 @@ def test_phase_margin_fails_on_positive_feedback_and_no_crossing():
         phase_margin(f, 0.5 * np.ones_like(f))
 
 
+def test_phase_margin_of_a_loop_opened_on_a_positive_loop():
+    # the rest of the circuit holds a positive loop of gain 25 with a pole at
+    # 1 kHz, so the return ratio starts near -416 and meets the loop's own at
+    # its crossing
+    f = np.logspace(3, 10, 1401)
+    own = single_pole_loop(f)
+    seen = own / (1 - 25 / (1 + 1j * f / 1e3))
+    with pytest.raises(MeasurementError):
+        phase_margin(f, seen)
+    margin, crossing = phase_margin(f, seen, either_sign=True)
+    assert margin == pytest.approx(phase_margin(f, own)[0], abs=0.5)
+    assert crossing == pytest.approx(phase_margin(f, own)[1], rel=0.01)
+
+
 def test_phase_margin_takes_the_lag_modulo_a_turn():
     f = np.logspace(3, 10, 1401)
     t = single_pole_loop(f)

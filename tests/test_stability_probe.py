@@ -49,16 +49,36 @@ def test_output_break_fails_where_a_side_has_no_device():
         break_outputs(list(SCHEMATIC), "notch_core", ["bp", "bn"], lambda net: True, "xgm1")
 
 
-def test_opamp_probe_needs_exactly_four_output_devices():
-    opamp = """\
+OPAMP = """\
 .subckt opamp2s inp inn outp outn vcm ibias vdd vss
+xm7 sp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5
+xm8 sn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5
 xm11 outp o1n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.18
 xm12 outn o1p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.18
 xm13 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1
 xm14 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1
+xrsp outp sense vss sky130_fd_pr__res_high_po w=0.69 l=100
+xmc1 cmfb sense ctail vss sky130_fd_pr__nfet_01v8_lvt w=198 l=0.5
+xmc3 cmfb_s cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5
 .ends opamp2s""".splitlines()
-    lines = list(opamp)
+
+
+def test_opamp_probe_needs_exactly_four_output_devices():
+    lines = list(OPAMP)
     probe_opamp(lines)
     assert sum(line.split()[1].startswith("lg_y") for line in lines if line.startswith("xm1")) == 4
     with pytest.raises(spice.SimulationError):
-        probe_opamp(opamp[:2] + opamp[3:])
+        probe_opamp([line for line in OPAMP if not line.startswith("xm12")])
+
+
+def test_opamp_probe_breaks_the_cmfb_at_the_sense_gate_and_the_load_gates():
+    lines = list(OPAMP)
+    probe_opamp(lines)
+    text = "\n".join(lines)
+    assert "xmc1 cmfb lgs_x ctail vss" in text and "xrsp outp sense vss" in text
+    assert "xm7 sp lgl_x vdd vdd" in text and "xm8 sn lgl_x vdd vdd" in text
+    assert "xmc3 cmfb_s cmfb vdd vdd" in text
+    assert "vlgs lgs_x sense dc 0 ac 0" in text and "ilgs 0 lgs_x dc 0 ac 0" in text
+    assert "vlgl lgl_x cmfb dc 0 ac 0" in text and "ilgl 0 lgl_x dc 0 ac 0" in text
+    with pytest.raises(spice.SimulationError):
+        probe_opamp([line for line in OPAMP if not line.startswith("xm8")])

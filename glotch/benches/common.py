@@ -36,7 +36,9 @@ def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, l
               with_log=False, verb="ac"):
     """AC analyses in one ngspice run, one for each step (a dict of settings), each saved apart.
 
-    analysis is one ngspice AC sweep for every step, or a list with one a step.
+    analysis is one ngspice AC sweep for every step, or a list with one a step;
+    probes likewise is one list of vectors for every step, or a list of such
+    lists, one a step (ngspice cuts a control line near 1,000 characters).
     lines, where given, holds more control lines for each step (alter lines of
     a probe, say), and netlist another copy of the listed cells. verb "sp"
     runs ngspice's S-parameter analysis in place of AC. A step whose
@@ -47,6 +49,7 @@ def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, l
     netlist = netlist or listed
     vdd = spice.supply()
     analyses = analysis if isinstance(analysis, list) else [analysis] * len(steps)
+    saved = probes if probes and isinstance(probes[0], list) else [probes] * len(steps)
     # The circuit holds every code at its default and each run sets all its codes,
     # so that the searches of a bench share one reading of the circuit.
     fixed = {name: value for name, value in steps[0].items() if name not in spice.SOURCES}
@@ -61,7 +64,7 @@ def ac_sweeps(name, steps, analysis, probes, sources=AC_SOURCES, fixture=True, l
         (folder / f"{name}_{k}.dat").unlink(missing_ok=True)
         body += spice.alter_codes(step, vdd)
         body += lines[k] if lines else []
-        body += [f"{verb} {analyses[k]}", f"wrdata {name}_{k}.dat {' '.join(probes)}", "destroy all"]
+        body += [f"{verb} {analyses[k]}", f"wrdata {name}_{k}.dat {' '.join(saved[k])}", "destroy all"]
     body.append(".endc")
     log = spice.run_held(spice.deck(HELD_TITLE, header, netlist, "\n".join(body), fixture), folder, name)
     tables = [spice.read_table(folder / f"{name}_{k}.dat") for k in range(len(steps))]

@@ -8,6 +8,21 @@ so the operating point is that of the real channel. Every loop through the
 output is in the figure: the differential loop, the common-mode feedback and
 the common-mode path through the feedback network.
 
+That break leaves each op-amp's Miller capacitors on the feedback side, so
+the second stage's local Miller loop runs through the probe as well and sets
+the crossing of the common-mode figure. The common-mode feedback is therefore
+also broken on its own, inside its path, at two places with the same
+two-run probe: at the gate of the sense device xmc1 (the sense network drives
+y, the gate is x) and between the cmfb node and the load gates of xm7 and xm8.
+Every other loop stays closed, among them a positive common-mode loop: the
+feedback network carries the output common mode to the inputs, and the tail's
+output conductance turns it into first-stage current of the sign that moves
+the outputs further. With the common-mode feedback opened, that loop has more
+than unity gain in the biquad, so the return ratio at these breaks starts near
+-|T| (one open-loop pole in the right half-plane). It falls away above the
+Miller pole, and the margin at the crossing is still the angle between T and
+-1 there.
+
 Each Gm cell's common-mode loop is broken at its outputs, between the output
 devices and the rest of the node, and driven in common mode. A break at the
 control net alone would leave the other cell's path closed: through the tails'
@@ -62,8 +77,18 @@ def subckt_span(lines, name):
     return start, end
 
 
+# breaks inside the common-mode feedback: name, tag, (device, terminal) moved onto
+# the x node, the net that stays on the y side
+CMFB_BREAKS = (("sense", "lgs", (("xmc1", 2),), "sense"), ("load", "lgl", (("xm7", 2), ("xm8", 2)), "cmfb"))
+
+
 def probe_opamp(lines):
-    """The op-amp with its output devices moved onto lg_yp/lg_yn behind the probe."""
+    """The op-amp with its output devices moved onto lg_yp/lg_yn behind the probe.
+
+    The gate of the sense device and the gates of the loads are moved onto the
+    x nodes of the two breaks of the common-mode feedback, each behind a series
+    source and a shunt current source.
+    """
     span = subckt_span(lines, "opamp2s")
     if span is None:
         raise spice.SimulationError("the netlist holds no opamp2s")
@@ -78,7 +103,17 @@ def probe_opamp(lines):
             moved += 1
     if moved != 4:
         raise spice.SimulationError(f"opamp2s has {moved} output devices on outp/outn, not four")
-    lines[end:end] = PROBE.splitlines()
+    probe = PROBE.splitlines()
+    for _, tag, terminals, net in CMFB_BREAKS:
+        for device, terminal in terminals:
+            found = [k for k in range(start + 1, end) if lines[k].split()[:1] == [device]]
+            fields = lines[found[0]].split() if len(found) == 1 else []
+            if len(fields) <= terminal or fields[terminal] != net:
+                raise spice.SimulationError(f"opamp2s has no single {device} with {net} on terminal {terminal}")
+            fields[terminal] = f"{tag}_x"
+            lines[found[0]] = " ".join(fields)
+        probe += [f"v{tag} {tag}_x {net} dc 0 ac 0", f"i{tag} 0 {tag}_x dc 0 ac 0"]
+    lines[end:end] = probe
 
 
 def gm_cells():
@@ -166,8 +201,9 @@ def main():
     probed.write_text("\n".join(lines) + "\n")
 
     # Each loop is measured twice: a voltage run and a current run. A loop is
-    # (label, settings, sources, x nodes, y nodes, sign, sweep): the op-amp
-    # loops combine two probe halves with the sign, a Gm cell loop has one.
+    # (label, settings, sources, x nodes, y nodes, sign, sweep, either sign at
+    # the start): the op-amp loops at the outputs combine two probe halves with
+    # the sign, a break inside the CMFB or a Gm cell loop has one.
     opamp_paths = {cell: f"xdut.{instance}.{opamp_instance(cell)}" for cell, instance, _ in LOOPS}
     loops = []
     for cell, instance, codes in LOOPS:
@@ -176,22 +212,25 @@ def main():
             label = f"{cell}_{mode}_" + "_".join(f"{key}{value}" for key, value in codes.items())
             loops.append((label, dict(codes), [f"{{0}}.{path}.{{0}}lg{end}" for end in "pn"],
                           [f"{path}.lg_x{end}" for end in "pn"], [f"{path}.lg_y{end}" for end in "pn"], sign,
-                          "dec 20 10k 3g"))
+                          "dec 20 10k 3g", False))
+        for name, tag, _, net in CMFB_BREAKS:
+            label = f"{cell}_cmfb_{name}_" + "_".join(f"{key}{value}" for key, value in codes.items())
+            loops.append((label, dict(codes), [f"{{0}}.{path}.{{0}}{tag}"], [f"{path}.{tag}_x"], [f"{path}.{net}"],
+                          1, "dec 20 10k 3g", True))
     for cell, (path, tag, xs, ys) in gm_probes.items():
         for notch, cbank in GM_CODES:
             loops.append((f"gm_cm_{cell}_notch{notch}_cbank{cbank}", dict(notch=notch, cbank=cbank, bypass=0),
-                          [f"{{0}}.{path}.{{0}}{tag}{side}" for side in "pn"], xs, ys, 1, "dec 20 10 3g"))
+                          [f"{{0}}.{path}.{{0}}{tag}{side}" for side in "pn"], xs, ys, 1, "dec 20 10 3g", False))
 
     every_source = sorted({source for loop in loops for source in loop[2]})
-    saved = sorted({f"v({node})" for loop in loops for node in loop[3] + loop[4]})
-    saved += [f"i({source.format('v')})" for source in every_source]
-    steps, lines, sweeps = [], [], []
-    for label, codes, sources, _, _, sign, sweep in loops:
+    steps, lines, sweeps, saved = [], [], [], []
+    for label, codes, sources, xs, ys, sign, sweep, _ in loops:
         settings = dict(gain=24, notch=16, cbank=8, bypass=0, atsel=0)
         settings.update(codes)
         for kind in ("v", "i"):
             steps.append(settings)
             sweeps.append(sweep)
+            saved.append([f"v({node})" for node in xs + ys] + [f"i({source.format('v')})" for source in sources])
             alters = [f"alter @{source.format(other)}[acmag]=0" for source in every_source for other in "vi"]
             alters += [f"alter @{sources[0].format(kind)}[acmag]=1"]
             alters += [f"alter @{source.format(kind)}[acmag]={sign}" for source in sources[1:]]
@@ -199,7 +238,7 @@ def main():
     tables = ac_sweeps("stab", steps, sweeps, saved, sources=QUIET, lines=lines, netlist=probed)
 
     worst = None
-    for k, (label, _, sources, xs, ys, sign, _) in enumerate(loops):
+    for k, (label, _, sources, xs, ys, sign, _, either) in enumerate(loops):
         vrun, irun = tables[2 * k], tables[2 * k + 1]
 
         def combine(table, names):
@@ -211,7 +250,7 @@ def main():
         # the probe's own current runs from x to y; the theorem takes it from y to x
         current = -combine(irun, [f"i({source.format('v')})" for source in sources])
         try:
-            margin, crossing = phase_margin(vrun["frequency"].real, loop_gain(vx, vy, current))
+            margin, crossing = phase_margin(vrun["frequency"].real, loop_gain(vx, vy, current), either)
         except MeasurementError as error:
             raise spice.SimulationError(f"{label}: {error}") from None
         emit(f"pm_{label}", margin)
