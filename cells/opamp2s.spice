@@ -2,7 +2,7 @@
 * Every current mirror is built from 10 uA fingers of one width and length, and its ratios are finger counts.
 * Fingers of different widths fall in different model bins and gave mirror errors of 10 to 20 %.
 .param tail_fingers={itail/10} stack_fingers={itail/20+1} sink_fingers={iout/10}
-.param wout={0.2*iout} cside={sqrt(cc/2)-0.15} lrz={(rz-115)/114-0.247}
+.param wout={0.2*iout} cside={sqrt(cc/2)-0.15} lrz={(rz-115)/114-0.247} csense={sqrt(cc/10)}
 
 * BIAS
 xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,10 +30,13 @@ xm9 dp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 xm10 dn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascodes and load, one finger for each 10 uA of the stack
+* The pfet cascodes' sources sp/sn sit inside the common-mode loop alone, so the cascodes are short (L = 0.5,
+* the W/L of a 12/1 finger): an L = 1 cascode's 0.7 pF of gate a side in the 200 uA op-amp puts a pole near
+* 300 MHz there and costs about 14 deg of the common-mode feedback's margin.
 xm3 o1n vbnc dp vss sky130_fd_pr__nfet_01v8_lvt w={8*stack_fingers} l=0.5 nf={stack_fingers} ad={1.16*stack_fingers} as={1.16*stack_fingers+2.32} pd={8.29*stack_fingers} ps={8.29*stack_fingers+16.58}
 xm4 o1p vbnc dn vss sky130_fd_pr__nfet_01v8_lvt w={8*stack_fingers} l=0.5 nf={stack_fingers} ad={1.16*stack_fingers} as={1.16*stack_fingers+2.32} pd={8.29*stack_fingers} ps={8.29*stack_fingers+16.58}
-xm5 o1n vbpc sp vdd sky130_fd_pr__pfet_01v8_lvt w={12*stack_fingers} l=1 nf={stack_fingers} ad={1.74*stack_fingers} as={1.74*stack_fingers+3.48} pd={12.29*stack_fingers} ps={12.29*stack_fingers+24.58}
-xm6 o1p vbpc sn vdd sky130_fd_pr__pfet_01v8_lvt w={12*stack_fingers} l=1 nf={stack_fingers} ad={1.74*stack_fingers} as={1.74*stack_fingers+3.48} pd={12.29*stack_fingers} ps={12.29*stack_fingers+24.58}
+xm5 o1n vbpc sp vdd sky130_fd_pr__pfet_01v8_lvt w={6*stack_fingers} l=0.5 nf={stack_fingers} ad={0.87*stack_fingers} as={0.87*stack_fingers+1.74} pd={6.29*stack_fingers} ps={6.29*stack_fingers+12.58}
+xm6 o1p vbpc sn vdd sky130_fd_pr__pfet_01v8_lvt w={6*stack_fingers} l=0.5 nf={stack_fingers} ad={0.87*stack_fingers} as={0.87*stack_fingers+1.74} pd={6.29*stack_fingers} ps={6.29*stack_fingers+12.58}
 xm7 sp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*stack_fingers} l=0.5 nf={stack_fingers} ad={0.29*stack_fingers} as={0.29*stack_fingers+0.58} pd={2.29*stack_fingers} ps={2.29*stack_fingers+4.58}
 xm8 sn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*stack_fingers} l=0.5 nf={stack_fingers} ad={0.29*stack_fingers} as={0.29*stack_fingers+0.58} pd={2.29*stack_fingers} ps={2.29*stack_fingers+4.58}
 
@@ -56,17 +59,22 @@ xccn zn outn sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
 * (half the tail plus a bleed). Its fingers match the input pair's, so ctail follows the tail node and the
 * two tails err alike. A larger mirror ratio amplified the conductance that gmin stepping puts on cmfb into
 * load current, which held the outputs near ground while the conductance was stepped down.
-xrsp outp sense vss sky130_fd_pr__res_high_po w=0.69 l=100
-xrsn outn sense vss sky130_fd_pr__res_high_po w=0.69 l=100
-xcsp outp sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* The sense node carries the gate of xmc1 (about 0.4 pF at itail = 200), so the network has a pole at
+* G/(Cs+Cg) below its zero at G/Cs. With about 370 kohm a side the pair sits at 1 to 4 MHz, over a decade
+* below the loop's crossing, where it costs 1 to 3 deg. Above it the loop's gain is Cs/(Cs+Cg) of the pair's
+* gm over the Miller capacitance, so Cs scales with cc (0.2 pF a side at 1 pF), which holds the crossing at
+* 40 to 85 MHz in every op-amp, below the poles of cmfb and of the output stage.
+xrsp outp sense vss sky130_fd_pr__res_high_po w=0.69 l=800
+xrsn outn sense vss sky130_fd_pr__res_high_po w=0.69 l=800
+xcsp outp sense sky130_fd_pr__cap_mim_m3_1 w={csense} l={csense}
+xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w={csense} l={csense}
 xmct ctail ibias vss vss sky130_fd_pr__nfet_01v8 w={8*stack_fingers} l=1 nf={2*stack_fingers} ad={1.16*stack_fingers} as={1.16*stack_fingers+1.16} pd={8.58*stack_fingers} ps={8.58*stack_fingers+8.58}
 xmc1 cmfb sense ctail vss sky130_fd_pr__nfet_01v8_lvt w={18*stack_fingers} l=0.5 nf={stack_fingers} ad={2.61*stack_fingers} as={2.61*stack_fingers+5.22} pd={18.29*stack_fingers} ps={18.29*stack_fingers+36.58}
 xmc2 cref vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w={18*stack_fingers} l=0.5 nf={stack_fingers} ad={2.61*stack_fingers} as={2.61*stack_fingers+5.22} pd={18.29*stack_fingers} ps={18.29*stack_fingers+36.58}
 
 * Each diode sits under a copy of the load cascode, so it sees the load's drain voltage at every corner.
-xmc5 cmfb vbpc cmfb_s vdd sky130_fd_pr__pfet_01v8_lvt w={12*stack_fingers} l=1 nf={stack_fingers} ad={1.74*stack_fingers} as={1.74*stack_fingers+3.48} pd={12.29*stack_fingers} ps={12.29*stack_fingers+24.58}
+xmc5 cmfb vbpc cmfb_s vdd sky130_fd_pr__pfet_01v8_lvt w={6*stack_fingers} l=0.5 nf={stack_fingers} ad={0.87*stack_fingers} as={0.87*stack_fingers+1.74} pd={6.29*stack_fingers} ps={6.29*stack_fingers+12.58}
 xmc3 cmfb_s cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*stack_fingers} l=0.5 nf={stack_fingers} ad={0.29*stack_fingers} as={0.29*stack_fingers+0.58} pd={2.29*stack_fingers} ps={2.29*stack_fingers+4.58}
-xmc6 cref vbpc cref_s vdd sky130_fd_pr__pfet_01v8_lvt w={12*stack_fingers} l=1 nf={stack_fingers} ad={1.74*stack_fingers} as={1.74*stack_fingers+3.48} pd={12.29*stack_fingers} ps={12.29*stack_fingers+24.58}
+xmc6 cref vbpc cref_s vdd sky130_fd_pr__pfet_01v8_lvt w={6*stack_fingers} l=0.5 nf={stack_fingers} ad={0.87*stack_fingers} as={0.87*stack_fingers+1.74} pd={6.29*stack_fingers} ps={6.29*stack_fingers+12.58}
 xmc4 cref_s cref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*stack_fingers} l=0.5 nf={stack_fingers} ad={0.29*stack_fingers} as={0.29*stack_fingers+0.58} pd={2.29*stack_fingers} ps={2.29*stack_fingers+4.58}
 .ends opamp2s
