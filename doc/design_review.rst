@@ -291,7 +291,7 @@ numerical models (rows H1 to H5). They are open until those modes are built.
 Later findings
 --------------
 
-Found in runs after the sign-off, outside a review (row K1).
+Found in runs after the sign-off, outside a review (rows K1 and K2).
 
 .. list-table::
    :header-rows: 1
@@ -306,4 +306,9 @@ Found in runs after the sign-off, outside a review (row K1).
      - At CBANK 0 and NOTCH 31, Gm1's common-mode loop had 31 deg at ss_cold; the bench probed CBANK 8 only.
      - misses loop_stability
      - 1:1 cmc mirror at the steered current (58.6 deg).
+     - loop_stability; loop_stability_crossings
+   * - K2
+     - Op-amp CMFB loops broken inside their path had 39.9 deg at ff_cold, 21.3 at the hot crossings; the bench broke only outputs.
+     - misses loop_stability
+     - 377 kohm sense, Cs scaled with cc, L = 0.5 cascodes (52.3 deg).
      - loop_stability; loop_stability_crossings

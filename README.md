@@ -16,7 +16,7 @@ Glotch is the receive baseband channel of a W-band FMCW radar sensor on SKY130 a
 
 The figures come from `.ci/run` (`make check`, then the README's `make typical` line) on a clean clone of commit c380343 with an empty HOME, on 2026-12-23 with signoff 1.6c: 8 min 56 s on 8 cores and 47.8 CPU-minutes (user 46.5, sys 1.3); pinned to 2 cores (`taskset -c 0,1`) on a clean clone of the same commit it took 22 min 5 s and 41.4 CPU-minutes with the same verdicts. signoff/glotch.toml ended in SIGNOFF PASS, with every row of the specification measured and met and the three planted faults caught, and so did signoff/notch_core.toml. signoff/crossings.toml ended in SIGNOFF OPEN: its row loop_stability_crossings is met (60.8 deg at worst, at ff, 1.71 V, 85 C with low res and cap), and its row blocker_rejection_crossings, the 200 mVpp blocker at 12 MHz at ss, 1.71 V, 85 C with low res and cap, gives 13.6 dB against 15 dB and is listed in signoff/pending. The stretch row notch_rejection_stretch (24.4 dB against 25 dB at ff_cold) gates nothing. The corners are tt, ss_hot (ss, 1.71 V, 85 C), ss_cold (ss, 1.71 V, -20 C) and ff_cold (ff, 1.89 V, -20 C), and each figure is the worst over the corners the row names; mismatch rows run at tt.
 
-Every channel bench simulates the notch core from its drawn layout: `make layout` draws build/layout/notch_core.gds, `signoff extract` extracts it (capacitance only) and glotch/merge.py merges each transistor's parallel fingers into one instance, which the benches place through the cell's `extracted` key. The op-amps, the bias and Gm DAC and the test mux are still schematics, which is why signoff marks the rows "on the schematic". The notch core alone is 124,388 um2 with 5,675 fF of extracted wiring; its own configuration, signoff/notch_core.toml, holds its DRC, LVS, Magic's finger-by-finger extraction and the core_rejection row. signoff/crossings.toml keeps two cases at the crossings of the ranges as rows: the channel bench at two hot crossings with low res and cap, where the 200 mVpp blocker at 12 MHz is still short of its 15 dB on slow transistors (listed in signoff/pending), and the stability bench at 1.71 V and 85 C with low res and cap, on slow and on fast transistors. The table below is the datasheet's (doc/datasheet.md), written by `make datasheet` from the recorded sign-off.
+Every channel bench simulates the notch core from its drawn layout: `make layout` draws build/layout/notch_core.gds, `signoff extract` extracts it (capacitance only) and glotch/merge.py merges each transistor's parallel fingers into one instance, which the benches place through the cell's `extracted` key. The op-amps, the bias and Gm DAC and the test mux are still schematics, which is why signoff marks the rows "on the schematic". The notch core alone is 124,388 um2 with 5,675 fF of extracted wiring; its own configuration, signoff/notch_core.toml, holds its DRC, LVS, Magic's finger-by-finger extraction and the core_rejection row. signoff/crossings.toml keeps two cases at the crossings of the ranges as rows: the channel bench at two hot crossings with low res and cap, where the 200 mVpp blocker at 12 MHz is still short of its 15 dB on slow transistors (listed in signoff/pending), and the stability bench at 85 C with low res and cap, on slow and on fast transistors at 1.71 V and on fast transistors at 1.89 V. The table below is the datasheet's (doc/datasheet.md), written by `make datasheet` from the recorded sign-off.
 
 <!-- datasheet table: written by make datasheet -->
 From the recorded sign-off run (signoff run signoff/glotch.toml on commit c380343, recorded 2026-12-23 08:59 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS), as in doc/datasheet.md.

@@ -221,34 +221,57 @@ Phase margin of each Gm cell's common-mode loop at CBANK 0, worst of NOTCH 16 an
 
 Broken instead at the gates of the sense devices xm5 and xm7, with the phase read at the crossing (that break leaves the other cell's path closed, so its low-frequency gain is negative), the earlier cell gives 31.9, 43.6, 41.6, 32.5 and 41.1 deg for Gm1 at ss_cold, tt, ff_cold, ss_rc_low and ff_hot and 40.1 deg for Gm2 at ss_rc_low, and the new one 58.0 deg at worst (Gm1, ss_cold) and 61.1 deg for Gm2 at ss_rc_low.
 
+## Op-amps' common-mode feedback inside its loop
+
+- **Margin hidden by the Miller loop.** The stability bench broke each op-amp at its output node with the Miller capacitors on the feedback side of the probe, so the second stage's local loop ran through the probe and set the common-mode figure's crossing at 300 to 400 MHz with 85 to 130 deg. Broken inside the CMFB path, at the gate of the sense device xmc1 and between cmfb and the gates of xm7 and xm8, the loop crossed at 40 to 100 MHz with 39.9 deg at ff_cold and 45.0 at tt, and 21.3 deg at ff, 1.71 V, 85 C with low res and cap (table below). A 20 uA common-mode current step into every op-amp's outputs rang there with 0.38 to 0.45 of the first peak in the next. The bench now breaks each op-amp at both places as well, at each gain setting it runs, and signoff/crossings.toml keeps ss_rc_low, ff_hot and ff_hot_hv (ff, 1.89 V, 85 C, low res and cap) as the row loop_stability_crossings.
+- **A positive loop behind the break.** With the CMFB opened, the feedback network carries the output common mode to the op-amp's inputs, and the input pair's tail turns it, through its output conductance, into first-stage current of the sign that moves the outputs further. Broken at the biquad op-amp's inputs in common mode with its CMFB opened at the sense gate, that loop has a DC gain of about 60 at tt (27 with the short cascodes below), falls through unity near 0.15 MHz and stays under 0.16 from 1 MHz up. The return ratio at the CMFB's breaks therefore starts near -|T| (one open-loop pole in the right half-plane; -142 at the sense gate of the earlier biquad op-amp at tt), and the bench reads its margin at the crossing (phase_margin with either_sign).
+- **Cause.** Read along the loop from the gate of xmc1 with the voltage injection alone (ff_hot), the step from that gate to cmfb lagged 7 to 18 deg at the crossing and the step from sp to the outputs about 20 deg beyond the Miller integrator; the rest of the deficit, 22 to 29 deg, sat in the sense network. That network held 46 kohm and 0.1 pF a side against the 0.4 pF gate of xmc1, a pole at 11 MHz below a zero at 35 MHz, right under the crossing. The load cascodes xm5/xm6 and the diode's copies xmc5/xmc6 were 12/1 fingers, 0.7 pF of gate a side on nodes that only the common-mode loop passes; making them short alone gained 14 deg in PGA A on the new sense network. 50 fF more on cmfb cost 1.7 deg and on sp 1.3 deg (PGA A), on sense 1.5 deg (biquad); on cmfb_s or ctail 0.2 deg or less, and a 3 pF bypass on vbpc gained about 1 deg.
+- **Fix.** The sense resistors are 377 kohm (l = 800) and the sense capacitors scale with the Miller capacitor (w = l = sqrt(cc/10): 0.2 pF a side at cc = 1 pF, 0.1 pF in PGA A at 0.5 pF), which puts the sense pole and zero at 1 to 4 MHz and holds the crossing at 40 to 85 MHz in all three op-amps. The pfet cascodes are 6/0.5 fingers, the same W/L with a quarter of the gate. The CMFB margins are 60.2 deg or more at the specification's corners and 52.3 deg at worst at the crossings (PGA A, ff_hot), and the common-mode step's next peak is 0.08 of the first or less at ff_hot, tt and ss_cold.
+- **Two other fixes.** Split CMFB tails with 1.35 kohm between the sources (gm R/2 of 1 to 2) on the same sense network with 10 um capacitors gave 51.9 deg at worst, but they moved the output common mode 2.46 mV for 1 uA into each first-stage output against 0.91 (biquad, tt), and one of the ten power_up samples settled 18 mV from VDD/2 against the 20 mV window (`signoff sim signoff/glotch.toml power_up --corner tt`). 10 um sense capacitors in every op-amp without them left PGA A at 45.8 deg at ff_hot.
+- **What it costs.** The shorter cascodes lower the first stage's output resistance: the positive loop above and the DC loop gain fall by about half. gain_step rises from 0.022 to 0.026 dB at ss_cold and from 0.026 to 0.045 dB at ff_hot, IM3 at GAIN 0 from -105.4 to -101.6 dBc at ff_hot, and notch_ring from 29.45 to 28.70 dB at ss_hot; supply current, noise, the channel's corner and power-up move by 0.06 nV/rtHz, 0.002 mA, 0.001 MHz and 0.003 us or less (hand runs of each bench at its worst corner). notch_rejection_stretch at tt reads 24.997 against 25.006 dB: it is set by how near the best code's centre falls to 20 MHz, and PGA A alone moves it (its earlier op-amp in the new channel gives 25.008). PGA A variants gave 24.994 to 25.003 dB (sense capacitors of 5, 7.07, 8, 9 and 10 um, resistors of 100 to 800 um, 4 um cascode fingers); those at 25.000 dB or more kept 48.4 deg or less at ff_hot (34.3 deg with the 100 um resistors). The stretch row gates nothing.
+- **Seen, not changed.** At the sense gate the return ratio passes 180 deg again near 6 MHz, on the way from its negative start, with 7.4 dB of gain to spare in the biquad at tt (10.7 dB before); the common-mode step shows no ringing there. At ff_hot the diode's cascode xmc5 runs in triode before and after (0.08 V against 0.30 V of saturation voltage, 0.10 against 0.24 before), as in the Gm cells, and the load cascode keeps 0.26 V against 0.21 V (0.32 against 0.20 before).
+
+Worst phase margin of each op-amp's CMFB loop, over the two breaks and the gain settings of the stability bench, on the merged extraction of the core in the whole channel, before (`signoff sim` on f665dcf) and after (on 9154103), deg:
+
+| corner | biquad before | biquad after | PGA A before | PGA A after | PGA B before | PGA B after |
+|---|---|---|---|---|---|---|
+| tt | 45.3 | 67.3 | 45.0 | 60.9 | 47.3 | 64.3 |
+| ss_hot | 49.2 | 67.2 | 47.2 | 61.2 | 51.0 | 65.9 |
+| ss_cold | 52.7 | 69.2 | 52.5 | 64.5 | 55.1 | 68.9 |
+| ff_cold | 39.9 | 65.9 | 41.2 | 60.2 | 42.5 | 62.7 |
+| ss_rc_low | 35.4 | 62.2 | 35.1 | 56.3 | 37.5 | 58.9 |
+| ff_hot | 27.3 | 59.3 | 21.3 | 52.3 | 28.6 | 56.0 |
+| ff_hot_hv | 27.7 | 59.6 | 21.4 | 52.4 | 28.7 | 56.0 |
+
 ## Crossings of the ranges
 
-`make crossings` on commit f525e08, on the extracted core, 2026-12-23; 3 min 10 s on 8 cores and 16.7 CPU-minutes for both of its runs. Corners: ss_cold_typ (ss, 1.71 V, -20 C, typical res and cap), ff_hot (ff, 1.71 V, 85 C, low res and cap), ff_rc_high (ff, 1.89 V, -20 C, high res and cap), ss_rc_low (ss, 1.71 V, 85 C, low res and cap).
+`make crossings` on commit 9154103, on the extracted core, 2026-12-23; 4 min 29 s from the first file of its runs to the last on 8 cores, beside `make model` for its first minute and a half (its CPU time was not taken). Corners: ss_cold_typ (ss, 1.71 V, -20 C, typical res and cap), ff_hot (ff, 1.71 V, 85 C, low res and cap), ff_rc_high (ff, 1.89 V, -20 C, high res and cap), ss_rc_low (ss, 1.71 V, 85 C, low res and cap).
 
 | figure | ss_cold_typ | ff_hot | ff_rc_high | ss_rc_low | row |
 |---|---|---|---|---|---|
-| gain step error, dB | 0.023 | 0.026 | 0.013 | 0.025 | met |
+| gain step error, dB | 0.026 | 0.045 | 0.019 | 0.030 | met |
 | -3 dB bandwidth at GAIN 0, MHz | 10.18 | 12.98 | 7.87 | 13.07 | channel_bandwidth holds at tt only: the corner is an untrimmed RC |
-| gain droop 1 to 10 MHz, dB | 0 | 0.049 | 0.126 | 0 | met |
+| gain droop 1 to 10 MHz, dB | 0 | 0.042 | 0.121 | 0 | met |
 | notch_tuning worst gap, % | 0.89 | 0.98 | 0.65 | 1.09 | met |
 | notch centres, MHz (lowest to highest) | 6.1 to 49.0 | 4.6 to 32.3 | 6.4 to 51.2 | 4.3 to 32.5 | |
-| IM3 at GAIN 0 / 24, dBc | -124.9 / -107.0 | -105.4 / -110.3 | -124.0 / -118.5 | -111.4 / -109.2 | met |
-| worst loop phase margin, deg | 54.7 | 60.8 | 53.0 | 61.6 | met |
-| worst Gm common-mode loop, deg | 55.9 | 60.8 | 62.7 | 63.0 | met |
+| IM3 at GAIN 0 / 24, dBc | -123.3 / -107.0 | -101.6 / -106.2 | -125.7 / -118.6 | -111.5 / -109.0 | met |
+| worst loop phase margin, deg | 54.6 | 52.3 | 53.0 | 56.3 | met |
+| worst op-amp CMFB loop, deg | 61.6 | 52.3 | 65.8 | 56.3 | met |
+| worst Gm common-mode loop, deg | 56.8 | 60.9 | 62.8 | 63.4 | met |
 | power_up settling, us | 9.79 | 9.81 | 9.81 | 9.79 | met |
 
-Nothing stopped working at the crossings. The only row missed is channel_bandwidth, which the specification's RC corners move by design; it is judged at tt and printed elsewhere, and `make crossings` therefore ends with an error after both of its runs. The worst loop at ss_cold_typ, ff_rc_high and ss_rc_low is PGA A's differential loop at GAIN 0; at ff_hot it is Gm1's common-mode loop at NOTCH 16 and CBANK 0. An earlier run (commit 4a88b29) probed the Gm cells at CBANK 8 only and missed their lower margin at CBANK 0 (previous section).
+Nothing stopped working at the crossings. The only row missed is channel_bandwidth, which the specification's RC corners move by design; it is judged at tt and printed elsewhere, and `make crossings` therefore ends with an error after both of its runs. The worst loop at ss_cold_typ and ff_rc_high is PGA A's differential loop at GAIN 0; at ff_hot and ss_rc_low it is PGA A's CMFB broken at the load gates (GAIN 16 and GAIN 0). Earlier runs probed the Gm cells at CBANK 8 only (commit 4a88b29) and the op-amps at their outputs only (commit f525e08), and missed the lower margins of the two previous sections.
 
 At 0.8 and 1.0 V input common mode (the target's second run), at ss_cold and ff_hot:
 
 | figure | ss_cold 0.8 V | ss_cold 1.0 V | ff_hot 0.8 V | ff_hot 1.0 V |
 |---|---|---|---|---|
-| gain step error, dB | 0.022 | 0.022 | 0.026 | 0.026 |
-| IM3 at GAIN 0 / 24, dBc | -124.5 / -107.9 | -120.7 / -107.3 | -107.3 / -110.3 | -103.8 / -110.1 |
-| power_up settling, us | 9.80 | 9.79 | 9.81 | 9.81 |
-| -3 dB bandwidth at GAIN 0, MHz | 7.90 | 7.91 | 12.97 | 13.00 |
+| gain step error, dB | 0.025 | 0.026 | 0.044 | 0.045 |
+| IM3 at GAIN 0 / 24, dBc | -122.6 / -107.9 | -119.4 / -107.1 | -103.2 / -106.3 | -100.0 / -106.2 |
+| power_up settling, us | 9.79 | 9.80 | 9.81 | 9.81 |
+| -3 dB bandwidth at GAIN 0, MHz | 7.90 | 7.91 | 12.96 | 12.99 |
 
-The input common mode moves none of these figures by more than 4 dB of IM3 (ff_hot, GAIN 0), far inside its row. The pair's drain-source voltage was not printed by these runs; the figures of 0.14 to 0.17 V in the op-amp section come from the op-amp's own operating point runs.
+The input common mode moves none of these figures by more than 3.2 dB of IM3 (ss_cold and ff_hot, GAIN 0), far inside its row. The pair's drain-source voltage was not printed by these runs; the figures of 0.14 to 0.17 V in the op-amp section come from the op-amp's own operating point runs.
 
 ## CI time
 
