@@ -19,9 +19,9 @@ feedback network carries the output common mode to the inputs, and the tail's
 output conductance turns it into first-stage current of the sign that moves
 the outputs further. With the common-mode feedback opened, that loop has more
 than unity gain in the biquad, so the return ratio at these breaks starts near
--|T| (one open-loop pole in the right half-plane). It falls away above the
-Miller pole, and the margin at the crossing is still the angle between T and
--1 there.
+-|T| (one open-loop pole in the right half-plane). That loop falls through
+unity near 0.15 MHz, far below the crossing at 40 to 85 MHz, so the margin at
+the crossing, the angle between T and -1 there, is the feedback's own.
 
 Each Gm cell's common-mode loop is broken at its outputs, between the output
 devices and the rest of the node, and driven in common mode. A break at the

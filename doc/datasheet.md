@@ -44,25 +44,25 @@ The supply range is 1.71 to 1.89 V and the temperature range is -20 to 85 C. Eac
 
 ## Specification
 
-The figures come from the recorded sign-off run (signoff run signoff/glotch.toml on commit c380343, recorded 2026-12-23 08:59 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS). The typical figure is the worst at tt, which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. Sign-off marks its rows "on the schematic", but every channel bench places the netlist extracted from the layout of the notch core and keeps the other cells as schematics.
+The figures come from the recorded sign-off run (signoff run signoff/glotch.toml on commit 1213b67, recorded 2026-12-23 10:57 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS). The typical figure is the worst at tt, which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. Sign-off marks its rows "on the schematic", but every channel bench places the netlist extracted from the layout of the notch core and keeps the other cells as schematics.
 
 | Row | Parameter | Limit | Typical | Worst | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `gain_step` | Worst error of a step between adjacent gain codes at 1 MHz, untrimmed | ≤ 0.3 dB | 0.01418 dB | 0.02221 dB | ss_cold | met | transistors, notch core extracted |
-| `gain_step_mismatch` | Worst gain-step error at 1 MHz under mismatch | ≤ 0.3 dB | 0.02283 dB | 0.02283 dB | tt sample 1 | met | transistors, notch core extracted |
-| `notch_rejection` | 20 MHz tone, notch enabled against bypassed, at the best code | ≥ 15 dB | 25.01 dB | 24.4 dB | ff_cold | met | transistors, notch core extracted |
-| `notch_rejection_mismatch` | 20 MHz notch rejection at the best code under mismatch | ≥ 15 dB | 21.11 dB | 21.11 dB | tt sample 9 | met | transistors, notch core extracted |
-| `notch_rejection_stretch` | 20 MHz notch rejection, stretch goal | ≥ 25 dB (stretch) | 25.01 dB | 24.4 dB | ff_cold | missed (stretch) | transistors, notch core extracted |
+| `gain_step` | Worst error of a step between adjacent gain codes at 1 MHz, untrimmed | ≤ 0.3 dB | 0.01952 dB | 0.02713 dB | ss_hot | met | transistors, notch core extracted |
+| `gain_step_mismatch` | Worst gain-step error at 1 MHz under mismatch | ≤ 0.3 dB | 0.02812 dB | 0.02812 dB | tt sample 1 | met | transistors, notch core extracted |
+| `notch_rejection` | 20 MHz tone, notch enabled against bypassed, at the best code | ≥ 15 dB | 25 dB | 24.39 dB | ff_cold | met | transistors, notch core extracted |
+| `notch_rejection_mismatch` | 20 MHz notch rejection at the best code under mismatch | ≥ 15 dB | 21.1 dB | 21.1 dB | tt sample 9 | met | transistors, notch core extracted |
+| `notch_rejection_stretch` | 20 MHz notch rejection, stretch goal | ≥ 25 dB (stretch) | 25 dB | 24.39 dB | ff_cold | missed (stretch) | transistors, notch core extracted |
 | `notch_tuning` | Worst distance from any frequency in 12 to 30 MHz to the nearest notch centre over all codes | ≤ 3 % | 0.9448 % | 1.05 % | ss_hot | met | transistors, notch core extracted |
-| `notch_ring` | Decay of the notch resonator's ring after a kick, enabled and bypassed | ≥ 20 dB | 32.71 dB | 29.45 dB | ss_hot | met | transistors, notch core extracted |
-| `im3` | IM3 with two 200 mVpp output tones at 1.0 and 1.2 MHz | ≤ -50 dBc | -114.9 dBc | -107.4 dBc | ss_cold, GAIN 24 | met | transistors, notch core extracted |
-| `im3_stretch` | IM3 at 0 and 24 dB gain, stretch goal | ≤ -60 dBc (stretch) | -114.9 dBc | -107.4 dBc | ss_cold, GAIN 24 | met (stretch) | transistors, notch core extracted |
-| `noise` | Input-referred noise density at 1 MHz and maximum gain, from .noise | ≤ 40 nV/rtHz | 27.42 nV/rtHz | 32.47 nV/rtHz | ss_hot | met | transistors, notch core extracted |
-| `supply_current` | Supply current in the highest-current setting | ≤ 9 mA | 6.022 mA | 6.022 mA | tt | met | transistors, notch core extracted |
-| `loop_stability` | Worst phase margin of every differential and common-mode feedback loop, in circuit | ≥ 45 deg | 57.23 deg | 51.63 deg | ss_cold | met | transistors, notch core extracted |
-| `power_up` | Settling of every output and common-mode node after the supply ramp | ≤ 20 us | 9.796 us | 9.806 us | ff_cold | met | transistors, notch core extracted |
+| `notch_ring` | Decay of the notch resonator's ring after a kick, enabled and bypassed | ≥ 20 dB | 32.33 dB | 28.7 dB | ss_hot | met | transistors, notch core extracted |
+| `im3` | IM3 with two 200 mVpp output tones at 1.0 and 1.2 MHz | ≤ -50 dBc | -115.5 dBc | -107.6 dBc | ss_cold, GAIN 24 | met | transistors, notch core extracted |
+| `im3_stretch` | IM3 at 0 and 24 dB gain, stretch goal | ≤ -60 dBc (stretch) | -115.5 dBc | -107.6 dBc | ss_cold, GAIN 24 | met (stretch) | transistors, notch core extracted |
+| `noise` | Input-referred noise density at 1 MHz and maximum gain, from .noise | ≤ 40 nV/rtHz | 27.48 nV/rtHz | 32.53 nV/rtHz | ss_hot | met | transistors, notch core extracted |
+| `supply_current` | Supply current in the highest-current setting | ≤ 9 mA | 6.021 mA | 6.021 mA | tt | met | transistors, notch core extracted |
+| `loop_stability` | Worst phase margin of every differential and common-mode feedback loop, in circuit | ≥ 45 deg | 57.1 deg | 51.68 deg | ss_cold | met | transistors, notch core extracted |
+| `power_up` | Settling of every output and common-mode node after the supply ramp | ≤ 20 us | 9.802 us | 9.809 us | ff_cold | met | transistors, notch core extracted |
 | `channel_typical` | Whole channel: 20 MHz blocker against 1 MHz wanted, notch at its best code against bypassed | ≥ 15 dB | 24.51 dB | 24.51 dB | tt | met | transistors, notch core extracted |
-| `channel` | Whole channel at every corner: 20 MHz blocker against 1 MHz wanted, notch on against bypassed | ≥ 15 dB | 24.51 dB | 22.01 dB | ff_cold | met | transistors, notch core extracted |
+| `channel` | Whole channel at every corner: 20 MHz blocker against 1 MHz wanted, notch on against bypassed | ≥ 15 dB | 24.51 dB | 22 dB | ff_cold | met | transistors, notch core extracted |
 | `testmode_code` | Sequencer's C2 code of least output against the model's, with a 20 MHz looped tone | ≤ 1 codes | 0 codes | 0 codes | tt | met | transistors (extracted core) against the model |
 | `model_f0` | Model's notch frequency against the extracted notch core at three spread codes | ≤ 3 % | 0.08955 % | 0.1165 % | ss_hot | met | model against the extracted core |
 | `sequencer_bench` | Failed checks of the self-checking bench against the reference model | ≤ 0 | 0 | 0 | tt | met | RTL in Icarus |
@@ -72,21 +72,21 @@ The figures come from the recorded sign-off run (signoff run signoff/glotch.toml
 | `sequencer_setup_slack` | Worst setup slack of the routed sequencer at the slow and fast corners | ≥ 0 ns | 7.967 ns | 7.967 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
 | `sequencer_hold_slack` | Worst hold slack of the routed sequencer at the slow and fast corners | ≥ 0 ns | 0.2073 ns | 0.2073 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
 | `sequencer_route` | Detailed-route and antenna violations of the routed sequencer | ≤ 0 | 0 | 0 | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
-| `notch_passband_loss` | Loss at 10 MHz with the notch enabled at its 20 MHz code, against bypassed | ≤ 1.5 dB | 0.5798 dB | 1.172 dB | ss_hot | met | transistors, notch core extracted |
-| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed | 9.5 to 10.5 MHz | 9.969 MHz | 9.969 MHz | tt | met | transistors, notch core extracted |
-| `power_up_mismatch` | Settling after the supply ramp over mismatch samples, because a false state that only some parts reach is a yield loss | ≤ 20 us | 9.882 us | 9.882 us | tt sample 8 | met | transistors, notch core extracted |
-| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at its best small-signal code for each | ≥ 15 dB | 20.47 dB | 16.11 dB | ff_cold | met | transistors, notch core extracted |
-| `gain_droop` | Extra fall from 1 to 10 MHz at any gain code, against GAIN 0 | ≤ 1 dB | 0.02174 dB | 0.3353 dB | ss_hot | met | transistors, notch core extracted |
+| `notch_passband_loss` | Loss at 10 MHz with the notch enabled at its 20 MHz code, against bypassed | ≤ 1.5 dB | 0.5811 dB | 1.171 dB | ss_hot | met | transistors, notch core extracted |
+| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed | 9.5 to 10.5 MHz | 9.968 MHz | 9.968 MHz | tt | met | transistors, notch core extracted |
+| `power_up_mismatch` | Settling after the supply ramp over mismatch samples, because a false state that only some parts reach is a yield loss | ≤ 20 us | 9.855 us | 9.855 us | tt sample 8 | met | transistors, notch core extracted |
+| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at its best small-signal code for each | ≥ 15 dB | 20.46 dB | 16.11 dB | ff_cold | met | transistors, notch core extracted |
+| `gain_droop` | Extra fall from 1 to 10 MHz at any gain code, against GAIN 0 | ≤ 1 dB | 0.01652 dB | 0.3255 dB | ss_hot | met | transistors, notch core extracted |
 
 ## Open rows
 
 | Row | Reason |
 |---|---|
-| `notch_rejection_stretch` | missed in the recorded run, worst 24.405 dB at ff_cold against ≥ 25 dB (stretch) |
+| `notch_rejection_stretch` | missed in the recorded run, worst 24.387 dB at ff_cold against ≥ 25 dB (stretch) |
 
 ## Model
 
-The behavioural model takes its parameters from block runs of the transistors at each corner (the extracted notch core's admittances at every code, the Gm cells' large-signal transfer, the drawn passives and the op-amps' open-loop gain and noise). Its results below come from “Written by make model (glotch/record.py) from the model's block runs, not edited. run: make model on commit f525e08, 2026-12-23 08:41 UTC; signoff sim benches/extended.toml model_sweeps at tt, ss_hot, ss_cold, ff_cold and desense at tt” and “Written by make model (glotch/record.py) from the model's block runs and the desense bench on transistors, not edited. run: make model on commit f525e08, 2026-12-23 08:41 UTC; signoff sim benches/extended.toml model_sweeps at tt, ss_hot, ss_cold, ff_cold and desense at tt”.
+The behavioural model takes its parameters from block runs of the transistors at each corner (the extracted notch core's admittances at every code, the Gm cells' large-signal transfer, the drawn passives and the op-amps' open-loop gain and noise). Its results below come from “Written by make model (glotch/record.py) from the model's block runs, not edited. run: make model on commit 9154103, 2026-12-23 10:33 UTC; signoff sim benches/extended.toml model_sweeps at tt, ss_hot, ss_cold, ff_cold and desense at tt” and “Written by make model (glotch/record.py) from the model's block runs and the desense bench on transistors, not edited. run: make model on commit 9154103, 2026-12-23 10:33 UTC; signoff sim benches/extended.toml model_sweeps at tt, ss_hot, ss_cold, ff_cold and desense at tt”.
 
 ![Gain against frequency at every GAIN code at tt, notch bypassed.](plots/gain_response.png)
 
@@ -117,27 +117,27 @@ Third-order product of the notch's Gm cells against each of two equal tones near
 
 | Level (mVpp) | tt, GAIN 24 | ss_hot, GAIN 24 | ss_cold, GAIN 24 | ff_cold, GAIN 24 |
 |---|---|---|---|---|
-| 20 | -108.1 | -119.1 | -125 | -94.61 |
-| 50 | -92.19 | -103.1 | -109.1 | -78.7 |
-| 100 | -80.15 | -91.1 | -97.04 | -66.66 |
-| 200 | -68.11 | -79.06 | -84.99 | -54.61 |
-| 400 | -56.07 | -67.02 | -72.95 | -42.57 |
-| 800 | -44.02 | -54.97 | -60.91 | -30.53 |
+| 20 | -108.1 | -119 | -125 | -94.6 |
+| 50 | -92.18 | -103.1 | -109.1 | -78.69 |
+| 100 | -80.14 | -91.09 | -97.03 | -66.64 |
+| 200 | -68.09 | -79.04 | -84.99 | -54.6 |
+| 400 | -56.05 | -67 | -72.95 | -42.56 |
+| 800 | -44.01 | -54.96 | -60.9 | -30.52 |
 
 The desense case: a 1 MHz wanted tone of 20 mVpp and a 20 MHz leakage tone 20 dB above it at the input, GAIN 24, the notch at its best code for 20 MHz, enabled (on) and bypassed (off). The levels are at the output, in dBV of the differential peak, and the margin is the wanted tone's over the leakage. The transistor rows are the channel with the extracted core. From `doc/model/desense.csv`:
 
 | Source | Corner | Notch | Wanted (dBV) | Leakage (dBV) | Margin (dB) |
 |---|---|---|---|---|---|
-| model | tt | on | -16.01 | -38.41 | 22.4 |
-| model | tt | off | -16.01 | -14.26 | -1.751 |
-| model | ss_hot | on | -16.03 | -52.23 | 36.2 |
-| model | ss_hot | off | -16.02 | -21.98 | 5.954 |
-| model | ss_cold | on | -16.02 | -46.75 | 30.73 |
-| model | ss_cold | off | -16.01 | -19.55 | 3.532 |
-| model | ff_cold | on | -16.01 | -31.74 | 15.73 |
-| model | ff_cold | off | -16.01 | -7.318 | -8.689 |
-| transistors | tt | on | -16.44 | -37.9 | 21.46 |
-| transistors | tt | off | -16.44 | -13.38 | -3.056 |
+| model | tt | on | -16.03 | -38.36 | 22.34 |
+| model | tt | off | -16.02 | -14.22 | -1.8 |
+| model | ss_hot | on | -16.04 | -52.19 | 36.15 |
+| model | ss_hot | off | -16.03 | -21.94 | 5.909 |
+| model | ss_cold | on | -16.03 | -46.73 | 30.7 |
+| model | ss_cold | off | -16.02 | -19.52 | 3.5 |
+| model | ff_cold | on | -16.02 | -31.68 | 15.66 |
+| model | ff_cold | off | -16.02 | -7.281 | -8.74 |
+| transistors | tt | on | -16.45 | -37.86 | 21.41 |
+| transistors | tt | off | -16.45 | -13.35 | -3.099 |
 
 ## Layout
 

@@ -228,7 +228,7 @@ Broken instead at the gates of the sense devices xm5 and xm7, with the phase rea
 - **Cause.** Read along the loop from the gate of xmc1 with the voltage injection alone (ff_hot), the step from that gate to cmfb lagged 7 to 18 deg at the crossing and the step from sp to the outputs about 20 deg beyond the Miller integrator; the rest of the deficit, 22 to 29 deg, sat in the sense network. That network held 46 kohm and 0.1 pF a side against the 0.4 pF gate of xmc1, a pole at 11 MHz below a zero at 35 MHz, right under the crossing. The load cascodes xm5/xm6 and the diode's copies xmc5/xmc6 were 12/1 fingers, 0.7 pF of gate a side on nodes that only the common-mode loop passes; making them short alone gained 14 deg in PGA A on the new sense network. 50 fF more on cmfb cost 1.7 deg and on sp 1.3 deg (PGA A), on sense 1.5 deg (biquad); on cmfb_s or ctail 0.2 deg or less, and a 3 pF bypass on vbpc gained about 1 deg.
 - **Fix.** The sense resistors are 377 kohm (l = 800) and the sense capacitors scale with the Miller capacitor (w = l = sqrt(cc/10): 0.2 pF a side at cc = 1 pF, 0.1 pF in PGA A at 0.5 pF), which puts the sense pole and zero at 1 to 4 MHz and holds the crossing at 40 to 85 MHz in all three op-amps. The pfet cascodes are 6/0.5 fingers, the same W/L with a quarter of the gate. The CMFB margins are 60.2 deg or more at the specification's corners and 52.3 deg at worst at the crossings (PGA A, ff_hot), and the common-mode step's next peak is 0.08 of the first or less at ff_hot, tt and ss_cold.
 - **Two other fixes.** Split CMFB tails with 1.35 kohm between the sources (gm R/2 of 1 to 2) on the same sense network with 10 um capacitors gave 51.9 deg at worst, but they moved the output common mode 2.46 mV for 1 uA into each first-stage output against 0.91 (biquad, tt), and one of the ten power_up samples settled 18 mV from VDD/2 against the 20 mV window (`signoff sim signoff/glotch.toml power_up --corner tt`). 10 um sense capacitors in every op-amp without them left PGA A at 45.8 deg at ff_hot.
-- **What it costs.** The shorter cascodes lower the first stage's output resistance: the positive loop above and the DC loop gain fall by about half. gain_step rises from 0.022 to 0.026 dB at ss_cold and from 0.026 to 0.045 dB at ff_hot, IM3 at GAIN 0 from -105.4 to -101.6 dBc at ff_hot, and notch_ring from 29.45 to 28.70 dB at ss_hot; supply current, noise, the channel's corner and power-up move by 0.06 nV/rtHz, 0.002 mA, 0.001 MHz and 0.003 us or less (hand runs of each bench at its worst corner). notch_rejection_stretch at tt reads 24.997 against 25.006 dB: it is set by how near the best code's centre falls to 20 MHz, and PGA A alone moves it (its earlier op-amp in the new channel gives 25.008). PGA A variants gave 24.994 to 25.003 dB (sense capacitors of 5, 7.07, 8, 9 and 10 um, resistors of 100 to 800 um, 4 um cascode fingers); those at 25.000 dB or more kept 48.4 deg or less at ff_hot (34.3 deg with the 100 um resistors). The stretch row gates nothing.
+- **What it costs.** The shorter cascodes lower the first stage's output resistance: the positive loop above and the DC loop gain fall by about half. gain_step's worst rises from 0.022 dB (ss_cold) to 0.027 dB (ss_hot), and from 0.026 to 0.045 dB at ff_hot, IM3 at GAIN 0 from -105.4 to -101.6 dBc at ff_hot, and notch_ring from 29.45 to 28.70 dB at ss_hot; supply current, noise, the channel's corner and power-up move by 0.06 nV/rtHz, 0.002 mA, 0.001 MHz and 0.003 us or less (CI run of 1213b67 against that of c380343). notch_rejection_stretch at tt reads 24.997 against 25.006 dB: it is set by how near the best code's centre falls to 20 MHz, and PGA A alone moves it (its earlier op-amp in the new channel gives 25.008). PGA A variants gave 24.994 to 25.003 dB (sense capacitors of 5, 7.07, 8, 9 and 10 um, resistors of 100 to 800 um, 4 um cascode fingers); those at 25.000 dB or more kept 48.4 deg or less at ff_hot (34.3 deg with the 100 um resistors). The stretch row gates nothing.
 - **Seen, not changed.** At the sense gate the return ratio passes 180 deg again near 6 MHz, on the way from its negative start, with 7.4 dB of gain to spare in the biquad at tt (10.7 dB before); the common-mode step shows no ringing there. At ff_hot the diode's cascode xmc5 runs in triode before and after (0.08 V against 0.30 V of saturation voltage, 0.10 against 0.24 before), as in the Gm cells, and the load cascode keeps 0.26 V against 0.21 V (0.32 against 0.20 before).
 
 Worst phase margin of each op-amp's CMFB loop, over the two breaks and the gain settings of the stability bench, on the merged extraction of the core in the whole channel, before (`signoff sim` on f665dcf) and after (on 9154103), deg:
@@ -275,29 +275,29 @@ The input common mode moves none of these figures by more than 3.2 dB of IM3 (ss
 
 ## CI time
 
-`.ci/run` on a clean clone of commit c380343 with an empty HOME, 2026-12-23, on 8 cores: 8 min 56 s, 47.8 CPU-minutes (user 46.5, sys 1.3), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one open row listed. Pinned to 2 cores (`taskset -c 0,1`) on another clean clone of c380343, run after it on an otherwise idle machine, it took 22 min 5 s and 41.4 CPU-minutes (user 40.3, sys 1.2), with the same verdicts. The run of fc7ccaf took 12 min 32 s and 64.2 CPU-minutes on 8 cores and 27 min 45 s pinned to 2 cores, the run of 0f117a6 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes; CPU time on this machine moves with its load. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time (8-core run of c380343); the sum over the bench runs is 43.2 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
+`.ci/run` on a clean clone of commit 1213b67 with an empty HOME, 2026-12-23, on 8 cores: 12 min 45 s, 74.0 CPU-minutes (user 72.3, sys 1.7), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one open row listed. Pinned to 2 cores (`taskset -c 0,1`) on another clean clone of 1213b67, run after it on an otherwise idle machine, it took 32 min 36 s and 60.3 CPU-minutes (user 58.8, sys 1.5), with the same verdicts. The run of c380343 took 8 min 56 s and 47.8 CPU-minutes on 8 cores and 22 min 5 s pinned to 2 cores; the stability bench now breaks each op-amp's CMFB at two more places at every gain setting (136 AC sweeps a corner against 76) and runs at three crossings, which accounts for 10.7 of the 24.9 bench-minutes more, and every other bench took about a third longer than in that run, as CPU time on this machine moves with its load. The run of fc7ccaf took 12 min 32 s and 64.2 CPU-minutes on 8 cores, the run of 0f117a6 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time (8-core run of 1213b67); the sum over the bench runs is 68.1 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
 
 | bench | runs | CPU-minutes | share |
 |---|---|---|---|
-| gain_steps | 20 mismatch samples | 6.6 | 15 % |
-| channel | 4 corners | 5.1 | 12 % |
-| testmode (with the model's block runs) | 4 corners | 4.6 | 11 % |
-| notch | 10 mismatch samples | 3.1 | 7 % |
-| stability | 4 corners | 3.0 | 7 % |
-| tuning | 4 corners | 3.0 | 7 % |
-| power_up | 10 mismatch samples | 2.9 | 7 % |
-| ring | 4 corners | 2.6 | 6 % |
-| im3 | 4 corners, 2 gains | 2.1 | 5 % |
-| core_rejection (signoff/notch_core.toml) | 3 corners | 1.9 | 4 % |
-| channel (signoff/crossings.toml) | 2 crossings | 1.8 | 4 % |
-| power_up | 4 corners | 1.4 | 3 % |
-| gain_steps | 4 corners | 1.3 | 3 % |
-| notch | 4 corners | 1.2 | 3 % |
-| stability (signoff/crossings.toml) | 2 crossings | 1.0 | 2 % |
-| sequencer_flow | 1 | 0.9 | 2 % |
-| model | 4 corners | 0.5 | 1 % |
-| noise, supply, sequencer | 4 + 1 + 1 | 0.3 | 0.7 % |
-| planted faults: DAC pass gate, PGA A feedback length, strobe edge, C2 bits swapped | 4 + 4 + 1 + 1 | 1.5 wall-minutes (81 s and 6 s), their corners in parallel | |
+| gain_steps | 20 mismatch samples | 10.0 | 15 % |
+| stability | 4 corners | 9.3 | 14 % |
+| channel | 4 corners | 6.9 | 10 % |
+| testmode (with the model's block runs) | 4 corners | 5.9 | 9 % |
+| stability (signoff/crossings.toml) | 3 crossings | 5.4 | 8 % |
+| notch | 10 mismatch samples | 4.6 | 7 % |
+| power_up | 10 mismatch samples | 3.8 | 6 % |
+| ring | 4 corners | 3.3 | 5 % |
+| tuning | 4 corners | 3.3 | 5 % |
+| channel (signoff/crossings.toml) | 2 crossings | 2.9 | 4 % |
+| im3 | 4 corners, 2 gains | 2.9 | 4 % |
+| core_rejection (signoff/notch_core.toml) | 3 corners | 2.5 | 4 % |
+| gain_steps | 4 corners | 2.2 | 3 % |
+| power_up | 4 corners | 1.7 | 2 % |
+| notch | 4 corners | 1.7 | 2 % |
+| sequencer_flow | 1 | 1.1 | 2 % |
+| model | 4 corners | 0.6 | 1 % |
+| noise, supply, sequencer | 4 + 1 + 1 | 0.3 | 0.5 % |
+| planted faults: DAC pass gate, PGA A feedback length, strobe edge, C2 bits swapped | 4 + 4 + 1 + 1 | 1.7 wall-minutes (99, 67, 1 and 6 s), their corners in parallel | |
 
 The channel bench at tt, run side by side with the same bench of commit e952624 on the same machine (`signoff sim signoff/glotch.toml channel --corner tt`, both started together on an otherwise idle machine, on the clone of fc7ccaf and on a clone of e952624 with its own layout drawn):
 
