@@ -246,8 +246,8 @@ def test_phase_margin_fails_on_positive_feedback_and_no_crossing():
 
 def test_phase_margin_of_a_loop_opened_on_a_positive_loop():
     # the rest of the circuit holds a positive loop of gain 25 with a pole at
-    # 1 kHz, so the return ratio starts near -416 and meets the loop's own at
-    # its crossing
+    # 1 kHz, so well below 1 kHz the return ratio is the loop's own over -24,
+    # and far above it the two meet, at the loop's own crossing among others
     f = np.logspace(3, 10, 1401)
     own = single_pole_loop(f)
     seen = own / (1 - 25 / (1 + 1j * f / 1e3))

@@ -57,8 +57,8 @@ xm11 outp o1n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.18
 xm12 outn o1p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.18
 xm13 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1
 xm14 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1
-xrsp outp sense vss sky130_fd_pr__res_high_po w=0.69 l=100
-xmc1 cmfb sense ctp vss sky130_fd_pr__nfet_01v8_lvt w=198 l=0.5
+xrsp outp sense vss sky130_fd_pr__res_high_po w=0.69 l=800
+xmc1 cmfb sense ctail vss sky130_fd_pr__nfet_01v8_lvt w=198 l=0.5
 xmc3 cmfb_s cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5
 .ends opamp2s""".splitlines()
 
@@ -75,7 +75,7 @@ def test_opamp_probe_breaks_the_cmfb_at_the_sense_gate_and_the_load_gates():
     lines = list(OPAMP)
     probe_opamp(lines)
     text = "\n".join(lines)
-    assert "xmc1 cmfb lgs_x ctp vss" in text and "xrsp outp sense vss" in text
+    assert "xmc1 cmfb lgs_x ctail vss" in text and "xrsp outp sense vss" in text
     assert "xm7 sp lgl_x vdd vdd" in text and "xm8 sn lgl_x vdd vdd" in text
     assert "xmc3 cmfb_s cmfb vdd vdd" in text
     assert "vlgs lgs_x sense dc 0 ac 0" in text and "ilgs 0 lgs_x dc 0 ac 0" in text

@@ -225,6 +225,7 @@ Broken instead at the gates of the sense devices xm5 and xm7, with the phase rea
 
 - **Margin hidden by the Miller loop.** The stability bench broke each op-amp at its output node with the Miller capacitors on the feedback side of the probe, so the second stage's local loop ran through the probe and set the common-mode figure's crossing at 300 to 400 MHz with 85 to 130 deg. Broken inside the CMFB path, at the gate of the sense device xmc1 and between cmfb and the gates of xm7 and xm8, the loop crossed at 40 to 100 MHz with 39.9 deg at ff_cold and 45.0 at tt, and 21.3 deg at ff, 1.71 V, 85 C with low res and cap (table below). A 20 uA common-mode current step into every op-amp's outputs rang there with 0.38 to 0.45 of the first peak in the next. The bench now breaks each op-amp at both places as well, at each gain setting it runs, and signoff/crossings.toml keeps ss_rc_low, ff_hot and ff_hot_hv (ff, 1.89 V, 85 C, low res and cap) as the row loop_stability_crossings.
 - **A positive loop behind the break.** With the CMFB opened, the feedback network carries the output common mode to the op-amp's inputs, and the input pair's tail turns it, through its output conductance, into first-stage current of the sign that moves the outputs further. Broken at the biquad op-amp's inputs in common mode with its CMFB opened at the sense gate, that loop has a DC gain of about 60 at tt (27 with the short cascodes below), falls through unity near 0.15 MHz and stays under 0.16 from 1 MHz up. The return ratio at the CMFB's breaks therefore starts near -|T| (one open-loop pole in the right half-plane; -142 at the sense gate of the earlier biquad op-amp at tt), and the bench reads its margin at the crossing (phase_margin with either_sign).
+- **Probe vectors cut.** With the two new breaks, one `wrdata` line of the stability deck named every probe vector of every loop, over 1,000 characters, and ngspice cut it in the middle of a name, so no step wrote its table. Each AC step of `ac_sweeps` now saves only its own loop's vectors.
 - **Cause.** Read along the loop from the gate of xmc1 with the voltage injection alone (ff_hot), the step from that gate to cmfb lagged 7 to 18 deg at the crossing and the step from sp to the outputs about 20 deg beyond the Miller integrator; the rest of the deficit, 22 to 29 deg, sat in the sense network. That network held 46 kohm and 0.1 pF a side against the 0.4 pF gate of xmc1, a pole at 11 MHz below a zero at 35 MHz, right under the crossing. The load cascodes xm5/xm6 and the diode's copies xmc5/xmc6 were 12/1 fingers, 0.7 pF of gate a side on nodes that only the common-mode loop passes; making them short alone gained 14 deg in PGA A on the new sense network. 50 fF more on cmfb cost 1.7 deg and on sp 1.3 deg (PGA A), on sense 1.5 deg (biquad); on cmfb_s or ctail 0.2 deg or less, and a 3 pF bypass on vbpc gained about 1 deg.
 - **Fix.** The sense resistors are 377 kohm (l = 800) and the sense capacitors scale with the Miller capacitor (w = l = sqrt(cc/10): 0.2 pF a side at cc = 1 pF, 0.1 pF in PGA A at 0.5 pF), which puts the sense pole and zero at 1 to 4 MHz and holds the crossing at 40 to 85 MHz in all three op-amps. The pfet cascodes are 6/0.5 fingers, the same W/L with a quarter of the gate. The CMFB margins are 60.2 deg or more at the specification's corners and 52.3 deg at worst at the crossings (PGA A, ff_hot), and the common-mode step's next peak is 0.08 of the first or less at ff_hot, tt and ss_cold.
 - **Two other fixes.** Split CMFB tails with 1.35 kohm between the sources (gm R/2 of 1 to 2) on the same sense network with 10 um capacitors gave 51.9 deg at worst, but they moved the output common mode 2.46 mV for 1 uA into each first-stage output against 0.91 (biquad, tt), and one of the ten power_up samples settled 18 mV from VDD/2 against the 20 mV window (`signoff sim signoff/glotch.toml power_up --corner tt`). 10 um sense capacitors in every op-amp without them left PGA A at 45.8 deg at ff_hot.
