@@ -60,9 +60,33 @@ SEQUENCER_PINS = [
     ("CLK", "clk", "in", "clock, at most 50 MHz"),
     ("RST_N", "rst_n", "in", "reset, active low"),
     ("TEST_EN", "test_en", "in", "1 hands CBANK, LOOPBACK and BYPASS to the sequencer"),
-    ("STROBE", "strobe", "in", "asynchronous, each pulse steps CBANK by one code"),
+    ("STROBE", "strobe", "in", "each rising edge steps CBANK by one code. It is sampled on CLK through a two-stage "
+     "synchroniser, so it is held high and low for more than one CLK period each, and its first rise comes more "
+     "than one CLK period after TEST_EN rises (STROBE already high at the first CLK edge that sees TEST_EN high is not taken for a rise). "
+     "CBANK steps two to three CLK periods after each rise"),
     ("DONE", "done", "out", "1 once the sweep has passed CBANK 15"),
 ]
+
+
+# The testmode bench's conditions (glotch/benches/testmode.py), and the C2 steps of the model's notch map at tt.
+PRODUCTION_TEST = (
+    "The production test, as the testmode bench runs it: GAIN 8, NOTCH 17, a 20 MHz tone of 100 mVpp differential "
+    "on TIN_P and TIN_N, CLK at 50 MHz, and a strobe every 0.5 µs (100 ns high), so that each C2 code is held 0.5 µs "
+    "and OUTP and OUTN are read over its last 0.2 µs. The C2 code of least output is the sequencer's code. Adjacent "
+    "C2 codes lie 3 to 23 % apart in notch centre (NOTCH 17 at tt, doc/model/notch_map.csv), so with TEST_EN low, "
+    "LOOPBACK 1 and that code on CBANK, the NOTCH code is then stepped about 17 to the least output.")
+# From the gain_steps bench's printout at each corner in the CI run of 1213b67.
+BANDWIDTH_SPREAD = (
+    "channel_bandwidth is judged at tt alone. Untrimmed, the -3 dB point at GAIN 0 follows the res and cap corners: "
+    "the gain_steps bench printed 7.53 MHz at ss_hot, 7.91 MHz at ss_cold, 9.97 MHz at tt and 13.56 MHz at ff_cold "
+    "in the CI run of commit 1213b67.")
+# The search of glotch/benches/common.py (best_code) reads the two C2 codes whose centres at NOTCH 16 lie
+# nearest the blocker; blocker_rejection takes the code it picks.
+BLOCKER_AT_BEST_CODE = (
+    "Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most "
+    "small-signal rejection (NOTCH 9, CBANK 12). blocker_rejection takes the code that its bench's search picks, "
+    "the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold "
+    "in the CI run of commit 1213b67), and holds there.")
 
 
 class DatasheetError(Exception):
@@ -202,6 +226,16 @@ def source(spec, extracted):
     return BENCH_SOURCES.get(spec["figure"].split(".")[0], channel)
 
 
+def corners_text(spec, config):
+    """Names the corners of a row judged at fewer than all of them, where its bench runs at corners at all."""
+    named = spec.get("corners")
+    cornerless = {bench["name"] for bench in config.get("bench", []) if bench.get("no_corners")}
+    if (not named or spec["figure"].split(".")[0] in cornerless
+            or set(named) >= {corner["name"] for corner in config["corner"]}):
+        return ""
+    return f", at {' and '.join(named)} only"
+
+
 def check_worst(spec, recorded, least):
     """Fails where table.md and values.csv disagree, as they would if copied from different runs."""
     shown = recorded["Worst"]
@@ -221,9 +255,9 @@ def row_table(config, table, values, extracted):
         recorded, entries, unit = table[spec["about"]], values.get(spec["name"], []), spec.get("unit", "")
         least = worst(spec, entries)
         check_worst(spec, recorded, least)
-        rows.append([f"`{spec['name']}`", spec["about"], limit_text(spec), figure_text(typical(spec, entries), unit),
-                     figure_text(least, unit), where_text(least), recorded["Status"].replace(" on the schematic", ""),
-                     source(spec, extracted)])
+        rows.append([f"`{spec['name']}`", spec["about"] + corners_text(spec, config), limit_text(spec),
+                     figure_text(typical(spec, entries), unit), figure_text(least, unit), where_text(least),
+                     recorded["Status"].replace(" on the schematic", ""), source(spec, extracted)])
     return rows
 
 
@@ -394,12 +428,15 @@ def write(records, model, out):
         "It takes the mixer's differential beat signal, limits it to a 10 MHz channel with an active-RC biquad, "
         "removes one close-in blocker (transmitter leakage) with a tunable Gm-C gyrator notch, and amplifies it "
         "by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. "
-        "A loopback input, an analog test output and a small sequencer let the tester find each part's notch code.",
+        "A loopback input, an analog test output and a small sequencer let the tester find each part's notch code. "
+        "The notch code does not track temperature or supply. A code found at one temperature fails the 20 MHz "
+        "rejection at the ends of the temperature range, so the code is found again at the operating temperature.",
         "## Pins",
         markdown_table(["Pin", "Direction", "Description"], channel_pins),
         "Control pins take 1.8 V CMOS levels. The test sequencer adds the pins below, and while TEST_EN is high "
         "it drives CBANK, LOOPBACK and BYPASS itself.",
         markdown_table(["Pin", "Direction", "Description"], sequencer_pins),
+        PRODUCTION_TEST,
         "## Operating conditions",
         f"The supply range is {span('vdd')} V and the temperature range is {span('temp')} C. "
         "Each row is judged at the corners below unless it names fewer, and the mismatch rows run at tt.",
@@ -412,8 +449,10 @@ def write(records, model, out):
         "Sign-off marks its rows \"on the schematic\", but every channel bench places the netlist extracted from "
         f"the layout of the {' and '.join(extracted)} and keeps the other cells as schematics.",
         markdown_table(["Row", "Parameter", "Limit", "Typical", "Worst", "Worst at", "Status", "Source"], rows),
+        BANDWIDTH_SPREAD,
         "## Open rows",
         markdown_table(["Row", "Reason"], unresolved) if unresolved else "No row is open in the recorded run.",
+        BLOCKER_AT_BEST_CODE,
         *model_section(model, results, plots),
         "## Layout",
         f"![Notch core layout]({os.path.relpath(LAYOUT_PICTURE, out.parent.resolve())})\n\n"
@@ -441,8 +480,10 @@ def update_readme(path, rows, unresolved, run):
     _, tail = rest.split(README_END)
     block = [README_START, f"From the recorded sign-off run ({run}), as in doc/datasheet.md.", "",
              markdown_table(["Row", "Parameter", "Limit", "Typical", "Worst", "Worst at", "Status", "Source"], rows), "",
+             BANDWIDTH_SPREAD, "",
              "Open rows:", "",
-             markdown_table(["Row", "Reason"], unresolved) if unresolved else "No row is open in the recorded run.",
+             markdown_table(["Row", "Reason"], unresolved) if unresolved else "No row is open in the recorded run.", "",
+             BLOCKER_AT_BEST_CODE,
              README_END]
     path.write_text(head + "\n".join(block) + tail)
 

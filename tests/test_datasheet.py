@@ -1,6 +1,6 @@
 import pytest
 
-from glotch.datasheet import DatasheetError, read_model, read_table, read_values, typical, worst
+from glotch.datasheet import DatasheetError, corners_text, read_model, read_table, read_values, typical, worst
 
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 VALUES_HEADER = "row,where,value,unit,netlist\n"
@@ -74,6 +74,25 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(DatasheetError):
         read_values(tmp_path / "values.csv")
+
+
+# CORNERS A ROW NAMES
+
+CONFIG = {"corner": [{"name": name} for name in ("tt", "ss_hot", "ss_cold", "ff_cold")],
+          "bench": [{"name": "gain_steps"}, {"name": "sequencer", "no_corners": "RTL in Icarus"}]}
+
+
+def test_row_at_fewer_corners_names_them():
+    spec = {"figure": "gain_steps.bandwidth_mhz_gain0", "corners": ["tt"]}
+    assert corners_text(spec, CONFIG) == ", at tt only"
+    assert corners_text(dict(spec, corners=["tt", "ff_cold"]), CONFIG) == ", at tt and ff_cold only"
+
+
+def test_row_at_every_corner_or_on_a_bench_without_corners_names_none():
+    assert corners_text({"figure": "gain_steps.step_error_db"}, CONFIG) == ""
+    assert corners_text({"figure": "gain_steps.step_error_db", "corners": ["tt", "ss_hot", "ss_cold", "ff_cold"]},
+                        CONFIG) == ""
+    assert corners_text({"figure": "sequencer.failures", "corners": ["tt"]}, CONFIG) == ""
 
 
 # MODEL FILES

@@ -4,8 +4,9 @@ A 1 MHz wanted signal of 20 mVpp and a 20 MHz blocker 20 dB above it are
 applied differentially at the input; the figure is the output's wanted-to-blocker
 ratio with the notch enabled minus the same ratio bypassed. The blocker alone
 is also run at 12 MHz, the low end of the band, where the resonator node swings
-most. Each case uses the code that rejects its frequency best in a small-signal
-search.
+most. Each case uses the code that best_code's small-signal search picks: the
+best on the two C2 codes whose centres at NOTCH 16 lie nearest its frequency,
+which need not be the best of all codes.
 """
 
 from glotch import spice

@@ -94,7 +94,7 @@ The project needs `signoff` (the sign-off command installed on this machine), ng
 | LOOPBACK | in | 1 feeds TIN to the channel instead of INP/INN |
 | ATSEL[1:0] | in | 0 off, 1 biquad out, 2 notch node, 3 PGA A out |
 
-The sequencer adds CLK (up to 50 MHz), RST_N, TEST_EN and STROBE, and takes over CBANK, LOOPBACK and BYPASS while TEST_EN is high.
+The sequencer adds CLK (up to 50 MHz), RST_N, TEST_EN and STROBE, and takes over CBANK, LOOPBACK and BYPASS while TEST_EN is high. The datasheet's Pins section gives STROBE's timing against CLK and TEST_EN and the conditions of the production test.
 
 ## Layout of the project
 

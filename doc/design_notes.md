@@ -183,14 +183,14 @@ More pair headroom takes it from the cascode, whose output resistance sets the g
 | loss at 10 MHz at the 20 MHz code, dB | 1.17 / 1.19 / 1.19 | 0.24 / 0.25 / 0.24 |
 | whole channel, 20 MHz blocker (channel), dB | 31.4 / 26.2 / 23.0 | 22.4 / 20.3 / 21.2 |
 | 200 mVpp blocker at 12 MHz (blocker_rejection), dB | 21.4 / 20.8 / 20.9 | 16.4 / 19.3 / 9.4 |
-| 12 MHz small signal at its best code, dB | 20.5 / 20.2 / 20.5 | 18.6 / 14.3 / 13.7 |
+| 12 MHz small signal at the search's code, dB | 20.5 / 20.2 / 20.5 | 18.6 / 14.3 / 13.7 |
 | notch_tuning worst gap, % | 1.02 / 2.97 / not run | 0.73 / 0.89 / not run |
 | top centre (CBANK 0, NOTCH 31), MHz | 30.7 / 29.1 / not run | 52.7 / 49.9 / not run |
 
 The c column is the CI run of fc7ccaf. The hrhc and rc runs (`make extractions` on a clone of 8397db4, whose GDS is the same as fc7ccaf's, then `signoff sim benches/extended.toml notch channel --corner ss_hot,ff_cold -D extraction=rc` once the first attempt had timed out after signoff's 30 minutes, while it was held stopped during a timed CI run; benches/extractions.toml now gives these runs eight times the time-out) use the Gm DAC before its keep-alive unit, which leaves the enabled notch unchanged. Tuning was not run on the resistance extraction: each operating point of it takes about 1.5 minutes and the bench needs 200 to 400 of them at these corners.
 
 - **High-capacitance style.** The extra wiring capacitance lowers the top centre at ss_hot from 30.7 to 29.1 MHz, and notch_tuning's gap rises to 2.97 %, within 3 % by a small margin. The depth at ss_hot falls from 32.6 to 25.6 dB, near the other corners' capacitance-only figures; the cause was not analysed.
-- **Wire resistance.** The redrawn wiring still costs 2.6 dB at ff_cold and 9.4 dB at ss_hot against the capacitance-only extraction, although C3's and the bank's paths are as printed. The extraction with resistance also splits every net inside the Gm cells, the switches and the MIM plates, and which of these costs the depth was not found here. On the earlier core the same kind of run gave 18.5 against 22.6 dB at tt (20 MHz code, the core in the notch fixture, hand-run deck). At ff_cold the 12 MHz blocker needs the largest C2 (CBANK 15, NOTCH 12), where every bank bit and its wiring is in the trap, and there the resistance takes the small-signal depth from 18.6 to 13.7 dB and the 200 mVpp blocker's rejection from 16.4 to 9.4 dB, below blocker_rejection's 15 dB. CI judges the row on the capacitance-only extraction, where it holds; on the extraction with resistance the low end at ff_cold misses it, which the next change of the trap (lower bank and Gm-cell wiring resistance at the top CBANK codes, or a larger C2 so that 12 MHz falls at a lower code) must cover. Every other figure of these runs stays within its row.
+- **Wire resistance.** The redrawn wiring still costs 2.6 dB at ff_cold and 9.4 dB at ss_hot against the capacitance-only extraction, although C3's and the bank's paths are as printed. The extraction with resistance also splits every net inside the Gm cells, the switches and the MIM plates, and which of these costs the depth was not found here. On the earlier core the same kind of run gave 18.5 against 22.6 dB at tt (20 MHz code, the core in the notch fixture, hand-run deck). At ff_cold the search puts the 12 MHz blocker at the largest C2 (CBANK 15, NOTCH 12), where every bank bit and its wiring is in the trap, and there the resistance takes the small-signal depth from 18.6 to 13.7 dB and the 200 mVpp blocker's rejection from 16.4 to 9.4 dB, below blocker_rejection's 15 dB. CI judges the row on the capacitance-only extraction, where it holds; on the extraction with resistance the low end at ff_cold misses it, which the next change of the trap (lower bank and Gm-cell wiring resistance at the top CBANK codes, or a larger C2 so that 12 MHz falls at a lower code) must cover. Every other figure of these runs stays within its row.
 
 ## Enabling the notch
 
@@ -313,7 +313,7 @@ The first `make record` of that run named its commit "with local changes", becau
 
 ## Channel across the corners and under mismatch
 
-`make corners` and `make mc` on a clean clone of commit 2344f16, 2026-12-22, extracted core. `make corners`: 5 min 4 s on 8 cores, 18.9 CPU-minutes; the channel row 22.6 dB at ff_cold (24.5 tt, 25.9 ss_hot, 29.7 ss_cold) and the 200 mVpp blocker at 12 MHz 15.4 dB at ff_cold (20.2 tt, 20.9 ss_hot, 22.9 ss_cold). `make mc` (ten fixed-seed samples at tt): 9 min 56 s, 53.4 CPU-minutes; channel rejection 20.3 to 25.0 dB (worst sample 7), blocker at 12 MHz 16.5 to 21.7 dB, the AC rejection at 20 MHz 20.9 to 26.4 dB. The 12 MHz blocker at ff_cold is the thinnest margin of the channel (0.4 dB). Its best code there is CBANK 14, NOTCH 11, where the small-signal rejection is itself only 19.4 dB; what costs the further 4 dB under the 200 mVpp blocker was not analysed.
+`make corners` and `make mc` on a clean clone of commit 2344f16, 2026-12-22, extracted core. `make corners`: 5 min 4 s on 8 cores, 18.9 CPU-minutes; the channel row 22.6 dB at ff_cold (24.5 tt, 25.9 ss_hot, 29.7 ss_cold) and the 200 mVpp blocker at 12 MHz 15.4 dB at ff_cold (20.2 tt, 20.9 ss_hot, 22.9 ss_cold). `make mc` (ten fixed-seed samples at tt): 9 min 56 s, 53.4 CPU-minutes; channel rejection 20.3 to 25.0 dB (worst sample 7), blocker at 12 MHz 16.5 to 21.7 dB, the AC rejection at 20 MHz 20.9 to 26.4 dB. The 12 MHz blocker at ff_cold is the thinnest margin of the channel (0.4 dB). The code that the bench's search picks there is CBANK 14, NOTCH 11, where the small-signal rejection is itself only 19.4 dB; what costs the further 4 dB under the 200 mVpp blocker was not analysed.
 
 ## Sequencer flow
 
