@@ -75,18 +75,18 @@ PRODUCTION_TEST = (
     "and OUTP and OUTN are read over its last 0.2 µs. The C2 code of least output is the sequencer's code. Adjacent "
     "C2 codes lie 3 to 23 % apart in notch centre (NOTCH 17 at tt, doc/model/notch_map.csv), so with TEST_EN low, "
     "LOOPBACK 1 and that code on CBANK, the NOTCH code is then stepped about 17 to the least output.")
-# From the gain_steps bench's printout at each corner in the CI run of 1213b67.
+# From the gain_steps bench's printout at each corner in the CI run of 3fa8db5.
 BANDWIDTH_SPREAD = (
     "channel_bandwidth is judged at tt alone. Untrimmed, the -3 dB point at GAIN 0 follows the res and cap corners: "
     "the gain_steps bench printed 7.53 MHz at ss_hot, 7.91 MHz at ss_cold, 9.97 MHz at tt and 13.56 MHz at ff_cold "
-    "in the CI run of commit 1213b67.")
+    "in the CI run of commit 3fa8db5.")
 # The search of glotch/benches/common.py (best_code) reads the two C2 codes whose centres at NOTCH 16 lie
 # nearest the blocker; blocker_rejection takes the code it picks.
 BLOCKER_AT_BEST_CODE = (
     "Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most "
     "small-signal rejection (NOTCH 9, CBANK 12). blocker_rejection takes the code that its bench's search picks, "
     "the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold "
-    "in the CI run of commit 1213b67), and holds there.")
+    "in the CI run of commit 3fa8db5), and holds there.")
 
 
 class DatasheetError(Exception):

@@ -14,12 +14,12 @@ Glotch is the receive baseband channel of a W-band FMCW radar sensor on SKY130 a
 
 ## Results
 
-The figures come from `.ci/run` (`make check`, then the README's `make typical` line) on a clean clone of commit 1213b67 with an empty HOME, on 2026-12-23 with signoff 1.6c: 12 min 45 s on 8 cores and 74.0 CPU-minutes (user 72.3, sys 1.7); pinned to 2 cores (`taskset -c 0,1`) on a clean clone of the same commit it took 32 min 36 s and 60.3 CPU-minutes with the same verdicts. signoff/glotch.toml ended in SIGNOFF PASS, with every row of the specification measured and met and the three planted faults caught, and so did signoff/notch_core.toml. signoff/crossings.toml ended in SIGNOFF OPEN: its row loop_stability_crossings is met (52.3 deg at worst, PGA A's common-mode feedback at ff, 1.71 V, 85 C with low res and cap), and its row blocker_rejection_crossings, the 200 mVpp blocker at 12 MHz at ss, 1.71 V, 85 C with low res and cap, gives 13.6 dB against 15 dB and is listed in signoff/pending. The stretch row notch_rejection_stretch (24.4 dB against 25 dB at ff_cold, 24.997 dB at tt) gates nothing. The corners are tt, ss_hot (ss, 1.71 V, 85 C), ss_cold (ss, 1.71 V, -20 C) and ff_cold (ff, 1.89 V, -20 C), and each figure is the worst over the corners the row names; mismatch rows run at tt.
+The figures come from `.ci/run` (`make check`, then the README's `make typical` line) on a clean clone of commit 3fa8db5 with an empty HOME, on 2026-12-23 with signoff 1.6c: 14 min 10 s on 8 cores and 81.6 CPU-minutes (user 79.7, sys 1.9); pinned to 2 cores (`taskset -c 0,1`) on a clean clone of the same commit it took 33 min 8 s and 61.7 CPU-minutes with the same verdicts. signoff/glotch.toml ended in SIGNOFF PASS, with every row of the specification measured and met and the three planted faults caught, and so did signoff/notch_core.toml. signoff/crossings.toml ended in SIGNOFF OPEN: its row loop_stability_crossings is met (52.3 deg at worst, PGA A's common-mode feedback at ff, 1.71 V, 85 C with low res and cap), and its row blocker_rejection_crossings, the 200 mVpp blocker at 12 MHz at ss, 1.71 V, 85 C with low res and cap, gives 13.6 dB against 15 dB and is listed in signoff/pending. The stretch row notch_rejection_stretch (24.4 dB against 25 dB at ff_cold, 24.997 dB at tt) gates nothing. The corners are tt, ss_hot (ss, 1.71 V, 85 C), ss_cold (ss, 1.71 V, -20 C) and ff_cold (ff, 1.89 V, -20 C), and each figure is the worst over the corners the row names; mismatch rows run at tt.
 
 Every channel bench simulates the notch core from its drawn layout: `make layout` draws build/layout/notch_core.gds, `signoff extract` extracts it (capacitance only) and glotch/merge.py merges each transistor's parallel fingers into one instance, which the benches place through the cell's `extracted` key. The op-amps, the bias and Gm DAC and the test mux are still schematics, which is why signoff marks the rows "on the schematic". The notch core alone is 124,388 um2 with 5,675 fF of extracted wiring; its own configuration, signoff/notch_core.toml, holds its DRC, LVS, Magic's finger-by-finger extraction and the core_rejection row. signoff/crossings.toml keeps two cases at the crossings of the ranges as rows: the channel bench at two hot crossings with low res and cap, where the 200 mVpp blocker at 12 MHz is still short of its 15 dB on slow transistors (listed in signoff/pending), and the stability bench at 85 C with low res and cap, on slow and on fast transistors at 1.71 V and on fast transistors at 1.89 V. The table below is the datasheet's (doc/datasheet.md), written by `make datasheet` from the recorded sign-off.
 
 <!-- datasheet table: written by make datasheet -->
-From the recorded sign-off run (signoff run signoff/glotch.toml on commit 1213b67, recorded 2026-12-23 10:57 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS), as in doc/datasheet.md.
+From the recorded sign-off run (signoff run signoff/glotch.toml on commit 3fa8db5, recorded 2026-12-23 12:31 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS), as in doc/datasheet.md.
 
 | Row | Parameter | Limit | Typical | Worst | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -33,10 +33,10 @@ From the recorded sign-off run (signoff run signoff/glotch.toml on commit 1213b6
 | `im3` | IM3 with two 200 mVpp output tones at 1.0 and 1.2 MHz | ≤ -50 dBc | -115.5 dBc | -107.6 dBc | ss_cold, GAIN 24 | met | transistors, notch core extracted |
 | `im3_stretch` | IM3 at 0 and 24 dB gain, stretch goal | ≤ -60 dBc (stretch) | -115.5 dBc | -107.6 dBc | ss_cold, GAIN 24 | met (stretch) | transistors, notch core extracted |
 | `noise` | Input-referred noise density at 1 MHz and maximum gain, from .noise | ≤ 40 nV/rtHz | 27.48 nV/rtHz | 32.53 nV/rtHz | ss_hot | met | transistors, notch core extracted |
-| `supply_current` | Supply current in the highest-current setting | ≤ 9 mA | 6.021 mA | 6.021 mA | tt | met | transistors, notch core extracted |
+| `supply_current` | Supply current in the highest-current setting, at tt only | ≤ 9 mA | 6.021 mA | 6.021 mA | tt | met | transistors, notch core extracted |
 | `loop_stability` | Worst phase margin of every differential and common-mode feedback loop, in circuit | ≥ 45 deg | 57.1 deg | 51.68 deg | ss_cold | met | transistors, notch core extracted |
 | `power_up` | Settling of every output and common-mode node after the supply ramp | ≤ 20 us | 9.802 us | 9.809 us | ff_cold | met | transistors, notch core extracted |
-| `channel_typical` | Whole channel: 20 MHz blocker against 1 MHz wanted, notch at its best code against bypassed | ≥ 15 dB | 24.51 dB | 24.51 dB | tt | met | transistors, notch core extracted |
+| `channel_typical` | Whole channel: 20 MHz blocker against 1 MHz wanted, notch at its best code against bypassed, at tt only | ≥ 15 dB | 24.51 dB | 24.51 dB | tt | met | transistors, notch core extracted |
 | `channel` | Whole channel at every corner: 20 MHz blocker against 1 MHz wanted, notch on against bypassed | ≥ 15 dB | 24.51 dB | 22 dB | ff_cold | met | transistors, notch core extracted |
 | `testmode_code` | Sequencer's C2 code of least output against the model's, with a 20 MHz looped tone | ≤ 1 codes | 0 codes | 0 codes | tt | met | transistors (extracted core) against the model |
 | `model_f0` | Model's notch frequency against the extracted notch core at three spread codes | ≤ 3 % | 0.08955 % | 0.1165 % | ss_hot | met | model against the extracted core |
@@ -48,16 +48,20 @@ From the recorded sign-off run (signoff run signoff/glotch.toml on commit 1213b6
 | `sequencer_hold_slack` | Worst hold slack of the routed sequencer at the slow and fast corners | ≥ 0 ns | 0.2073 ns | 0.2073 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
 | `sequencer_route` | Detailed-route and antenna violations of the routed sequencer | ≤ 0 | 0 | 0 | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
 | `notch_passband_loss` | Loss at 10 MHz with the notch enabled at its 20 MHz code, against bypassed | ≤ 1.5 dB | 0.5811 dB | 1.171 dB | ss_hot | met | transistors, notch core extracted |
-| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed | 9.5 to 10.5 MHz | 9.968 MHz | 9.968 MHz | tt | met | transistors, notch core extracted |
+| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed, at tt only | 9.5 to 10.5 MHz | 9.968 MHz | 9.968 MHz | tt | met | transistors, notch core extracted |
 | `power_up_mismatch` | Settling after the supply ramp over mismatch samples, because a false state that only some parts reach is a yield loss | ≤ 20 us | 9.855 us | 9.855 us | tt sample 8 | met | transistors, notch core extracted |
-| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at its best small-signal code for each | ≥ 15 dB | 20.46 dB | 16.11 dB | ff_cold | met | transistors, notch core extracted |
+| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at the code its bench's search picks for each: the best small-signal code on the two C2 codes whose centres at NOTCH 16 lie nearest the blocker, not the best of all codes | ≥ 15 dB | 20.46 dB | 16.11 dB | ff_cold | met | transistors, notch core extracted |
 | `gain_droop` | Extra fall from 1 to 10 MHz at any gain code, against GAIN 0 | ≤ 1 dB | 0.01652 dB | 0.3255 dB | ss_hot | met | transistors, notch core extracted |
+
+channel_bandwidth is judged at tt alone. Untrimmed, the -3 dB point at GAIN 0 follows the res and cap corners: the gain_steps bench printed 7.53 MHz at ss_hot, 7.91 MHz at ss_cold, 9.97 MHz at tt and 13.56 MHz at ff_cold in the CI run of commit 3fa8db5.
 
 Open rows:
 
 | Row | Reason |
 |---|---|
 | `notch_rejection_stretch` | missed in the recorded run, worst 24.387 dB at ff_cold against ≥ 25 dB (stretch) |
+
+Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most small-signal rejection (NOTCH 9, CBANK 12). blocker_rejection takes the code that its bench's search picks, the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold in the CI run of commit 3fa8db5), and holds there.
 <!-- end of datasheet table -->
 
 The project rows (notch_passband_loss, channel_bandwidth, power_up_mismatch, blocker_rejection, gain_droop) come from the reviews of the plan and of the first cut. Four planted faults are caught by the checks that they aim at: a Gm DAC pass switch gated from the wrong net fails notch_rejection, one PGA A feedback resistor drawn at a tenth of its length fails gain_step (and moves the model's gain steps), a strobe edge detector on the wrong edge fails the sequencer's bench, and two C2 bits swapped in the layout script fail LVS of the notch core. The crossings of the ranges, the model's agreement with the transistors and each bench's share of the CI time are in doc/design_notes.md.

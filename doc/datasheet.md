@@ -2,7 +2,7 @@
 
 # Glotch datasheet
 
-Glotch is the receive baseband channel of a W-band FMCW radar sensor, built on SKY130 at 1.8 V. It takes the mixer's differential beat signal, limits it to a 10 MHz channel with an active-RC biquad, removes one close-in blocker (transmitter leakage) with a tunable Gm-C gyrator notch, and amplifies it by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. A loopback input, an analog test output and a small sequencer let the tester find each part's notch code.
+Glotch is the receive baseband channel of a W-band FMCW radar sensor, built on SKY130 at 1.8 V. It takes the mixer's differential beat signal, limits it to a 10 MHz channel with an active-RC biquad, removes one close-in blocker (transmitter leakage) with a tunable Gm-C gyrator notch, and amplifies it by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. A loopback input, an analog test output and a small sequencer let the tester find each part's notch code. The notch code does not track temperature or supply. A code found at one temperature fails the 20 MHz rejection at the ends of the temperature range, so the code is found again at the operating temperature.
 
 ## Pins
 
@@ -28,8 +28,10 @@ Control pins take 1.8 V CMOS levels. The test sequencer adds the pins below, and
 | CLK | in | clock, at most 50 MHz |
 | RST_N | in | reset, active low |
 | TEST_EN | in | 1 hands CBANK, LOOPBACK and BYPASS to the sequencer |
-| STROBE | in | asynchronous, each pulse steps CBANK by one code |
+| STROBE | in | each rising edge steps CBANK by one code. It is sampled on CLK through a two-stage synchroniser, so it is held high and low for more than one CLK period each, and its first rise comes more than one CLK period after TEST_EN rises (STROBE already high at the first CLK edge that sees TEST_EN high is not taken for a rise). CBANK steps two to three CLK periods after each rise |
 | DONE | out | 1 once the sweep has passed CBANK 15 |
+
+The production test, as the testmode bench runs it: GAIN 8, NOTCH 17, a 20 MHz tone of 100 mVpp differential on TIN_P and TIN_N, CLK at 50 MHz, and a strobe every 0.5 µs (100 ns high), so that each C2 code is held 0.5 µs and OUTP and OUTN are read over its last 0.2 µs. The C2 code of least output is the sequencer's code. Adjacent C2 codes lie 3 to 23 % apart in notch centre (NOTCH 17 at tt, doc/model/notch_map.csv), so with TEST_EN low, LOOPBACK 1 and that code on CBANK, the NOTCH code is then stepped about 17 to the least output.
 
 ## Operating conditions
 
@@ -44,7 +46,7 @@ The supply range is 1.71 to 1.89 V and the temperature range is -20 to 85 C. Eac
 
 ## Specification
 
-The figures come from the recorded sign-off run (signoff run signoff/glotch.toml on commit 1213b67, recorded 2026-12-23 10:57 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS). The typical figure is the worst at tt, which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. Sign-off marks its rows "on the schematic", but every channel bench places the netlist extracted from the layout of the notch core and keeps the other cells as schematics.
+The figures come from the recorded sign-off run (signoff run signoff/glotch.toml on commit 3fa8db5, recorded 2026-12-23 12:31 UTC; .ci/run on a clean clone with an empty HOME, SIGNOFF PASS). The typical figure is the worst at tt, which for a mismatch row is the worst of its samples and for a row set at several codes the worst of those. Sign-off marks its rows "on the schematic", but every channel bench places the netlist extracted from the layout of the notch core and keeps the other cells as schematics.
 
 | Row | Parameter | Limit | Typical | Worst | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -58,10 +60,10 @@ The figures come from the recorded sign-off run (signoff run signoff/glotch.toml
 | `im3` | IM3 with two 200 mVpp output tones at 1.0 and 1.2 MHz | ≤ -50 dBc | -115.5 dBc | -107.6 dBc | ss_cold, GAIN 24 | met | transistors, notch core extracted |
 | `im3_stretch` | IM3 at 0 and 24 dB gain, stretch goal | ≤ -60 dBc (stretch) | -115.5 dBc | -107.6 dBc | ss_cold, GAIN 24 | met (stretch) | transistors, notch core extracted |
 | `noise` | Input-referred noise density at 1 MHz and maximum gain, from .noise | ≤ 40 nV/rtHz | 27.48 nV/rtHz | 32.53 nV/rtHz | ss_hot | met | transistors, notch core extracted |
-| `supply_current` | Supply current in the highest-current setting | ≤ 9 mA | 6.021 mA | 6.021 mA | tt | met | transistors, notch core extracted |
+| `supply_current` | Supply current in the highest-current setting, at tt only | ≤ 9 mA | 6.021 mA | 6.021 mA | tt | met | transistors, notch core extracted |
 | `loop_stability` | Worst phase margin of every differential and common-mode feedback loop, in circuit | ≥ 45 deg | 57.1 deg | 51.68 deg | ss_cold | met | transistors, notch core extracted |
 | `power_up` | Settling of every output and common-mode node after the supply ramp | ≤ 20 us | 9.802 us | 9.809 us | ff_cold | met | transistors, notch core extracted |
-| `channel_typical` | Whole channel: 20 MHz blocker against 1 MHz wanted, notch at its best code against bypassed | ≥ 15 dB | 24.51 dB | 24.51 dB | tt | met | transistors, notch core extracted |
+| `channel_typical` | Whole channel: 20 MHz blocker against 1 MHz wanted, notch at its best code against bypassed, at tt only | ≥ 15 dB | 24.51 dB | 24.51 dB | tt | met | transistors, notch core extracted |
 | `channel` | Whole channel at every corner: 20 MHz blocker against 1 MHz wanted, notch on against bypassed | ≥ 15 dB | 24.51 dB | 22 dB | ff_cold | met | transistors, notch core extracted |
 | `testmode_code` | Sequencer's C2 code of least output against the model's, with a 20 MHz looped tone | ≤ 1 codes | 0 codes | 0 codes | tt | met | transistors (extracted core) against the model |
 | `model_f0` | Model's notch frequency against the extracted notch core at three spread codes | ≤ 3 % | 0.08955 % | 0.1165 % | ss_hot | met | model against the extracted core |
@@ -73,16 +75,20 @@ The figures come from the recorded sign-off run (signoff run signoff/glotch.toml
 | `sequencer_hold_slack` | Worst hold slack of the routed sequencer at the slow and fast corners | ≥ 0 ns | 0.2073 ns | 0.2073 ns | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
 | `sequencer_route` | Detailed-route and antenna violations of the routed sequencer | ≤ 0 | 0 | 0 | tt | met | routed layout (OpenROAD, slow and fast Liberty) |
 | `notch_passband_loss` | Loss at 10 MHz with the notch enabled at its 20 MHz code, against bypassed | ≤ 1.5 dB | 0.5811 dB | 1.171 dB | ss_hot | met | transistors, notch core extracted |
-| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed | 9.5 to 10.5 MHz | 9.968 MHz | 9.968 MHz | tt | met | transistors, notch core extracted |
+| `channel_bandwidth` | -3 dB bandwidth of the channel at GAIN 0, notch bypassed, at tt only | 9.5 to 10.5 MHz | 9.968 MHz | 9.968 MHz | tt | met | transistors, notch core extracted |
 | `power_up_mismatch` | Settling after the supply ramp over mismatch samples, because a false state that only some parts reach is a yield loss | ≤ 20 us | 9.855 us | 9.855 us | tt sample 8 | met | transistors, notch core extracted |
-| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at its best small-signal code for each | ≥ 15 dB | 20.46 dB | 16.11 dB | ff_cold | met | transistors, notch core extracted |
+| `blocker_rejection` | Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at the code its bench's search picks for each: the best small-signal code on the two C2 codes whose centres at NOTCH 16 lie nearest the blocker, not the best of all codes | ≥ 15 dB | 20.46 dB | 16.11 dB | ff_cold | met | transistors, notch core extracted |
 | `gain_droop` | Extra fall from 1 to 10 MHz at any gain code, against GAIN 0 | ≤ 1 dB | 0.01652 dB | 0.3255 dB | ss_hot | met | transistors, notch core extracted |
+
+channel_bandwidth is judged at tt alone. Untrimmed, the -3 dB point at GAIN 0 follows the res and cap corners: the gain_steps bench printed 7.53 MHz at ss_hot, 7.91 MHz at ss_cold, 9.97 MHz at tt and 13.56 MHz at ff_cold in the CI run of commit 3fa8db5.
 
 ## Open rows
 
 | Row | Reason |
 |---|---|
 | `notch_rejection_stretch` | missed in the recorded run, worst 24.387 dB at ff_cold against ≥ 25 dB (stretch) |
+
+Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most small-signal rejection (NOTCH 9, CBANK 12). blocker_rejection takes the code that its bench's search picks, the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold in the CI run of commit 3fa8db5), and holds there.
 
 ## Model
 

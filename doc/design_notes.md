@@ -276,29 +276,29 @@ The input common mode moves none of these figures by more than 3.2 dB of IM3 (ss
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1213b67 with an empty HOME, 2026-12-23, on 8 cores: 12 min 45 s, 74.0 CPU-minutes (user 72.3, sys 1.7), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one open row listed. Pinned to 2 cores (`taskset -c 0,1`) on another clean clone of 1213b67, run after it on an otherwise idle machine, it took 32 min 36 s and 60.3 CPU-minutes (user 58.8, sys 1.5), with the same verdicts. The run of c380343 took 8 min 56 s and 47.8 CPU-minutes on 8 cores and 22 min 5 s pinned to 2 cores; the stability bench now breaks each op-amp's CMFB at two more places at every gain setting (136 AC sweeps a corner against 76) and runs at three crossings, which accounts for 10.7 of the 24.9 bench-minutes more, and every other bench took about a third longer than in that run, as CPU time on this machine moves with its load. The run of fc7ccaf took 12 min 32 s and 64.2 CPU-minutes on 8 cores, the run of 0f117a6 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time (8-core run of 1213b67); the sum over the bench runs is 68.1 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
+`.ci/run` on a clean clone of commit 3fa8db5 with an empty HOME, 2026-12-23, on 8 cores: 14 min 10 s, 81.6 CPU-minutes (user 79.7, sys 1.9), SIGNOFF PASS for signoff/glotch.toml and signoff/notch_core.toml and SIGNOFF OPEN for signoff/crossings.toml with its one open row listed. Pinned to 2 cores (`taskset -c 0,1`) on another clean clone of 3fa8db5, run after it on an otherwise idle machine, it took 33 min 8 s and 61.7 CPU-minutes (user 60.2, sys 1.5), with the same verdicts. The run of 1213b67, whose circuits and benches are the same, took 12 min 45 s and 74.0 CPU-minutes on 8 cores and 32 min 36 s pinned to 2 cores; CPU time on this machine moves with its load. The run of c380343 took 8 min 56 s and 47.8 CPU-minutes on 8 cores and 22 min 5 s pinned to 2 cores; since then the stability bench breaks each op-amp's CMFB at two more places at every gain setting (136 AC sweeps a corner against 76) and runs at three crossings. The run of fc7ccaf took 12 min 32 s and 64.2 CPU-minutes on 8 cores, the run of 0f117a6 21 min 5 s and 143.6 CPU-minutes, and the first cut 37 min 50 s and 193 CPU-minutes. Each run of a bench is one single-threaded process, so its time from its first file to its last stands for its CPU time (8-core run of 3fa8db5); the sum over the bench runs is 74.8 minutes, and the faults, the layout's DRC, LVS and extraction, pytest, `make typical` and signoff itself take the rest.
 
 | bench | runs | CPU-minutes | share |
 |---|---|---|---|
-| gain_steps | 20 mismatch samples | 10.0 | 15 % |
-| stability | 4 corners | 9.3 | 14 % |
-| channel | 4 corners | 6.9 | 10 % |
-| testmode (with the model's block runs) | 4 corners | 5.9 | 9 % |
-| stability (signoff/crossings.toml) | 3 crossings | 5.4 | 8 % |
-| notch | 10 mismatch samples | 4.6 | 7 % |
-| power_up | 10 mismatch samples | 3.8 | 6 % |
-| ring | 4 corners | 3.3 | 5 % |
-| tuning | 4 corners | 3.3 | 5 % |
-| channel (signoff/crossings.toml) | 2 crossings | 2.9 | 4 % |
-| im3 | 4 corners, 2 gains | 2.9 | 4 % |
-| core_rejection (signoff/notch_core.toml) | 3 corners | 2.5 | 4 % |
-| gain_steps | 4 corners | 2.2 | 3 % |
-| power_up | 4 corners | 1.7 | 2 % |
-| notch | 4 corners | 1.7 | 2 % |
-| sequencer_flow | 1 | 1.1 | 2 % |
+| stability | 4 corners | 10.5 | 14 % |
+| gain_steps | 20 mismatch samples | 9.8 | 13 % |
+| channel | 4 corners | 7.4 | 10 % |
+| stability (signoff/crossings.toml) | 3 crossings | 6.8 | 9 % |
+| testmode (with the model's block runs) | 4 corners | 6.4 | 9 % |
+| notch | 10 mismatch samples | 5.3 | 7 % |
+| power_up | 10 mismatch samples | 3.9 | 5 % |
+| ring | 4 corners | 3.7 | 5 % |
+| channel (signoff/crossings.toml) | 2 crossings | 3.6 | 5 % |
+| tuning | 4 corners | 3.5 | 5 % |
+| im3 | 4 corners, 2 gains | 3.0 | 4 % |
+| core_rejection (signoff/notch_core.toml) | 3 corners | 2.8 | 4 % |
+| gain_steps | 4 corners | 2.3 | 3 % |
+| notch | 4 corners | 1.9 | 3 % |
+| power_up | 4 corners | 1.9 | 3 % |
+| sequencer_flow | 1 | 1.2 | 2 % |
 | model | 4 corners | 0.6 | 1 % |
-| noise, supply, sequencer | 4 + 1 + 1 | 0.3 | 0.5 % |
-| planted faults: DAC pass gate, PGA A feedback length, strobe edge, C2 bits swapped | 4 + 4 + 1 + 1 | 1.7 wall-minutes (99, 67, 1 and 6 s), their corners in parallel | |
+| noise, supply, sequencer | 4 + 1 + 1 | 0.3 | 0.4 % |
+| planted faults: DAC pass gate, PGA A feedback length, strobe edge, C2 bits swapped | 4 + 4 + 1 + 1 | 1.9 wall-minutes (115, 73, 1 and 6 s), their corners in parallel | |
 
 The channel bench at tt, run side by side with the same bench of commit e952624 on the same machine (`signoff sim signoff/glotch.toml channel --corner tt`, both started together on an otherwise idle machine, on the clone of fc7ccaf and on a clone of e952624 with its own layout drawn):
 

@@ -27,5 +27,5 @@
 | Loss at 10 MHz with the notch enabled at its 20 MHz code, against bypassed | at most 1.5 | 1.1712 | dB | ss_hot | 0.24096 | 1.1712 | met on the schematic |
 | -3 dB bandwidth of the channel at GAIN 0, notch bypassed | at least 9.5, at most 10.5 | 9.9676 | MHz | tt | 9.9676 | 9.9676 | met on the schematic |
 | Settling after the supply ramp over mismatch samples, because a false state that only some parts reach is a yield loss | at most 20 | 9.8549 | us | tt sample 8 | 9.7993 | 9.8549 | met on the schematic |
-| Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at its best small-signal code for each | at least 15 | 16.108 | dB | ff_cold | 16.108 | 23.804 | met on the schematic |
+| Transient rejection of a 200 mVpp differential blocker at the input, at 12 and 20 MHz, GAIN 24, notch at the code its bench's search picks for each: the best small-signal code on the two C2 codes whose centres at NOTCH 16 lie nearest the blocker, not the best of all codes | at least 15 | 16.108 | dB | ff_cold | 16.108 | 23.804 | met on the schematic |
 | Extra fall from 1 to 10 MHz at any gain code, against GAIN 0 | at most 1 | 0.32554 | dB | ss_hot | 0 | 0.32554 | met on the schematic |
