@@ -81,12 +81,14 @@ BANDWIDTH_SPREAD = (
     "the gain_steps bench printed 7.53 MHz at ss_hot, 7.91 MHz at ss_cold, 9.97 MHz at tt and 13.56 MHz at ff_cold "
     "in the CI run of commit 3fa8db5.")
 # The search of glotch/benches/common.py (best_code) reads the two C2 codes whose centres at NOTCH 16 lie
-# nearest the blocker; blocker_rejection takes the code it picks.
+# nearest the blocker; blocker_rejection takes the code it picks. The figures at NOTCH 9, CBANK 12 come from a
+# hand run recorded in the design notes.
 BLOCKER_AT_BEST_CODE = (
     "Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most "
-    "small-signal rejection (NOTCH 9, CBANK 12). blocker_rejection takes the code that its bench's search picks, "
-    "the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold "
-    "in the CI run of commit 3fa8db5), and holds there.")
+    "small-signal rejection, NOTCH 9, CBANK 12 (12.7 dB in a hand run of commit 3fa8db5, design notes, “Notch "
+    "codes away from their search”). blocker_rejection takes the code that its bench's search picks, the best of "
+    "the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold in the CI "
+    "run of commit 3fa8db5), and holds there.")
 
 
 class DatasheetError(Exception):
@@ -430,7 +432,8 @@ def write(records, model, out):
         "by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. "
         "A loopback input, an analog test output and a small sequencer let the tester find each part's notch code. "
         "The notch code does not track temperature or supply. A code found at one temperature fails the 20 MHz "
-        "rejection at the ends of the temperature range, so the code is found again at the operating temperature.",
+        "rejection at the ends of the temperature range, so the code is found again at the operating temperature "
+        "(design notes, “Notch codes away from their search”).",
         "## Pins",
         markdown_table(["Pin", "Direction", "Description"], channel_pins),
         "Control pins take 1.8 V CMOS levels. The test sequencer adds the pins below, and while TEST_EN is high "

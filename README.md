@@ -61,7 +61,7 @@ Open rows:
 |---|---|
 | `notch_rejection_stretch` | missed in the recorded run, worst 24.387 dB at ff_cold against ≥ 25 dB (stretch) |
 
-Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most small-signal rejection (NOTCH 9, CBANK 12). blocker_rejection takes the code that its bench's search picks, the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold in the CI run of commit 3fa8db5), and holds there.
+Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most small-signal rejection, NOTCH 9, CBANK 12 (12.7 dB in a hand run of commit 3fa8db5, design notes, “Notch codes away from their search”). blocker_rejection takes the code that its bench's search picks, the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold in the CI run of commit 3fa8db5), and holds there.
 <!-- end of datasheet table -->
 
 The project rows (notch_passband_loss, channel_bandwidth, power_up_mismatch, blocker_rejection, gain_droop) come from the reviews of the plan and of the first cut. Four planted faults are caught by the checks that they aim at: a Gm DAC pass switch gated from the wrong net fails notch_rejection, one PGA A feedback resistor drawn at a tenth of its length fails gain_step (and moves the model's gain steps), a strobe edge detector on the wrong edge fails the sequencer's bench, and two C2 bits swapped in the layout script fail LVS of the notch core. The crossings of the ranges, the model's agreement with the transistors and each bench's share of the CI time are in doc/design_notes.md.

@@ -2,7 +2,7 @@
 
 # Glotch datasheet
 
-Glotch is the receive baseband channel of a W-band FMCW radar sensor, built on SKY130 at 1.8 V. It takes the mixer's differential beat signal, limits it to a 10 MHz channel with an active-RC biquad, removes one close-in blocker (transmitter leakage) with a tunable Gm-C gyrator notch, and amplifies it by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. A loopback input, an analog test output and a small sequencer let the tester find each part's notch code. The notch code does not track temperature or supply. A code found at one temperature fails the 20 MHz rejection at the ends of the temperature range, so the code is found again at the operating temperature.
+Glotch is the receive baseband channel of a W-band FMCW radar sensor, built on SKY130 at 1.8 V. It takes the mixer's differential beat signal, limits it to a 10 MHz channel with an active-RC biquad, removes one close-in blocker (transmitter leakage) with a tunable Gm-C gyrator notch, and amplifies it by 0 to 31 dB in 1 dB steps. Every signal is fully differential around VCM, which is half the supply. A loopback input, an analog test output and a small sequencer let the tester find each part's notch code. The notch code does not track temperature or supply. A code found at one temperature fails the 20 MHz rejection at the ends of the temperature range, so the code is found again at the operating temperature (design notes, “Notch codes away from their search”).
 
 ## Pins
 
@@ -88,7 +88,7 @@ channel_bandwidth is judged at tt alone. Untrimmed, the -3 dB point at GAIN 0 fo
 |---|---|
 | `notch_rejection_stretch` | missed in the recorded run, worst 24.387 dB at ff_cold against ≥ 25 dB (stretch) |
 
-Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most small-signal rejection (NOTCH 9, CBANK 12). blocker_rejection takes the code that its bench's search picks, the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold in the CI run of commit 3fa8db5), and holds there.
+Outside the rows: at ff_cold and GAIN 24 the 200 mVpp blocker at 12 MHz fails 15 dB at the code of most small-signal rejection, NOTCH 9, CBANK 12 (12.7 dB in a hand run of commit 3fa8db5, design notes, “Notch codes away from their search”). blocker_rejection takes the code that its bench's search picks, the best of the two C2 codes whose centres at NOTCH 16 lie nearest the blocker (NOTCH 11, CBANK 14 at ff_cold in the CI run of commit 3fa8db5), and holds there.
 
 ## Model
 

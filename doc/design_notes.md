@@ -315,6 +315,13 @@ The first `make record` of that run named its commit "with local changes", becau
 
 `make corners` and `make mc` on a clean clone of commit 2344f16, 2026-12-22, extracted core. `make corners`: 5 min 4 s on 8 cores, 18.9 CPU-minutes; the channel row 22.6 dB at ff_cold (24.5 tt, 25.9 ss_hot, 29.7 ss_cold) and the 200 mVpp blocker at 12 MHz 15.4 dB at ff_cold (20.2 tt, 20.9 ss_hot, 22.9 ss_cold). `make mc` (ten fixed-seed samples at tt): 9 min 56 s, 53.4 CPU-minutes; channel rejection 20.3 to 25.0 dB (worst sample 7), blocker at 12 MHz 16.5 to 21.7 dB, the AC rejection at 20 MHz 20.9 to 26.4 dB. The 12 MHz blocker at ff_cold is the thinnest margin of the channel (0.4 dB). The code that the bench's search picks there is CBANK 14, NOTCH 11, where the small-signal rejection is itself only 19.4 dB; what costs the further 4 dB under the 200 mVpp blocker was not analysed.
 
+## Notch codes away from their search
+
+Hand runs on a clean clone of commit 3fa8db5, 2026-12-23, extracted core (merged): `signoff sim` of scratch configurations that include signoff/glotch.toml and add one command bench built from the project's own search and transient functions (glotch/benches/common.py and channel.py), kept outside the project.
+
+- **A code held over temperature.** At 1.8 V with typical resistors and capacitors, the search finds the 20 MHz code at 27 C (whole channel, GAIN 0): CBANK 2 with NOTCH 14 at tt (22.6 dB), 15 at ss (23.3 dB) and 13 at ff (22.2 dB). Held at -20 C these codes give 3.8 dB on all three processes, and at 85 C between -0.1 and 0.1 dB. Found again at each end, the code gives 19.9 to 25.9 dB (CBANK 4 to 6 at -20 C, CBANK 0 or 1 at 85 C). The notch centre follows the Gm cells' transconductance and nothing on the chip tracks temperature, so the code is found again at the operating temperature; the specification's rows take the best code at each corner.
+- **The 12 MHz blocker at ff_cold.** One AC point at 12 MHz at each of the 512 codes (GAIN 24) puts the most small-signal rejection at CBANK 12, NOTCH 9 (20.5 dB), then CBANK 13, NOTCH 10 (20.3 dB) and CBANK 11, NOTCH 8 (20.0 dB). The channel bench's search reads only the two C2 codes whose centres at NOTCH 16 lie nearest 12 MHz and picks CBANK 14, NOTCH 11 (18.8 dB). With the channel bench's transient, the 200 mVpp blocker at 12 MHz gives 12.7 dB at CBANK 12, NOTCH 9, below blocker_rejection's 15 dB, and 16.1 dB at CBANK 14, NOTCH 11, the CI run's 16.1075 dB to the digit. blocker_rejection takes the search's code. Why the larger C2 on the same centre holds the blocker better was not analysed.
+
 ## Sequencer flow
 
 The sequencer goes through the stock OpenROAD-flow-scripts flow on sky130hd, from rtl/glotch_seq.sv to a routed block, with flow/sequencer.sh. The run folder is never tracked: build/sequencer_flow when the flow is run by hand (`make sequencer-flow`), and the bench's own folder under signoff. The command bench sequencer_flow runs the flow and reads every figure back from what the flow wrote.
