@@ -62,8 +62,8 @@ SEQUENCER_PINS = [
     ("TEST_EN", "test_en", "in", "1 hands CBANK, LOOPBACK and BYPASS to the sequencer"),
     ("STROBE", "strobe", "in", "each rising edge steps CBANK by one code. It is sampled on CLK through a two-stage "
      "synchroniser, so it is held high and low for more than one CLK period each, and its first rise comes more "
-     "than one CLK period after TEST_EN rises (STROBE already high at the first CLK edge that sees TEST_EN high is not taken for a rise). "
-     "CBANK steps two to three CLK periods after each rise"),
+     "than one CLK period after TEST_EN rises (STROBE already high at the first CLK edge that sees TEST_EN high "
+     "is not taken for a rise). CBANK steps two to three CLK periods after each rise"),
     ("DONE", "done", "out", "1 once the sweep has passed CBANK 15"),
 ]
 
